@@ -1,0 +1,2 @@
+# Bench writer
+namespace eval ilmat::benches {}

@@ -1,0 +1,11 @@
+# Ilmat package
+package require Tcl 8.6
+package provide ilmat 0.1
+
+namespace eval ilmat {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+foreach part {util sizing topology netlist benches layout cli} {
+    source [file join [file dirname [info script]] $part.tcl]
+}

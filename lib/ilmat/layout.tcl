@@ -1,0 +1,2 @@
+# Layout driver
+namespace eval ilmat::layout {}

@@ -1,2 +1,88 @@
 # Bench writer
-namespace eval ilmat::benches {}
+
+namespace eval ilmat::benches {
+    # Bench timing in seconds, volts and farads
+    variable settings {
+        PERIOD 10e-9
+        CLOCK_DELAY 2e-9
+        EDGE 50e-12
+        LOAD 10e-15
+        OVERDRIVE 1e-3
+        SEARCH_RANGE 20e-3
+        SEARCH_STEPS 12
+        EVALUATION 4.8e-9
+        MAX_STEP 20e-12
+    }
+    variable runs {
+        decision {FIRST_CYCLE 3 LAST_CYCLE 6}
+        energy {FIRST_CYCLE 3 LAST_CYCLE 12 CYCLES 10}
+    }
+}
+
+# Derive the timing that follows from the clock
+proc ilmat::benches::timing {bench} {
+    variable settings
+    variable runs
+    set values [dict merge $settings [dict get $runs $bench]]
+    dict with values {}
+
+    dict set values CLOCK_HIGH [expr {$PERIOD / 2 - $EDGE}]
+    # Inputs change halfway through the reset phase, far from both clock edges
+    dict set values INPUT_DELAY [expr {$CLOCK_DELAY + 0.75 * $PERIOD}]
+    dict set values INPUT_WIDTH [expr {$PERIOD - $EDGE}]
+    dict set values INPUT_PERIOD [expr {2 * $PERIOD}]
+    dict set values SEARCH_STOP [expr {$CLOCK_DELAY + 1.5 * $PERIOD}]
+    dict set values SEARCH_READ [expr {$CLOCK_DELAY + $PERIOD + $EVALUATION}]
+    dict set values STEP $MAX_STEP
+    dict set values FIRST_SIGN [expr {$FIRST_CYCLE % 2 ? 1 : -1}]
+    set last_edge [expr {$CLOCK_DELAY + ($LAST_CYCLE - 1) * $PERIOD}]
+    dict set values RUN_STOP [expr {$last_edge + 0.8 * $PERIOD}]
+    return $values
+}
+
+proc ilmat::benches::fill {template values} {
+    set map {}
+    dict for {key value} $values {
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            set value [format %.6g $value]
+        }
+        lappend map @$key@ $value
+    }
+    set text [string map $map $template]
+    if {[regexp {@[A-Z_]+@} $text token]} {
+        error "template placeholder $token has no value"
+    }
+    return $text
+}
+
+# Write the benches of one design into build/DESIGN/benches
+proc ilmat::benches::write {design sizing_path out_dir} {
+    set sizing [ilmat::sizing::load $sizing_path]
+    if {[dict get $sizing design] ne $design} {
+        ilmat::fail $sizing_path "sizes design [dict get $sizing design], not $design"
+    }
+    set template_dir [ilmat::project_path templates benches]
+    set search [ilmat::read_file [file join $template_dir trip_search.inc]]
+
+    set written {}
+    set texts {}
+    foreach bench {decision energy} {
+        set template_path [file join $template_dir $bench.sp]
+        set values [timing $bench]
+        if {[catch {
+            dict set values TRIP_SEARCH [fill $search $values]
+            set text [fill [ilmat::read_file $template_path] $values]
+        } message]} {
+            ilmat::fail $template_path $message
+        }
+        dict set texts $bench $text
+    }
+
+    # Write only once every bench has been filled
+    dict for {bench text} $texts {
+        set path [file join $out_dir $bench.sp]
+        ilmat::write_file $path $text
+        lappend written $path
+    }
+    return $written
+}

@@ -46,7 +46,7 @@ proc ilmat::sizing::load {path} {
     }
     interp delete $slave
     if {[string trim $chunk] ne ""} {
-        ilmat::fail $path "line $start: unterminated command"
+        ilmat::fail $path "line $start: unterminated command (an unbalanced brace or quote)"
     }
 
     foreach key {design kit vdd} {

@@ -1,0 +1,50 @@
+# Ilmat flow
+
+DESIGN ?= comparator
+BUILD = build/$(DESIGN)
+SIZING = designs/$(DESIGN)/sizing.tcl
+ILMAT = tclsh bin/ilmat
+APT_PACKAGES = tcl tcllib make patch
+TOOLS = tclsh ngspice magic netgen klayout signoff
+
+all: signoff
+
+setup:
+	@missing=""; \
+	for package in $(APT_PACKAGES); do \
+	    dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    echo "setup: installing$$missing"; \
+	    apt-get update -qq && apt-get install -y -qq $$missing; \
+	fi
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT does not hold sky130A"; exit 1; }
+
+netlist: $(BUILD)/netlist/$(DESIGN).spice
+benches: $(BUILD)/benches/decision.sp
+layout: $(BUILD)/gds/$(DESIGN).gds
+
+$(BUILD)/netlist/$(DESIGN).spice: $(SIZING) lib/ilmat/*.tcl
+	$(ILMAT) netlist $(DESIGN)
+
+$(BUILD)/benches/decision.sp: $(SIZING) lib/ilmat/*.tcl templates/benches/*
+	$(ILMAT) benches $(DESIGN)
+
+$(BUILD)/gds/$(DESIGN).gds: $(SIZING) lib/ilmat/*.tcl templates/layout/*
+	$(ILMAT) layout $(DESIGN)
+
+signoff: setup netlist benches layout
+	signoff run signoff/$(DESIGN).toml
+
+test: setup
+	tclsh tests/run.tcl
+	@echo "Listed misses (tests/misses):"
+	@cat tests/misses
+
+clean:
+	rm -rf build
+
+.PHONY: all setup netlist benches layout signoff test clean

@@ -1,0 +1,32 @@
+* find the trip point by bisection, both inputs steady
+let low = -@SEARCH_RANGE@
+let high = @SEARCH_RANGE@
+let count = 0
+while count < @SEARCH_STEPS@
+  let mid = (low + high) / 2
+  let up = mid / 2
+  let down = -mid / 2
+  alter @vdp[pulse] = [ $&up $&up @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
+  alter @vdn[pulse] = [ $&down $&down @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
+  tran @STEP@ @SEARCH_STOP@ 0 @MAX_STEP@
+  let output = v(outp) - v(outn)
+  meas tran decided find output at=@SEARCH_READ@
+  if decided > 0
+    let high = mid
+  else
+    let low = mid
+  end
+  destroy
+  let count = count + 1
+end
+let trip = (low + high) / 2
+let trip_mv = trip * 1e3
+echo "trip_mv = $&trip_mv"
+
+* alternate 1 mV beyond the trip point, positive first
+let up_pos = (trip + @OVERDRIVE@) / 2
+let up_neg = (trip - @OVERDRIVE@) / 2
+let down_pos = -up_pos
+let down_neg = -up_neg
+alter @vdp[pulse] = [ $&up_pos $&up_neg @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
+alter @vdn[pulse] = [ $&down_pos $&down_neg @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]

@@ -1,0 +1,100 @@
+# Comparator layout
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here rows.tcl]
+
+# List the devices as drain, gate and source
+set devices {
+    ck1_n {clkb clk vss}
+    ck1_p {clkb clk vdd}
+    ck2_n {clki clkb vss}
+    ck2_p {clki clkb vdd}
+    tail  {tail clki vss}
+    in_p  {di_p inp tail}
+    in_n  {di_n inn tail}
+    xn_p  {x_p x_n di_p}
+    xn_n  {x_n x_p di_n}
+    xp_p  {x_p x_n vdd}
+    xp_n  {x_n x_p vdd}
+    rd_p  {di_p clki vdd}
+    rd_n  {di_n clki vdd}
+    rx_p  {x_p clki vdd}
+    rx_n  {x_n clki vdd}
+    s1n_p {s_p x_p vss}
+    s1p_p {s_p x_p vdd}
+    s1n_n {s_n x_n vss}
+    s1p_n {s_n x_n vdd}
+    s2n_p {sb_p s_p vss}
+    s2p_p {sb_p s_p vdd}
+    s2n_n {sb_n s_n vss}
+    s2p_n {sb_n s_n vdd}
+    gin_p {m_p sb_p vss}
+    gfn_p {outp outn m_p}
+    gip_p {outp sb_p vdd}
+    gfp_p {outp outn vdd}
+    gin_n {m_n sb_n vss}
+    gfn_n {outn outp m_n}
+    gip_n {outn sb_n vdd}
+    gfp_n {outn outp vdd}
+}
+
+# Stack rows from the bottom, each as its well, gate side, device on the axis
+# and left half from the axis out (the right half is its mirror image)
+set floorplan {
+    {n down tail  {in_p tap}}
+    {n up   ck2_n {xn_p s1n_p tap}}
+    {p up   ck2_p {xp_p rx_p rd_p s1p_p tap}}
+    {p down ck1_p {s2p_p gip_p gfp_p tap}}
+    {n down ck1_n {s2n_p gin_p gfn_p tap}}
+}
+
+set ports {vdd vss clk inp inn outp outn}
+
+# Report a problem to ilmat and leave Magic
+proc layout_error {message} {
+    puts "LAYOUT-ERROR: $message"
+    quit -noprompt
+}
+
+# Read the sizes that ilmat wrote into the run folder
+if {[catch {source sizes.tcl} message]} {
+    layout_error "cannot read sizes.tcl: $message"
+}
+foreach name [dict keys $sizes] {
+    if {![dict exists $devices $name]} {
+        layout_error "the sizing has device $name, which the layout does not place"
+    }
+}
+
+# Plan and draw the block
+snap internal
+drc off
+set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
+    tap_nets {n vss p vdd} mirror {inp inn inn inp outp outn outn outp} \
+    fast {x_p x_n di_p di_n clki}]
+if {[catch {rows::build comparator $spec} message]} {
+    layout_error $message
+}
+
+# Write the GDS first, so that a failed check leaves it in the run folder
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "LAYOUT-SIZE: %.3f %.3f" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
+gds write comparator
+
+# Check the drawing with the full rule set
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    incr errors [llength $boxes]
+    puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 3]"
+}
+puts "LAYOUT-DRC: $errors"
+if {$errors > 0} {
+    layout_error "Magic finds $errors DRC errors"
+}
+puts "LAYOUT-DONE"
+quit -noprompt

@@ -1,0 +1,66 @@
+#!/usr/bin/env tclsh
+# Ilmat test runner
+
+set tests_dir [file dirname [file normalize [info script]]]
+set root [file dirname $tests_dir]
+lappend auto_path [file join $root lib]
+package require ilmat
+
+set passed 0
+set failed 0
+set failures {}
+
+# Run one test body; an error or a false result is a failure
+proc test {name body} {
+    global passed failed failures
+    puts -nonewline "  $name ... "
+    flush stdout
+    if {[catch {uplevel 1 $body} message]} {
+        incr failed
+        lappend failures $name
+        puts "FAIL: [lindex [split $message \n] 0]"
+    } else {
+        incr passed
+        puts ok
+    }
+}
+
+proc check {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $message
+    }
+}
+
+# Run bin/ilmat and return {status output}
+proc ilmat_cli {args} {
+    global root
+    set status [catch {exec tclsh [file join $root bin ilmat] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+proc scratch {name} {
+    global root
+    set dir [file join $root build tests $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+set selected [lrange $argv 0 end]
+foreach file [lsort [glob -directory $tests_dir test_*.tcl]] {
+    set suite [file rootname [file tail $file]]
+    if {[llength $selected] && $suite ni $selected} {
+        continue
+    }
+    puts "$suite"
+    source $file
+}
+
+puts ""
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

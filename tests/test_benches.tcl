@@ -1,0 +1,117 @@
+# Decision and energy benches on a stand-in comparator
+
+set stub_file [file join $tests_dir cases stub_comparator.spice]
+set bench_dir [scratch benches]
+lassign [ilmat_cli benches comparator -out $bench_dir] status output
+if {$status} {
+    error "ilmat benches failed: $output"
+}
+
+set stub_defaults {
+    stub_trip 0 stub_sense 1
+    stub_rp_rise 50k stub_rp_fall 50k stub_rn_rise 50k stub_rn_fall 50k
+    stub_r_supply 1e12 stub_r_clock 1e12
+}
+
+# Run one bench on the stand-in at 1.2 V; returns the printed figures as a dict
+proc run_bench {bench name settings} {
+    global stub_file bench_dir stub_defaults
+    set dir [scratch bench_$name]
+    set deck "* $bench bench on the stand-in comparator\n.param vdd=1.2 vcm=0.7\n"
+    dict for {key value} [dict merge $stub_defaults $settings] {
+        append deck ".param $key=$value\n"
+    }
+    append deck [ilmat::read_file $stub_file]
+    append deck [ilmat::read_file [file join $bench_dir benches $bench.sp]]
+    set path [file join $dir run.sp]
+    ilmat::write_file $path $deck
+    catch {exec ngspice -b $path 2>@1} log
+    ilmat::write_file [file join $dir run.out] $log
+    set figures [dict create]
+    foreach {-> key value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $log] {
+        dict set figures $key $value
+    }
+    dict set figures errors [regexp -all -line {^Error|failed!|Timestep too small} $log]
+    return $figures
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# R C ln 2 for 10 fF
+proc crossing_ns {resistance} {
+    expr {$resistance * 10e-15 * log(2) * 1e9}
+}
+
+test "decision time, outp rising slowest" {
+    set figures [run_bench decision outp_rise {stub_rp_rise 100k}]
+    check {[dict get $figures errors] == 0} "ngspice errors"
+    set expected [crossing_ns 100e3]
+    check {[near [dict get $figures time_ns] $expected 0.02]} "time_ns [dict get $figures time_ns], hand $expected"
+}
+
+test "decision time, outn rising slowest" {
+    set figures [run_bench decision outn_rise {stub_rn_rise 120k}]
+    check {[dict get $figures errors] == 0} "ngspice errors"
+    set expected [crossing_ns 120e3]
+    check {[near [dict get $figures time_ns] $expected 0.02]} "time_ns [dict get $figures time_ns], hand $expected"
+}
+
+test "decision time, falling edge slowest" {
+    set figures [run_bench decision outp_fall {stub_rp_fall 80k stub_rn_fall 70k}]
+    set expected [crossing_ns 80e3]
+    check {[near [dict get $figures time_ns] $expected 0.02]} "time_ns [dict get $figures time_ns], hand $expected"
+}
+
+test "trip point away from zero" {
+    set figures [run_bench decision trip {stub_trip 3.1e-3}]
+    check {[near [dict get $figures trip_mv] 3.1 0.01]} "trip_mv [dict get $figures trip_mv]"
+    check {[near [dict get $figures time_ns] [crossing_ns 50e3] 0.02]} "time_ns [dict get $figures time_ns]"
+}
+
+test "trip point below zero" {
+    set figures [run_bench decision trip_low {stub_trip -7.3e-3}]
+    check {[near [dict get $figures trip_mv] -7.3 0.01]} "trip_mv [dict get $figures trip_mv]"
+}
+
+test "inverted outputs give no figure that passes" {
+    set figures [run_bench decision inverted {stub_sense 0}]
+    check {![dict exists $figures time_ns]} "a time was printed"
+}
+
+test "energy from vdd and from the clock source" {
+    set figures [run_bench energy power {stub_r_supply 100k stub_r_clock 400k}]
+    check {[dict get $figures errors] == 0} "ngspice errors"
+    set supply [expr {1.2 * 1.2 / 100e3 * 10e-9 * 1e15}]
+    set clock [expr {1.2 * 1.2 / 400e3 * (4.95e-9 + 2 * 50e-12 / 3) * 1e15}]
+    check {[near [dict get $figures supply_fj] $supply 0.01]} "supply_fj [dict get $figures supply_fj], hand $supply"
+    check {[near [dict get $figures clock_fj] $clock 0.01]} "clock_fj [dict get $figures clock_fj], hand $clock"
+    check {[near [dict get $figures per_decision_fj] [expr {$supply + $clock}] 0.01]} "per_decision_fj"
+}
+
+test "energy with inverted outputs gives no figure that passes" {
+    set figures [run_bench energy inverted {stub_sense 0}]
+    check {![dict exists $figures per_decision_fj]} "an energy was printed"
+}
+
+test "outputs that never move give no figure" {
+    set figures [run_bench decision stuck {stub_rp_rise 1e15 stub_rp_fall 1e15 stub_rn_rise 1e15 stub_rn_fall 1e15}]
+    check {![dict exists $figures time_ns]} "a time was printed"
+}
+
+test "unfilled template placeholder" {
+    set dir [scratch template]
+    set status [catch {ilmat::benches::fill "tran @STEP@ @UNKNOWN@" {STEP 1}} message]
+    check {$status == 1 && [string match "*@UNKNOWN@*" $message]} $message
+}
+
+test "decision time split into parts" {
+    set figures [run_bench decision parts {stub_rp_rise 150k}]
+    set buffer [crossing_ns 30e3]
+    set core [crossing_ns 40e3]
+    set latch [expr {[crossing_ns 150e3] - $buffer - $core}]
+    check {[near [dict get $figures buffer_ns] $buffer 0.05]} "buffer_ns [dict get $figures buffer_ns], hand $buffer"
+    check {[near [dict get $figures core_ns] $core 0.05]} "core_ns [dict get $figures core_ns], hand $core"
+    check {[near [dict get $figures latch_ns] $latch 0.05]} "latch_ns [dict get $figures latch_ns], hand $latch"
+}

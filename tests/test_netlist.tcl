@@ -1,0 +1,119 @@
+# Netlist writer and sizing reader
+
+set case_file [file join $tests_dir cases sizing_small.tcl]
+set case_text [ilmat::read_file $case_file]
+
+# Write a variant of the small case and return its path
+proc variant {name old new} {
+    global case_text
+    set dir [scratch $name]
+    set text [string map [list $old $new] $case_text]
+    if {$text eq $case_text} {
+        error "variant $name changed nothing"
+    }
+    set path [file join $dir sizing.tcl]
+    ilmat::write_file $path $text
+    return $path
+}
+
+# Expect a one-line refusal naming the file and the problem, with no netlist written
+proc refused {path pattern} {
+    set out [file join [file dirname $path] out]
+    lassign [ilmat_cli netlist comparator -sizing $path -out $out] status output
+    check {$status != 0} "accepted: $output"
+    check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
+    check {[string match "*[file tail $path]*" $output]} "does not name the file: $output"
+    check {[string match $pattern $output]} "unexpected message: $output"
+    check {![file exists $out]} "left output in $out"
+}
+
+test "small case netlist" {
+    set out [scratch netlist_small]
+    lassign [ilmat_cli netlist comparator -sizing $case_file -out $out] status output
+    check {$status == 0} $output
+    set text [ilmat::read_file [file join $out netlist comparator.spice]]
+
+    check {[string match "\**" $text]} "no title line"
+    check {[regexp -line {^\.subckt comparator vdd vss clk inp inn outp outn$} $text]} "top port order"
+    check {![regexp -nocase {\ym\s*=} $text]} "m= in the netlist"
+
+    set sizing [ilmat::sizing::load $case_file]
+    dict for {name size} [dict get $sizing devices] {
+        set lines [regexp -all -inline -line "^X$name .*$" $text]
+        check {[llength $lines] == 1} "device $name appears [llength $lines] times"
+        set line [lindex $lines 0]
+        regexp {L=(\S+)} $line -> l
+        regexp {W=(\S+)} $line -> w
+        regexp {nf=(\S+)} $line -> nf
+        check {abs($l - [dict get $size l]) < 1e-9} "$name: L $l"
+        check {abs($w - [dict get $size w]) < 1e-9} "$name: W $w"
+        check {$nf == [dict get $size nf]} "$name: nf $nf"
+        check {[lindex $line 5] eq [dict get $size type]} "$name: model [lindex $line 5]"
+    }
+
+    check {[regexp -line {^Xin_p di_p inp tail vss } $text]} "in_p connections"
+    check {[regexp -line {^Xxn_n x_n x_p di_n vss } $text]} "xn_n connections"
+    check {[regexp -line {^Xgin_p m_p sb_p vss vss } $text]} "output latch input on the ground side"
+}
+
+test "multi-finger junctions" {
+    lassign [ilmat::netlist::junctions 3.0 3] ad as pd ps
+    check {abs($ad - 2 * 1.0 * 0.29) < 1e-9} "ad $ad"
+    check {abs($ps - 2 * 2 * (1.0 + 0.29)) < 1e-9} "ps $ps"
+    lassign [ilmat::netlist::junctions 2.0 2] ad as pd ps
+    check {abs($ad - 0.29) < 1e-9 && abs($as - 2 * 0.29) < 1e-9} "ad $ad as $as"
+}
+
+test "missing sizing file" {
+    refused [file join [scratch missing] sizing.tcl] "*no such file*"
+}
+
+test "garbled sizing file" {
+    refused [variant garbled "device tail " "device tail \{"] "*line*"
+}
+
+test "non-numeric width" {
+    refused [variant non_numeric "w 3.0  l 0.36" "w 3.0u l 0.36"] "*tail*not a positive number*"
+}
+
+test "length just below 0.35 um" {
+    refused [variant short_l "w 2.2  l 0.37" "w 2.2  l 0.345"] "*in_p*below the 0.35 um*"
+}
+
+test "length of exactly 0.35 um" {
+    set path [variant exact_l "w 2.2  l 0.37" "w 2.2  l 0.35"]
+    lassign [ilmat_cli netlist comparator -sizing $path -out [file join [file dirname $path] out]] status output
+    check {$status == 0} $output
+}
+
+test "finger just below 0.42 um" {
+    refused [variant narrow "w 3.0  l 0.36 nf 3" "w 1.245 l 0.36 nf 3"] "*tail*finger width 0.415*"
+}
+
+test "device of kit nokit" {
+    refused [variant nokit_device "xn_p  sky130_fd_pr__nfet_01v8_lvt" "xn_p  nokit_fd_pr__nfet_01v8_lvt"] "*nokit_fd_pr__nfet_01v8_lvt is not a device*"
+}
+
+test "kit nokit" {
+    refused [variant nokit_kit "kit sky130A" "kit nokit"] "*kit nokit is not installed*"
+}
+
+test "m= as a size" {
+    refused [variant multiplier "w 0.5  l 0.35 nf 1" "w 0.5  l 0.35 nf 1 m 2"] "*unknown size 'm'*"
+}
+
+test "device left out" {
+    refused [variant left_out "device rx_n " "# device rx_n "] "*no size for device rx_n*"
+}
+
+test "device not in the schematic" {
+    refused [variant extra "device gfp_n " "device spare sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35\ndevice gfp_n "] "*spare is sized but not in*"
+}
+
+test "commands outside the format" {
+    refused [variant command "vdd 1.2" "vdd 1.2\nfile delete sizing.tcl"] "*line 5: invalid command name*"
+}
+
+test "wrong design" {
+    refused [variant design "design comparator" "design rival"] "*sizes design rival*"
+}

@@ -1,0 +1,115 @@
+# Ilmat
+
+Ilmat sizes, draws and verifies latched comparators on SKY130 at 1.2 V. Every
+transistor is `sky130_fd_pr__nfet_01v8_lvt` or `sky130_fd_pr__pfet_01v8_lvt`
+with a length of 0.35 um or more. The comparator core is sized small and fast,
+and its random offset is to be removed at start-up by a binary trim DAC set by
+a digital search, after the dissertation *Development of Robust Analog and
+Mixed-Signal Circuits in the Presence of Process-Voltage-Temperature
+Variations* (Sections IV.2 and VI.2).
+
+The first block is `comparator`: a clock buffer, a StrongARM latch and a NAND
+set-reset output latch. The trim DAC, the trim search and power-down come
+later. The specification is `signoff/comparator.limits.toml`.
+
+## Getting started
+
+On a fresh machine, two commands do all the set-up and the work:
+
+```
+make          # build netlist, benches and layout, then run the whole sign-off
+make test     # run the project's own tests
+```
+
+Both first run `make setup`, which installs the Debian packages that Ilmat
+uses (`tcl`, `tcllib`, `make`, `patch`) where they are missing and stops with
+a message if a tool is not on `PATH`.
+
+Ilmat needs these tools:
+
+| Tool | Used for |
+|---|---|
+| Tcl 8.6 with tcllib | Ilmat itself and its tests |
+| ngspice | benches and the tests of the bench measurements |
+| Magic with the SKY130A PDK (`PDK_ROOT`) | layout, through the PDK's device generators |
+| netgen, KLayout | LVS and DRC inside `signoff` |
+| `signoff` | the project's sign-off |
+
+`signoff` is the sign-off of this project. A design is signed off only when the
+last line of `signoff run signoff/comparator.toml` is `SIGNOFF PASS`. A last
+line of `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending` and nothing else failed. That is not a sign-off.
+
+## Flow
+
+Every step reads files and writes files, so you can rerun any step alone.
+
+| Step | Command | Reads | Writes |
+|---|---|---|---|
+| netlist | `bin/ilmat netlist comparator` | `designs/comparator/sizing.tcl` | `build/comparator/netlist/comparator.spice` |
+| benches | `bin/ilmat benches comparator` | the sizing, `templates/benches/` | `build/comparator/benches/*.sp` |
+| layout | `bin/ilmat layout comparator` | the sizing, `templates/layout/` | `build/comparator/gds/comparator.gds` |
+| sign-off | `signoff run signoff/comparator.toml` | all of the above | `build/signoff/comparator/report.json` |
+
+The make targets `netlist`, `benches`, `layout` and `signoff` run the same
+steps. `make` runs them all. Each `ilmat` command takes `-sizing FILE` and
+`-out DIR` to work on another sizing file or into another folder. Bad input
+gives a one-line error that names the file and the problem, a non-zero exit
+status and no output file.
+
+While you work on a circuit, two faster commands help:
+
+```
+signoff sim signoff/comparator.toml decision --schematic --corner ss_cold
+signoff extract signoff/comparator.toml comparator
+```
+
+## Sizing file
+
+`designs/comparator/sizing.tcl` holds one line for each transistor:
+
+```
+device in_p sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.35 nf 2
+```
+
+`w` is the total width of all `nf` fingers in um. The file also names the
+design, the PDK and the nominal supply. It is read in a safe Tcl interpreter,
+so it can contain comments but no other commands. Ilmat refuses a length below
+0.35 um, a finger narrower than 0.42 um, a size off the 5 nm grid and a device
+or PDK that it does not place. The current sizes are a hand-chosen starting
+point. The sizing step, which will write the same file from characterisation
+tables, is not built yet.
+
+## Benches
+
+The benches are plain ngspice decks that `signoff` runs at each corner, after
+extraction. `signoff` supplies the models, the temperature, `vdd` and the
+common mode `vcm`.
+
+| Bench | Prints | Method |
+|---|---|---|
+| `decision` | `time_ns`, with its parts `buffer_ns`, `core_ns`, `latch_ns` | finds the trip point by bisection in the same run, then applies 1 mV beyond it with alternating sign, 10 fF on each output; time from `clk` rising through `vdd`/2 until both outputs have crossed `vdd`/2, worst of four cycles |
+| `energy` | `per_decision_fj`, with `supply_fj` and `clock_fj` | the same input at 100 MHz, energy from `vdd` and from the clock source over 10 cycles after 2 warm-up cycles |
+
+A bench that sees a decision against its input or a missing crossing prints
+no figure, so the row fails.
+
+## Tests
+
+`make test` runs the tests in `tests/` and ends with a line `N passed, N
+failed`. It then prints `tests/misses`, the listed cases that fail and are
+known. The bench tests run the generated benches on a stand-in comparator
+(`tests/cases/stub_comparator.spice`) whose delays and power are known by hand
+calculation.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `bin/ilmat` | command-line front end |
+| `lib/ilmat/` | the Tcl package |
+| `templates/` | bench templates and Magic layout scripts |
+| `designs/comparator/` | the sizing |
+| `signoff/` | sign-off configuration, the locked limits and pending list |
+| `tests/` | tests, their own inputs in `tests/cases/` |
+| `doc/` | reports and the design review table |

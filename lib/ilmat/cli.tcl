@@ -3,7 +3,7 @@
 namespace eval ilmat {}
 
 proc ilmat::usage {} {
-    return "usage: ilmat netlist|benches|layout DESIGN \[-sizing FILE\] \[-out DIR\]"
+    return "usage: ilmat netlist|benches|layout|parts DESIGN \[-sizing FILE\] \[-out DIR\]"
 }
 
 # Parse "STEP DESIGN ?-sizing FILE? ?-out DIR?" into a dict
@@ -45,6 +45,10 @@ proc ilmat::run {argv} {
         }
         layout {
             set path [layout::write $design $sizing [file join $out gds]]
+        }
+        parts {
+            parts::run $design $sizing
+            return
         }
         default {
             error "ilmat: unknown step '$step'; [usage]"

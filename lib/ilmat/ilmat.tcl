@@ -6,6 +6,6 @@ namespace eval ilmat {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {util sizing topology netlist benches layout cli} {
+foreach part {util sizing topology netlist benches layout parts cli} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -1,0 +1,75 @@
+* comparator energy per decision, split by the part that draws it
+.include @HEADER@
+.include @NETLIST@
+Xdut vdd vss clk inp inn outp outn vdd_buffer vdd_core vdd_latch comparator
+Vdd vdd 0 {vdd}
+Vbuffer vdd_buffer 0 {vdd}
+Vcore vdd_core 0 {vdd}
+Vlatch vdd_latch 0 {vdd}
+Vss vss 0 0
+Vclk clk 0 pulse(0 {vdd} @CLOCK_DELAY@ @EDGE@ @EDGE@ @CLOCK_HIGH@ @PERIOD@)
+Vcm cm 0 {vcm}
+Vdp inp cm dc 0 pulse(0 0 @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@)
+Vdn inn cm dc 0 pulse(0 0 @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@)
+Cp outp 0 @LOAD@
+Cn outn 0 @LOAD@
+.csparam supply={vdd}
+.control
+set num_threads=1
+let half = supply / 2
+
+@TRIP_SEARCH@
+
+tran @STEP@ @RUN_STOP@ 0 @MAX_STEP@
+
+* integrate each source over the counted cycles
+let from = @CLOCK_DELAY@ + (@FIRST_CYCLE@ - 1) * @PERIOD@ - 0.35 * @PERIOD@
+let to = from + @CYCLES@ * @PERIOD@
+let p_wiring = -v(vdd) * i(vdd)
+let p_buffer = -v(vdd_buffer) * i(vbuffer)
+let p_core = -v(vdd_core) * i(vcore)
+let p_latch = -v(vdd_latch) * i(vlatch)
+let p_clock = -v(clk) * i(vclk)
+meas tran e_wiring integ p_wiring from=$&from to=$&to
+meas tran e_buffer integ p_buffer from=$&from to=$&to
+meas tran e_core integ p_core from=$&from to=$&to
+meas tran e_latch integ p_latch from=$&from to=$&to
+meas tran e_clock integ p_clock from=$&from to=$&to
+
+let scale = 1e15 / @CYCLES@
+let buffer_fj = e_buffer * scale
+let core_fj = e_core * scale
+let latch_fj = e_latch * scale
+let clock_fj = e_clock * scale
+let wiring_fj = e_wiring * scale
+let total_fj = buffer_fj + core_fj + latch_fj + clock_fj + wiring_fj
+echo "buffer_fj = $&buffer_fj"
+echo "core_fj = $&core_fj"
+echo "latch_fj = $&latch_fj"
+echo "clock_fj = $&clock_fj"
+echo "wiring_fj = $&wiring_fj"
+echo "total_fj = $&total_fj"
+
+* hold the clock high, then low, long enough for every current to settle
+alter @vclk[pulse] = [ 0 $&supply @CLOCK_DELAY@ @EDGE@ @EDGE@ @LEAKAGE_HOLD@ 1 ]
+alter @vdp[pulse] = [ $&up_pos $&up_pos @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
+alter @vdn[pulse] = [ $&down_pos $&down_pos @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
+tran @STEP@ @LEAKAGE_STOP@ 0 @MAX_STEP@
+meas tran i_buffer_high find i(vbuffer) at=@HIGH_END@
+meas tran i_buffer_low find i(vbuffer) at=@LOW_END@
+meas tran i_core_high find i(vcore) at=@HIGH_END@
+meas tran i_core_low find i(vcore) at=@LOW_END@
+meas tran i_latch_high find i(vlatch) at=@HIGH_END@
+meas tran i_latch_low find i(vlatch) at=@LOW_END@
+
+let leak = -supply * @PERIOD@ / 2 * 1e15
+let buffer_leakage_fj = (i_buffer_high + i_buffer_low) * leak
+let core_leakage_fj = (i_core_high + i_core_low) * leak
+let latch_leakage_fj = (i_latch_high + i_latch_low) * leak
+let leakage_fj = buffer_leakage_fj + core_leakage_fj + latch_leakage_fj
+echo "buffer_leakage_fj = $&buffer_leakage_fj"
+echo "core_leakage_fj = $&core_leakage_fj"
+echo "latch_leakage_fj = $&latch_leakage_fj"
+echo "leakage_fj = $&leakage_fj"
+.endc
+.end

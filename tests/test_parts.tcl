@@ -1,0 +1,73 @@
+# Supply split of the energy bench by part
+
+set flat [ilmat::read_file [file join $tests_dir cases parts_flat.spice]]
+
+test "flat netlist: each vdd device moves to its part" {
+    set text [ilmat::parts::split_supply $flat]
+    check {[regexp -line {^\.subckt comparator .* vdd_buffer vdd_core vdd_latch$} $text]} "ports"
+    check {[regexp -line {^X0 xbuffer_clkb clk vdd_buffer vdd_buffer } $text]} "buffer device"
+    check {[regexp -line {^X1 vdd_core clki xcore_di_p vdd_core } $text]} "reset device, gate on clki"
+    check {[regexp -line {^X2 x_n x_p vdd_core vdd_core } $text]} "latch pMOS"
+    check {[regexp -line {^X3 outp xlatch_sb_p vdd_latch vdd_latch } $text]} "output latch device"
+    check {[regexp -line {^X4 xcore_di_p inp xcore_tail vss .* l=0.35$} $text]} "continued line joined"
+    check {[regexp -line {^X5 vdd vdd vdd vdd } $text]} "device with both sides on vdd stays"
+    check {[regexp -line {^C0 x_p vdd 1f$} $text]} "capacitor stays on vdd"
+}
+
+test "schematic netlist: each part instance gets its own supply" {
+    set out [scratch parts_schematic]
+    lassign [ilmat_cli netlist comparator -sizing [file join $tests_dir cases sizing_small.tcl] -out $out] status output
+    check {$status == 0} $output
+    set text [ilmat::parts::split_supply [ilmat::read_file [file join $out netlist comparator.spice]]]
+    check {[regexp -line {^xbuffer vdd_buffer vss clk clki comparator_clock_buffer$} $text]} "buffer"
+    check {[regexp -line {^xcore vdd_core vss } $text]} "core"
+    check {[regexp -line {^xlatch vdd_latch vss } $text]} "latch"
+}
+
+test "net of no part is refused" {
+    set text [string map {xlatch_sb_p spare_net outp spare_out} $flat]
+    set status [catch {ilmat::parts::split_supply $text} message]
+    check {$status == 1 && [string match "*X3*spare_out*no part*" $message]} $message
+}
+
+test "missing comparator subcircuit is refused" {
+    set status [catch {ilmat::parts::split_supply "* empty\n.subckt other a b\n.ends\n"} message]
+    check {$status == 1 && [string match "*no complete subcircuit comparator*" $message]} $message
+}
+
+test "parts bench outside signoff is refused" {
+    lassign [ilmat_cli parts comparator] status output
+    check {$status != 0 && [string match "*SIGNOFF_NETLIST is not set*" $output]} $output
+}
+
+test "parts add up to the energy bench on the schematic" {
+    set dir [scratch parts_total]
+    lassign [ilmat_cli netlist comparator -out $dir] status output
+    check {$status == 0} $output
+    lassign [ilmat_cli benches comparator -out $dir] status output
+    check {$status == 0} $output
+    set header [file join $dir header.spice]
+    ilmat::write_file $header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2 vcm=0.7\n"
+
+    # Energy bench with the same header and netlist
+    set deck "* energy bench on the schematic\n.include $header\n.include [file join $dir netlist comparator.spice]\n"
+    append deck [ilmat::read_file [file join $dir benches energy.sp]]
+    ilmat::write_file [file join $dir energy.sp] $deck
+    catch {exec ngspice -b [file join $dir energy.sp] 2>@1} log
+    check {[regexp -line {^per_decision_fj = (\S+)$} $log -> bench]} "energy bench printed no figure"
+
+    # Parts bench as signoff would run it
+    set saved [array get ::env]
+    set ::env(SIGNOFF_NETLIST) [file join $dir netlist comparator.spice]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_DIR) $dir
+    set status [catch {exec tclsh [file join $root bin ilmat] parts comparator 2>@1} parts]
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        unset ::env($name)
+    }
+    check {$status == 0} $parts
+    check {[regexp -line {^total_fj = (\S+)$} $parts -> total]} "parts printed no total"
+    check {abs($total - $bench) < 0.02 * $bench} "parts $total fJ, energy bench $bench fJ"
+    regexp -line {^leakage_fj = (\S+)$} $parts -> leakage
+    check {$leakage > 0 && $leakage < $total} "leakage $leakage fJ"
+}

@@ -38,14 +38,31 @@ set devices {
     gfp_n {outn outp vdd}
 }
 
-# Stack rows from the bottom, each as its well, gate side, device on the axis
-# and left half from the axis out (the right half is its mirror image)
+# Stack rows from the bottom, each as its well, gate side, member on the axis
+# and left half from the axis out (the right half is its mirror image). The
+# latch core takes the three lowest rows, with taps on the axis so that the
+# twins stand close together, and the clock inverters sit on the axis above.
 set floorplan {
-    {n down tail  {in_p tap}}
-    {n up   ck2_n {xn_p s1n_p tap}}
-    {p up   ck2_p {xp_p rx_p rd_p s1p_p tap}}
-    {p down ck1_p {s2p_p gip_p gfp_p tap}}
-    {n down ck1_n {s2n_p gin_p gfn_p tap}}
+{n down tail  {in_p tap}}
+    {n down tap   {xn_p s1n_p tap}}
+    {p up   tap   {xp_p rx_p rd_p s1p_p tap}}
+    {p up   ck2_p {s2p_p gip_p gfp_p tap}}
+    {n down ck2_n {s2n_p gin_p gfn_p tap}}
+    {n up   ck1_n {tap}}
+    {p up   ck1_p {tap}}
+}
+
+# Give these devices their drains on the odd contacts, which for an even
+# finger count means fewer drain contacts than source contacts. A single
+# finger on the axis stands turned, and there the swap points its drain at
+# the gate channel.
+set swap_drains {in_p rx_p ck2_n}
+
+# Group nets so that the router keeps a supply track between the latch core
+# and the output latch where they share a channel
+set zones {
+    core  {x_p x_n di_p di_n clki tail inp inn}
+    latch {s_p s_n sb_p sb_n m_p m_n outp outn}
 }
 
 set ports {vdd vss clk inp inn outp outn}
@@ -71,7 +88,7 @@ snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
     tap_nets {n vss p vdd} mirror {inp inn inn inp outp outn outn outp} \
-    fast {x_p x_n di_p di_n clki}]
+    fast {x_p x_n di_p di_n clki} swap_drains $swap_drains zones $zones]
 if {[catch {rows::build comparator $spec} message]} {
     layout_error $message
 }

@@ -1,26 +1,38 @@
 # Row placement and channel routing
 
 namespace eval rows {
-    # Lengths are in Magic's internal units of 5 nm, not in lambda
-    variable track_width 56
+    # Lengths are in Magic's internal units of 5 nm, not in lambda.
+    # Tracks and stubs are drawn narrower than the via pads, which are
+    # widened along the wire, to keep the side coupling between wires low.
+    variable track_width 40
     variable track_pitch 84
     variable track_end 40
     variable track_gap 28
-    variable stub_width 64
+    variable stub_width 46
     variable stub_conflict 92
     variable stub_overlap 20
     variable tap_overlap 40
     variable via1_size 52
+    variable via1_surround 6
     variable via2_size 56
+    variable via2_surround 9
+    variable via3_size 64
+    variable bridge_width 66
     variable column_width 66
     variable column_pitch 130
     variable column_min_length 146
     variable edge_clear 28
+    variable fast_space 28
     variable element_gap 60
     variable row_gap 60
     variable well_gap 80
     variable tap_half 29
     variable tap_min_height 84
+
+    # Twins that cross swap tracks on the axis, where one of them steps and
+    # the other bridges. A wide gap to the tracks beside a crossing keeps
+    # that unequal stretch from coupling to its neighbours.
+    variable crossing_space 196
 
     # Taps stand within 10 um of every device in their row, which leaves
     # room under the 15 um latch-up limit for tall devices
@@ -34,9 +46,12 @@ namespace eval rows {
     variable pins {}
     variable columns {}
     variable taken {}
+    variable reserved {}
     variable reach 0
     variable splits {}
     variable channels {}
+    variable turns {}
+    variable pads {}
 }
 
 proc rows::error_out {message} {
@@ -79,11 +94,17 @@ proc rows::extent {rects} {
 }
 
 # Draw one transistor with the kit's generator and measure it
-proc rows::device_cell {model w l nf gates} {
+proc rows::device_cell {model w l nf gates {turned 0}} {
     variable cells
     variable prefix
     set finger [format %.3f [expr {double($w) / $nf}]]
     set top [expr {$gates eq "up"}]
+    set bottom [expr {!$top}]
+    if {$turned} {
+        set gates turned_$gates
+        set top 1
+        set bottom 1
+    }
 
     # Name the cell here, because the generator's own short hash of the
     # parameters can give two different devices the same name
@@ -94,7 +115,7 @@ proc rows::device_cell {model w l nf gates} {
         return [dict get $cells $name]
     }
     set parameters [magic::gencell_defaults $model sky130 \
-        [dict create w $finger l $l nf $nf m 1 guard 0 topc $top botc [expr {!$top}]]]
+        [dict create w $finger l $l nf $nf m 1 guard 0 topc $top botc $bottom]]
     load $name
     sky130::${model}_draw $parameters
     property library sky130
@@ -108,6 +129,7 @@ proc rows::device_cell {model w l nf gates} {
     set contacts {}
     set gate_x {}
     set gate_y {}
+    set gate_ys {}
     set body {}
     set all {}
     dict for {layer rects} $layers {
@@ -127,6 +149,7 @@ proc rows::device_cell {model w l nf gates} {
                 foreach rect $rects {
                     lassign $rect x0 y0 x1 y1
                     lappend gate_x [expr {($x0 + $x1) / 2}]
+                    lappend gate_ys [expr {($y0 + $y1) / 2}]
                     set gate_y [expr {($y0 + $y1) / 2}]
                 }
             }
@@ -143,9 +166,27 @@ proc rows::device_cell {model w l nf gates} {
         error_out "the generator drew $model w $finger l $l nf $nf with [llength $contacts] diffusion contacts and [llength $gate_x] gate contacts"
     }
     lassign [extent $body] bx0 by0 bx1 by1
-    set geometry [dict create cell $name \
+    set geometry [dict create cell $name turned 0 \
         sd $contacts gates $gate_x gate_y $gate_y \
         body [list $bx0 $by0 $bx1 $by1] bbox [extent $all] finger $finger]
+
+    # A turned device stands a quarter turn round, with its gate contacts
+    # left and right and its diffusion contacts above and below. Its drain
+    # faces the source and drain channel unless the device is swapped.
+    if {$turned} {
+        lassign [extent $all] ax0 ay0 ax1 ay1
+        if {$gates eq "turned_down"} {
+            set geometry [dict create cell $name turned 90 \
+                sd [lmap x $contacts {expr {-$x}}] gates [lsort -unique -integer $gate_ys] \
+                body [list $by0 [expr {-$bx1}] $by1 [expr {-$bx0}]] \
+                bbox [list $ay0 [expr {-$ax1}] $ay1 [expr {-$ax0}]] finger $finger]
+        } else {
+            set geometry [dict create cell $name turned 270 \
+                sd $contacts gates [lsort -unique -integer [lmap y $gate_ys {expr {-$y}}]] \
+                body [list [expr {-$by1}] $bx0 [expr {-$by0}] $bx1] \
+                bbox [list [expr {-$ay1}] $ax0 [expr {-$ay0}] $ax1] finger $finger]
+        }
+    }
     dict set cells $name $geometry
     return $geometry
 }
@@ -200,8 +241,15 @@ proc rows::row_members {index kind gates center left} {
         if {![string match "*_${kind}fet_*" $model]} {
             error_out "device $name ($model) stands in a row of ${kind}MOS devices"
         }
-        set geometry [device_cell $model [dict get $size w] [dict get $size l] [dict get $size nf] $gates]
+        # Turn a single finger on the axis, so that its contacts lie
+        # symmetric about the axis
+        set turned [expr {$side eq "c" && [dict get $size nf] == 1}]
+        set geometry [device_cell $model [dict get $size w] [dict get $size l] [dict get $size nf] $gates $turned]
         lassign [dict get $geometry body] bx0 by0 bx1 by1
+        if {$turned} {
+            set bx0 [lindex [dict get $geometry bbox] 0]
+            set bx1 [lindex [dict get $geometry bbox] 2]
+        }
         lappend members [dict create kind device name $name side $side position $position \
             half [expr {max(-$bx0, $bx1)}] finger [expr {$by1 - $by0}] \
             geometry $geometry nf [dict get $size nf] nets [dict get $table $name]]
@@ -334,8 +382,17 @@ proc rows::collect_pins {} {
             }
             set geometry [dict get $member geometry]
             lassign [dict get $member nets] drain gate source
+            set swapped [dict get $design swap_drains]
+            set name [dict get $member name]
+            if {$name in $swapped || [mirror_name $name] in $swapped} {
+                lassign [list $source $drain] drain source
+            }
             if {[dict get $member side] eq "r" && [dict get $member nf] % 2} {
                 lassign [list $source $drain] drain source
+            }
+            if {[dict get $geometry turned]} {
+                lappend pins {*}[turned_pins $member $index $gates $sd_channel $gate_channel $drain $gate $source]
+                continue
             }
             set k 0
             foreach cx [dict get $geometry sd] {
@@ -355,9 +412,31 @@ proc rows::collect_pins {} {
     }
 }
 
+# List the pins of a turned device: the diffusion contact nearer the row
+# edge goes to the source and drain channel, the other one and both gate
+# contacts go to the gate channel
+proc rows::turned_pins {member index gates sd_channel gate_channel drain gate source} {
+    set geometry [dict get $member geometry]
+    set x [dict get $member x]
+    lassign [dict get $geometry body] bx0 by0 bx1 by1
+    set pins {}
+    foreach cy [dict get $geometry sd] net [list $drain $source] {
+        set depth [expr {$gates eq "up" ? $cy - $by0 : $by1 - $cy}]
+        set near [expr {$depth < ($by1 - $by0) / 2}]
+        lappend pins [dict create net $net x $x channel [expr {$near ? $sd_channel : $gate_channel}] \
+            row $index depth $depth]
+    }
+    set middle [expr {($by1 - $by0) / 2}]
+    foreach gx [dict get $geometry gates] {
+        lappend pins [dict create net $gate x [expr {$x + $gx}] channel $gate_channel row $index depth $middle]
+    }
+    return $pins
+}
+
 # Find free column slots for a net near x, mirrored for twins
 proc rows::find_slots {net span preferred} {
     variable taken
+    variable reserved
     variable column_pitch
     variable reach
     variable design
@@ -392,11 +471,15 @@ proc rows::find_slots {net span preferred} {
     foreach slots $candidates {
         set free 1
         foreach k $slots {
-            if {[dict exists $taken $k]} {
-                foreach other [dict get $taken $k] {
-                    if {[lindex $other 0] <= [lindex $span 1] && [lindex $span 0] <= [lindex $other 1]} {
-                        set free 0
-                    }
+            set others {}
+            foreach source [list $taken $reserved] {
+                if {[dict exists $source $k]} {
+                    lappend others {*}[dict get $source $k]
+                }
+            }
+            foreach other $others {
+                if {[lindex $other 0] <= [lindex $span 1] && [lindex $span 0] <= [lindex $other 1]} {
+                    set free 0
                 }
             }
         }
@@ -502,147 +585,393 @@ proc rows::mirror_part {part} {
     return [join $pieces /]
 }
 
-proc rows::item_start {segments} {
-    return [tcl::mathfunc::min {*}[lmap segment $segments {lindex $segment 1}]]
+# List the columns of a net that pass a channel
+proc rows::column_xs {net channel} {
+    variable columns
+    set xs {}
+    if {[dict exists $columns $net]} {
+        foreach column [dict get $columns $net] {
+            lassign $column x first last
+            if {$first <= $channel && $channel <= $last} {
+                lappend xs $x
+            }
+        }
+    }
+    return $xs
 }
 
-# Pack the nets of one channel onto tracks, or name the nets that block each other
-proc rows::pack_channel {channel} {
-    variable pins
-    variable columns
-    variable track_end
-    variable track_gap
-    variable stub_conflict
+# Name the zone of a net: core, latch, power or none
+proc rows::zone_of {net} {
+    variable design
+    dict for {zone nets} [dict get $design zones] {
+        if {$net in $nets} {
+            return $zone
+        }
+    }
+    if {$net in [dict values [dict get $design tap_nets]]} {
+        return power
+    }
+    return ""
+}
 
-    # Measure every net part in the channel
-    set spans {}
-    set from_below {}
-    set from_above {}
+# Tell whether a column slot is free in a channel
+proc rows::slot_free {slot channel} {
+    variable taken
+    if {[dict exists $taken $slot]} {
+        foreach other [dict get $taken $slot] {
+            if {[lindex $other 0] <= $channel && $channel <= [lindex $other 1]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Find the nearest pair of metal3 slots that a crossing can use in a channel,
+# preferring slots whose neighbours carry no column there
+proc rows::crossing_slot {channel used} {
+    variable reach
+    set fallback ""
+    for {set k 1} {$k <= $reach + 4} {incr k} {
+        if {$k in $used || ![slot_free $k $channel] || ![slot_free -$k $channel]} {
+            continue
+        }
+        if {$fallback eq ""} {
+            set fallback $k
+        }
+        set quiet 1
+        foreach slot [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$slot in $used || [expr {$slot - 1}] in $used || [expr {$slot + 1}] in $used
+                || ![slot_free $slot $channel] || ![slot_free -$slot $channel]} {
+                set quiet 0
+            }
+        }
+        if {$quiet} {
+            return $k
+        }
+    }
+    if {$fallback eq ""} {
+        error_out "channel $channel: no free metal3 slots for a crossing"
+    }
+    return $fallback
+}
+
+# Tell whether two items run side by side anywhere
+proc rows::items_overlap {first second} {
+    foreach a [dict get $first segments] {
+        foreach b [dict get $second segments] {
+            if {[lindex $a 1] < [lindex $b 2] && [lindex $b 1] < [lindex $a 2]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Add an ordering edge unless it closes a loop
+proc rows::order_below {below_name lower upper} {
+    upvar 1 $below_name below_of
+    if {$lower == $upper} {
+        return 0
+    }
+    set seen [dict create $lower 1]
+    set stack [list $lower]
+    while {[llength $stack]} {
+        set node [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        if {![dict exists $below_of $node]} {
+            continue
+        }
+        foreach next [dict keys [dict get $below_of $node]] {
+            if {$next == $upper} {
+                return 0
+            }
+            if {![dict exists $seen $next]} {
+                dict set seen $next 1
+                lappend stack $next
+            }
+        }
+    }
+    dict set below_of $upper $lower 1
+    return 1
+}
+
+# Gather the pins of a channel as net part, x and side, and the places
+# each part must reach, its columns included
+proc rows::channel_ends {channel} {
+    variable pins
+    set xs_of {}
+    set ends {}
     foreach pin $pins {
         if {[dict get $pin channel] != $channel} {
             continue
         }
         set part [pin_part $pin]
-        set x [dict get $pin x]
-        dict lappend spans $part $x
-        if {[dict get $pin row] < $channel} {
-            lappend from_below [list $part $x]
-        } else {
-            lappend from_above [list $part $x]
-        }
+        dict lappend xs_of $part [dict get $pin x]
+        lappend ends [list $part [dict get $pin x] [expr {[dict get $pin row] < $channel}]]
     }
-    dict for {part xs} $spans {
-        set net [base_net $part]
-        if {[dict exists $columns $net]} {
-            foreach column [dict get $columns $net] {
-                lassign $column x first last
-                if {$first <= $channel && $channel <= $last} {
-                    lappend xs $x
-                }
-            }
-        }
-        dict set spans $part [list [expr {[tcl::mathfunc::min {*}$xs] - $track_end}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $track_end}]]
+    dict for {part xs} $xs_of {
+        dict set xs_of $part [concat $xs [column_xs [base_net $part] $channel]]
     }
+    return [list $xs_of $ends]
+}
 
-    # Share a track between twins that do not overlap
+# Group the parts of a channel: alone on a track, twins sharing a track,
+# or twins that overlap and so swap tracks at the axis
+proc rows::group_items {channel xs_of} {
+    variable track_end
+    variable track_gap
+    variable column_pitch
     set items {}
-    set item_of {}
-    foreach part [lsort [dict keys $spans]] {
-        if {[dict exists $item_of $part]} {
+    set used {}
+    set grouped {}
+    foreach part [lsort [dict keys $xs_of]] {
+        if {[dict exists $grouped $part]} {
             continue
         }
+        dict set grouped $part 1
+        dict set grouped [mirror_part $part] 1
+        set xs [dict get $xs_of $part]
+        set a0 [expr {[tcl::mathfunc::min {*}$xs] - $track_end}]
+        set a1 [expr {[tcl::mathfunc::max {*}$xs] + $track_end}]
         set twin [mirror_part $part]
-        set segments [list [list $part {*}[dict get $spans $part]]]
-        if {$twin ne $part && [dict exists $spans $twin]} {
-            lassign [dict get $spans $part] a0 a1
-            lassign [dict get $spans $twin] b0 b1
-            if {$a1 + $track_gap <= $b0 || $b1 + $track_gap <= $a0} {
-                lappend segments [list $twin $b0 $b1]
-                dict set item_of $twin [llength $items]
+        if {$twin eq $part || ![dict exists $xs_of $twin]} {
+            lappend items [dict create kind single parts [list $part] segments [list [list $part $a0 $a1]]]
+            continue
+        }
+        set twin_xs [dict get $xs_of $twin]
+        set b0 [expr {[tcl::mathfunc::min {*}$twin_xs] - $track_end}]
+        set b1 [expr {[tcl::mathfunc::max {*}$twin_xs] + $track_end}]
+        if {$a1 + $track_gap <= $b0 || $b1 + $track_gap <= $a0} {
+            lappend items [dict create kind pair parts [list $part $twin] \
+                segments [list [list $part $a0 $a1] [list $twin $b0 $b1]]]
+            continue
+        }
+        if {[tcl::mathfunc::min {*}$xs] >= 0 || [tcl::mathfunc::max {*}$xs] <= 0} {
+            error_out "channel $channel: nets $part and $twin meet at the axis without crossing it; give that row a member on the axis"
+        }
+        set slot [crossing_slot $channel $used]
+        lappend used $slot
+        set reach [expr {$slot * $column_pitch + $track_end}]
+        foreach x [concat $xs $twin_xs] {
+            set reach [expr {max($reach, abs($x) + $track_end)}]
+        }
+        lappend items [dict create kind cross parts [list $part $twin] low $part reach $reach \
+            slot $slot segments [list [list "#cross" -$reach $reach]]]
+    }
+    return $items
+}
+
+# Map each net part to the index of its item
+proc rows::item_index {items} {
+    set item_of {}
+    set index 0
+    foreach item $items {
+        foreach part [dict get $item parts] {
+            dict set item_of $part $index
+        }
+        incr index
+    }
+    return $item_of
+}
+
+# List the pairs of stubs that come from opposite rows and stand too close,
+# each as the upper end and the lower end
+proc rows::stub_clashes {ends} {
+    variable stub_conflict
+    set clashes {}
+    foreach upper $ends {
+        lassign $upper part_a xa from_a
+        if {$from_a} {
+            continue
+        }
+        foreach lower $ends {
+            lassign $lower part_b xb from_b
+            if {$from_b && $part_a ne $part_b && abs($xa - $xb) < $stub_conflict} {
+                lappend clashes [list $upper $lower]
             }
         }
-        dict set item_of $part [llength $items]
-        lappend items $segments
     }
+    return $clashes
+}
 
-    # Keep stubs from above clear of stubs from below
+# Choose which twin of each crossing takes the lower track left of the axis,
+# or return the nets whose stubs leave no choice
+proc rows::orient_crossings {items clashes} {
+    set item_of [item_index $items]
+    set stuck {}
+    set index 0
+    foreach item $items {
+        if {[dict get $item kind] eq "cross"} {
+            set low ""
+            foreach candidate [dict get $item parts] {
+                dict set item low $candidate
+                set clash 0
+                foreach pair $clashes {
+                    lassign $pair upper lower
+                    lassign $upper part_a xa
+                    lassign $lower part_b xb
+                    if {[dict get $item_of $part_a] == $index && [dict get $item_of $part_b] == $index
+                        && [item_level $item $part_b $xb] >= [item_level $item $part_a $xa]} {
+                        set clash 1
+                    }
+                }
+                if {!$clash} {
+                    set low $candidate
+                    break
+                }
+            }
+            if {$low eq ""} {
+                lappend stuck {*}[lmap part [dict get $item parts] {base_net $part}]
+            }
+            dict set item low $low
+            lset items $index $item
+        }
+        incr index
+    }
+    return [list $items $stuck]
+}
+
+# Order the items: stubs from above land over stubs from below, and a supply
+# track runs between core nets and output latch nets that run side by side
+proc rows::order_items {channel items ends clashes} {
+    set item_of [item_index $items]
     set below_of {}
-    set sides {}
-    foreach upper $from_above {
-        lassign $upper part_a xa
-        dict set sides [dict get $item_of $part_a] above 1
-        foreach lower $from_below {
-            lassign $lower part_b xb
-            if {$part_a ne $part_b && abs($xa - $xb) < $stub_conflict} {
-                set ia [dict get $item_of $part_a]
-                set ib [dict get $item_of $part_b]
-                if {$ia == $ib} {
-                    error_out "channel $channel: nets $part_a and $part_b cross on one track"
+    foreach pair $clashes {
+        lassign $pair upper lower
+        set item_a [dict get $item_of [lindex $upper 0]]
+        set item_b [dict get $item_of [lindex $lower 0]]
+        if {$item_a != $item_b} {
+            dict set below_of $item_a $item_b 1
+        } elseif {[dict get [lindex $items $item_a] kind] eq "pair"} {
+            error_out "channel $channel: nets [lindex $upper 0] and [lindex $lower 0] cross on one track"
+        }
+    }
+
+    set zone_items {}
+    set index 0
+    foreach item $items {
+        dict lappend zone_items [zone_of [base_net [lindex [dict get $item parts] 0]]] $index
+        incr index
+    }
+    if {![dict exists $zone_items core] || ![dict exists $zone_items latch]} {
+        return $below_of
+    }
+
+    # Try each supply track as the shield, with the core below and above it,
+    # and keep the order that the stubs allow most fully
+    set shields {{}}
+    if {[dict exists $zone_items power]} {
+        set shields [concat [lmap index [dict get $zone_items power] {list $index}] $shields]
+    }
+    set best ""
+    set best_count -1
+    foreach shield $shields {
+        foreach core_below {1 0} {
+            set layers [list [dict get $zone_items core] $shield [dict get $zone_items latch]]
+            if {!$core_below} {
+                set layers [lreverse $layers]
+            }
+            set trial $below_of
+            set count 0
+            foreach {lower_layer upper_layer} [list {*}[lrange $layers 0 1] {*}[lrange $layers 1 2] \
+                    [lindex $layers 0] [lindex $layers 2]] {
+                foreach lower $lower_layer {
+                    foreach upper $upper_layer {
+                        if {[items_overlap [lindex $items $lower] [lindex $items $upper]]} {
+                            incr count [order_below trial $lower $upper]
+                        }
+                    }
                 }
-                dict set below_of $ia $ib 1
+            }
+            if {$count > $best_count} {
+                set best $trial
+                set best_count $count
             }
         }
     }
-    foreach lower $from_below {
-        dict set sides [dict get $item_of [lindex $lower 0]] below 1
-    }
+    return $best
+}
 
-    # Pack from the left edge, each twin next to the other
-    set track_of {}
+# Rate each item 0, 1 or 2 as its stubs and columns come from below, from
+# both sides or from above
+proc rows::item_leans {channel items ends} {
+    variable columns
+    set leans {}
+    foreach item $items {
+        set from_below 0
+        set from_above 0
+        foreach end $ends {
+            lassign $end part x below
+            if {$part in [dict get $item parts]} {
+                incr [expr {$below ? "from_below" : "from_above"}]
+            }
+        }
+        foreach part [dict get $item parts] {
+            if {[dict exists $columns [base_net $part]]} {
+                foreach column [dict get $columns [base_net $part]] {
+                    lassign $column x first last
+                    if {$first < $channel && $channel <= $last} {
+                        incr from_below
+                    }
+                    if {$first <= $channel && $channel < $last} {
+                        incr from_above
+                    }
+                }
+            }
+        }
+        lappend leans [expr {$from_above == 0 ? 0 : $from_below == 0 ? 2 : 1}]
+    }
+    return $leans
+}
+
+# Pack the nets of one channel onto tracks, or name the nets that block each other
+proc rows::pack_channel {channel} {
+    variable track_gap
+
+    lassign [channel_ends $channel] xs_of ends
+    set clashes [stub_clashes $ends]
+    lassign [orient_crossings [group_items $channel $xs_of] $clashes] items stuck
+    if {[llength $stuck]} {
+        return [list stuck [lsort -unique $stuck]]
+    }
+    set below_of [order_items $channel $items $ends $clashes]
+    set leans [item_leans $channel $items $ends]
+
+    # Fill tracks from the bottom, a crossing taking two at once
+    set top_of {}
+    set lower_of {}
     set tracks {}
-    set previous {}
+    set forced {}
     set left [llength $items]
-    while {$left > 0} {
+    while {$left > 0 || [llength $forced]} {
+        set track $forced
+        set forced {}
         set ready {}
-        for {set i 0} {$i < [llength $items]} {incr i} {
-            if {[dict exists $track_of $i]} {
-                continue
-            }
-            set free 1
-            if {[dict exists $below_of $i]} {
-                foreach j [dict keys [dict get $below_of $i]] {
-                    if {![dict exists $track_of $j]} {
-                        set free 0
+        set index 0
+        foreach item $items lean $leans {
+            if {![dict exists $top_of $index]} {
+                set free 1
+                if {[dict exists $below_of $index]} {
+                    foreach need [dict keys [dict get $below_of $index]] {
+                        if {![dict exists $top_of $need] || [dict get $top_of $need] >= [llength $tracks]} {
+                            set free 0
+                        }
                     }
                 }
-            }
-            if {$free} {
-                set part [lindex $items $i 0 0]
-                set start [item_start [lindex $items $i]]
-                set twin_part [mirror_part $part]
-                set twin -1
-                set order 0
-                if {[dict exists $item_of $twin_part]} {
-                    set twin [dict get $item_of $twin_part]
+                if {$free} {
+                    lassign [lindex [dict get $item segments] 0] - x0 x1
+                    lappend ready [list $lean [expr {$x0 - $x1}] $index]
                 }
-
-                # Let overlapping twins take turns at the lower track, channel by channel
-                if {$twin >= 0 && $twin != $i} {
-                    set start [expr {min($start, [item_start [lindex $items $twin]])}]
-                    set order [expr {([string compare $part $twin_part] < 0) ^ ($channel % 2)}]
-                }
-                lappend ready [list [expr {$twin in $previous ? 0 : 1}] $start $order $i]
             }
+            incr index
         }
-        if {[llength $ready] == 0} {
-            set stuck {}
-            dict for {i both} $sides {
-                if {![dict exists $track_of $i] && [dict size $both] == 2} {
-                    foreach segment [lindex $items $i] {
-                        lappend stuck [base_net [lindex $segment 0]]
-                    }
-                }
-            }
-            return [list stuck [lsort -unique $stuck]]
-        }
-        set track {}
-        set placed {}
-        foreach entry [lsort -index 0 -integer [lsort -index 1 -integer [lsort -index 2 -integer $ready]]] {
-            set i [lindex $entry 3]
+        foreach entry [lsort -index 0 -integer [lsort -index 1 -integer $ready]] {
+            set index [lindex $entry 2]
+            set item [lindex $items $index]
             set fits 1
-            foreach segment [lindex $items $i] {
-                lassign $segment part x0 x1
+            foreach segment [dict get $item segments] {
+                lassign $segment - x0 x1
                 foreach other $track {
                     lassign $other - o0 o1
                     if {$x0 < $o1 + $track_gap && $o0 < $x1 + $track_gap} {
@@ -651,29 +980,145 @@ proc rows::pack_channel {channel} {
                 }
             }
             if {$fits} {
-                lappend track {*}[lindex $items $i]
-                lappend placed $i
-                dict set track_of $i [llength $tracks]
+                lappend track {*}[dict get $item segments]
+                dict set top_of $index [llength $tracks]
+                dict set lower_of $index [llength $tracks]
                 incr left -1
+                if {[dict get $item kind] eq "cross"} {
+                    lappend forced {*}[dict get $item segments]
+                    dict set top_of $index [expr {[llength $tracks] + 1}]
+                }
             }
         }
+
+        # Name the nets with stubs on both sides among those left over
+        if {[llength $track] == 0} {
+            set index 0
+            foreach item $items {
+                if {![dict exists $top_of $index]} {
+                    foreach part [dict get $item parts] {
+                        set sides [lmap end [lsearch -all -inline -index 0 -exact $ends $part] {lindex $end 2}]
+                        if {[llength [lsort -unique $sides]] == 2} {
+                            lappend stuck [base_net $part]
+                        }
+                    }
+                }
+                incr index
+            }
+            return [list stuck [lsort -unique $stuck]]
+        }
         lappend tracks $track
-        set previous $placed
     }
-    return [list tracks $tracks]
+
+    # Drop the reservations of crossings, which finish_crossings fills
+    set kept {}
+    foreach track $tracks {
+        set segments {}
+        foreach segment $track {
+            if {[lindex $segment 0] ne "#cross"} {
+                lappend segments $segment
+            }
+        }
+        lappend kept $segments
+    }
+    set crossings {}
+    set index 0
+    foreach item $items {
+        if {[dict get $item kind] eq "cross"} {
+            set low [dict get $item low]
+            set high [mirror_part $low]
+            lappend crossings [dict create low $low high $high lower [dict get $lower_of $index] \
+                slot [dict get $item slot] low_xs [dict get $xs_of $low] high_xs [dict get $xs_of $high]]
+        }
+        incr index
+    }
+    return [list tracks [list $kept $crossings]]
+}
+
+# Tell whether a pin of a part lands on the lower or the upper track of its item
+proc rows::item_level {item part x} {
+    if {[dict get $item kind] ne "cross"} {
+        return 0
+    }
+    set on_low [expr {$part eq [dict get $item low]}]
+    return [expr {$on_low == ($x < 0) ? 0 : 1}]
 }
 
 proc rows::has_column {net channel} {
-    variable columns
-    if {[dict exists $columns $net]} {
-        foreach column [dict get $columns $net] {
-            lassign $column x first last
-            if {$first <= $channel && $channel <= $last} {
-                return 1
+    return [expr {[llength [column_xs $net $channel]] > 0}]
+}
+
+# Lay the twins of each crossing on their tracks, and take turns at the bridge
+proc rows::finish_crossings {channel tracks crossings} {
+    variable track_end
+    variable track_width
+    variable track_gap
+    variable column_pitch
+    variable turns
+    variable taken
+    set half [expr {$track_width / 2}]
+    set done {}
+    foreach crossing $crossings {
+        set low [dict get $crossing low]
+        set high [dict get $crossing high]
+        set lower [dict get $crossing lower]
+        set slot [dict get $crossing slot]
+        set reach [expr {$slot * $column_pitch}]
+
+        # Alternate the bridging net between crossings of the same twins
+        set key [lsort [list [base_net $low] [base_net $high]]]
+        set turn 0
+        if {[dict exists $turns $key]} {
+            set turn [dict get $turns $key]
+        }
+        dict set turns $key [expr {$turn + 1}]
+        set over [expr {([base_net $low] eq [lindex $key [expr {$turn % 2}]]) ? $low : $high}]
+        set under [expr {$over eq $low ? $high : $low}]
+
+        set xs_of [dict create $low [dict get $crossing low_xs] $high [dict get $crossing high_xs]]
+        foreach part [list $low $high] {
+            set left_track [expr {$part eq $low ? $lower : $lower + 1}]
+            set right_track [expr {$part eq $low ? $lower + 1 : $lower}]
+            set left {}
+            set right {}
+            foreach x [dict get $xs_of $part] {
+                if {$x < 0} {
+                    lappend left $x
+                } else {
+                    lappend right $x
+                }
+            }
+            if {$part eq $under} {
+                set pieces [list \
+                    $left_track [expr {[tcl::mathfunc::min {*}$left] - $track_end}] $half \
+                    $right_track -$half [expr {[tcl::mathfunc::max {*}$right] + $track_end}]]
+            } else {
+                lappend left -$reach
+                lappend right $reach
+                set inner_left [expr {[tcl::mathfunc::max {*}$left] + $track_end}]
+                set inner_right [expr {[tcl::mathfunc::min {*}$right] - $track_end}]
+                if {$inner_left > -$half - $track_gap || $inner_right < $half + $track_gap} {
+                    error_out "channel $channel: nets [base_net $low] and [base_net $high] have pins too close to the axis to cross there"
+                }
+                set pieces [list \
+                    $left_track [expr {[tcl::mathfunc::min {*}$left] - $track_end}] $inner_left \
+                    $right_track $inner_right [expr {[tcl::mathfunc::max {*}$right] + $track_end}]]
+                dict set crossing over_tracks [list $left_track $right_track]
+            }
+            foreach {track x0 x1} $pieces {
+                set segments [lindex $tracks $track]
+                lappend segments [list $part $x0 $x1]
+                lset tracks $track $segments
             }
         }
+        dict set crossing over $over
+        dict set crossing under $under
+        dict set crossing x $reach
+        lappend done $crossing
+        dict lappend taken $slot [list $channel $channel]
+        dict lappend taken -$slot [list $channel $channel]
     }
-    return 0
+    return [list $tracks $done]
 }
 
 # Route one channel, splitting nets whose stubs block each other
@@ -684,7 +1129,7 @@ proc rows::route_channel {channel} {
     while 1 {
         lassign [pack_channel $channel] kind result
         if {$kind eq "tracks"} {
-            return $result
+            return [finish_crossings $channel {*}$result]
         }
         set fresh {}
         foreach net $result {
@@ -718,28 +1163,77 @@ proc rows::route_channel {channel} {
     }
 }
 
+# Tell whether two tracks need the wider spacing of a fast net
+proc rows::needs_space {first second} {
+    variable design
+    variable track_gap
+    set fast [dict get $design fast]
+    set power [dict values [dict get $design tap_nets]]
+    foreach pair [list [list $first $second] [list $second $first]] {
+        lassign $pair one other
+        foreach segment $one {
+            lassign $segment part x0 x1
+            if {[base_net $part] ni $fast} {
+                continue
+            }
+            foreach neighbour $other {
+                lassign $neighbour near n0 n1
+                if {[base_net $near] in $power || [base_net $near] eq [base_net $part]} {
+                    continue
+                }
+                if {$x0 < $n1 + $track_gap && $n0 < $x1 + $track_gap} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
 # Stack channels and rows from the bottom up
 proc rows::place_y {} {
+    variable crossing_space
     variable rows
     variable channels
     variable edge_clear
     variable track_pitch
     variable track_width
+    variable fast_space
     variable row_gap
     variable well_gap
 
     set count [llength $rows]
     set channels {}
     for {set channel 0} {$channel <= $count} {incr channel} {
-        lappend channels [dict create tracks [route_channel $channel]]
+        lappend channels [route_channel $channel]
     }
 
     set y 0
     for {set channel 0} {$channel <= $count} {incr channel} {
-        set tracks [dict get [lindex $channels $channel] tracks]
-        set number [llength $tracks]
-        if {$number > 0} {
-            set height [expr {2 * $edge_clear + ($number - 1) * $track_pitch + $track_width}]
+        lassign [lindex $channels $channel] tracks crossings
+        set centers {}
+        set center [expr {$y + $edge_clear + $track_width / 2}]
+        set edges {}
+        foreach crossing $crossings {
+            lappend edges [dict get $crossing lower] [expr {[dict get $crossing lower] + 2}]
+        }
+        set previous ""
+        set index 0
+        foreach track $tracks {
+            if {$index > 0} {
+                incr center $track_pitch
+                if {$index in $edges} {
+                    incr center $crossing_space
+                } elseif {[needs_space $previous $track]} {
+                    incr center $fast_space
+                }
+            }
+            lappend centers $center
+            set previous $track
+            incr index
+        }
+        if {[llength $centers]} {
+            set height [expr {$center + $track_width / 2 + $edge_clear - $y}]
         } else {
             set height 0
         }
@@ -749,11 +1243,8 @@ proc rows::place_y {} {
             set floor [expr {$below eq $above ? $row_gap : $well_gap}]
             set height [expr {max($height, $floor)}]
         }
-        set centers {}
-        for {set i 0} {$i < $number} {incr i} {
-            lappend centers [expr {$y + $edge_clear + $i * $track_pitch + $track_width / 2}]
-        }
-        lset channels $channel [dict create tracks $tracks centers $centers bottom $y top [expr {$y + $height}]]
+        lset channels $channel [dict create tracks $tracks centers $centers crossings $crossings \
+            bottom $y top [expr {$y + $height}]]
         set y [expr {$y + $height}]
         if {$channel == $count} {
             break
@@ -801,15 +1292,15 @@ proc rows::draw_tap {kind x y0 y1} {
     paint_box m1 [expr {$x - 23}] [expr {$y0 + 12}] [expr {$x + 23}] [expr {$y1 - 12}]
 }
 
-# Find the tracks of a net part, or of every part of a net
-proc rows::track_centers {channel name {whole 0}} {
+# Find the tracks of a net part that pass x, or those of every part of the net
+proc rows::tracks_at {channel name x {whole 0}} {
     variable channels
     set entry [lindex $channels $channel]
     set found {}
     foreach track [dict get $entry tracks] center [dict get $entry centers] {
         foreach segment $track {
-            set part [lindex $segment 0]
-            if {$part eq $name || $whole && [base_net $part] eq $name} {
+            lassign $segment part x0 x1
+            if {($part eq $name || $whole && [base_net $part] eq $name) && $x0 <= $x && $x <= $x1} {
                 lappend found $center
             }
         }
@@ -817,7 +1308,34 @@ proc rows::track_centers {channel name {whole 0}} {
     return $found
 }
 
+# Note a metal2 pad around a via, drawn once the pads are known
+proc rows::add_pad {y x0 x1} {
+    variable pads
+    dict lappend pads $y [list $x0 $x1]
+}
+
+# Draw a via stack from metal2 up to metal4
+proc rows::draw_stack {x y} {
+    variable via2_size
+    variable via2_surround
+    variable via3_size
+    variable column_width
+    variable column_min_length
+    set half2 [expr {$via2_size / 2}]
+    set half3 [expr {$via3_size / 2}]
+    set half_column [expr {$column_width / 2}]
+    set half_length [expr {$column_min_length / 2}]
+    paint_box m3 [expr {$x - $half_column}] [expr {$y - $half_length}] [expr {$x + $half_column}] [expr {$y + $half_length}]
+    add_pad $y [expr {$x - $half2 - $via2_surround}] [expr {$x + $half2 + $via2_surround}]
+    paint_box via2 [expr {$x - $half2}] [expr {$y - $half2}] [expr {$x + $half2}] [expr {$y + $half2}]
+    paint_box via3 [expr {$x - $half3}] [expr {$y - $half3}] [expr {$x + $half3}] [expr {$y + $half3}]
+}
+
 proc rows::draw {top} {
+    variable pads
+    variable track_gap
+    variable via1_surround
+    variable via2_surround
     variable rows
     variable pins
     variable columns
@@ -829,14 +1347,17 @@ proc rows::draw {top} {
     variable column_width
     variable column_min_length
     variable track_width
+    variable bridge_width
     variable well_margin
     variable stub_conflict
 
     load $top
     box values 0 0 0 0
+    set pads {}
 
     # Place devices and draw taps
     set wells {}
+    set previous ""
     foreach row $rows {
         set gates [dict get $row gates]
         set sd_y [dict get $row sd_y]
@@ -852,21 +1373,30 @@ proc rows::draw {top} {
             lassign [dict get $geometry body] bx0 by0 bx1 by1
             set y [expr {$gates eq "up" ? $sd_y - $by0 : $sd_y - $by1}]
             box values $x $y $x $y
-            getcell [dict get $geometry cell] child 0 0 parent $x $y
+            if {[dict get $geometry turned]} {
+                getcell [dict get $geometry cell] child 0 0 parent $x $y [dict get $geometry turned]
+            } else {
+                getcell [dict get $geometry cell] child 0 0 parent $x $y
+            }
             identify [dict get $member name]
         }
         if {[dict get $row kind] eq "p"} {
             set members [dict get $row members]
             set left [tcl::mathfunc::min {*}[lmap member $members {expr {[dict get $member x] - [dict get $member half]}}]]
             set right [tcl::mathfunc::max {*}[lmap member $members {expr {[dict get $member x] + [dict get $member half]}}]]
-            lappend wells [list [expr {$left - $well_margin}] [dict get $row bottom] [expr {$right + $well_margin}] [dict get $row top]]
+            set box [list [expr {$left - $well_margin}] [dict get $row bottom] [expr {$right + $well_margin}] [dict get $row top]]
+            if {$previous eq "p"} {
+                lset wells end [extent [list [lindex $wells end] $box]]
+            } else {
+                lappend wells $box
+            }
         }
+        set previous [dict get $row kind]
     }
 
-    # Draw one n-well over the pMOS rows
-    if {[llength $wells]} {
-        lassign [extent $wells] x0 y0 x1 y1
-        paint_box nwell $x0 $y0 $x1 $y1
+    # Draw one n-well over each group of pMOS rows
+    foreach well $wells {
+        paint_box nwell {*}$well
     }
 
     # Draw stubs
@@ -877,7 +1407,10 @@ proc rows::draw {top} {
         set channel [dict get $pin channel]
         set row [lindex $rows [dict get $pin row]]
         set x [dict get $pin x]
-        set ty [lindex [track_centers $channel [pin_part $pin]] 0]
+        set ty [lindex [tracks_at $channel [pin_part $pin] $x] 0]
+        if {$ty eq ""} {
+            error_out "channel $channel: no track of [pin_part $pin] reaches x $x"
+        }
         set sign [expr {[dict get $row gates] eq "up" ? 1 : -1}]
         set start [expr {[dict get $row sd_y] + $sign * [dict get $pin depth]}]
         if {[dict get $pin row] < $channel} {
@@ -885,19 +1418,20 @@ proc rows::draw {top} {
         } else {
             paint_box m1 [expr {$x - $half_stub}] [expr {$ty - $half_via}] [expr {$x + $half_stub}] $start
         }
-        dict lappend landings $ty $x
+        dict lappend landings [list $ty [dict get $pin net]] $x
     }
 
-    # Merge via1 where stubs land side by side
-    dict for {ty xs} $landings {
+    # Merge via1 where stubs of a net land side by side
+    dict for {key xs} $landings {
+        set ty [lindex $key 0]
         set cluster {}
         foreach x [concat [lsort -integer $xs] end] {
             if {[llength $cluster] && ($x eq "end" || $x - [lindex $cluster end] >= $stub_conflict)} {
                 set x0 [lindex $cluster 0]
                 set x1 [lindex $cluster end]
-                if {$x1 > $x0} {
-                    paint_box m1 [expr {$x0 - $half_stub}] [expr {$ty - $half_via}] [expr {$x1 + $half_stub}] [expr {$ty + $half_via}]
-                }
+                paint_box m1 [expr {$x0 - $half_via - $via1_surround}] [expr {$ty - $half_via}] \
+                    [expr {$x1 + $half_via + $via1_surround}] [expr {$ty + $half_via}]
+                add_pad $ty [expr {$x0 - $half_via - $via1_surround}] [expr {$x1 + $half_via + $via1_surround}]
                 paint_box via1 [expr {$x0 - $half_via}] [expr {$ty - $half_via}] [expr {$x1 + $half_via}] [expr {$ty + $half_via}]
                 set cluster {}
             }
@@ -907,7 +1441,6 @@ proc rows::draw {top} {
 
     # Draw tracks
     set half_track [expr {$track_width / 2}]
-    set channel 0
     foreach entry $channels {
         foreach track [dict get $entry tracks] center [dict get $entry centers] {
             foreach segment $track {
@@ -915,7 +1448,31 @@ proc rows::draw {top} {
                 paint_box m2 $x0 [expr {$center - $half_track}] $x1 [expr {$center + $half_track}]
             }
         }
-        incr channel
+    }
+
+    # Draw crossings, where one twin changes track in metal2 on the axis and the other bridges it in metal4
+    set half_bridge [expr {$bridge_width / 2}]
+    foreach entry $channels {
+        set centers [dict get $entry centers]
+        foreach crossing [dict get $entry crossings] {
+            set lower [dict get $crossing lower]
+            set y0 [lindex $centers $lower]
+            set y1 [lindex $centers [expr {$lower + 1}]]
+            paint_box m2 -$half_track [expr {$y0 - $half_track}] $half_track [expr {$y1 + $half_track}]
+            set x [dict get $crossing x]
+            lassign [dict get $crossing over_tracks] left right
+            set left_y [lindex $centers $left]
+            set right_y [lindex $centers $right]
+            set middle [expr {($y0 + $y1) / 2}]
+            draw_stack -$x $left_y
+            draw_stack $x $right_y
+            paint_box m4 [expr {-$x - $half_bridge}] [expr {min($left_y, $middle) - $half_bridge}] \
+                [expr {-$x + $half_bridge}] [expr {max($left_y, $middle) + $half_bridge}]
+            paint_box m4 [expr {$x - $half_bridge}] [expr {min($right_y, $middle) - $half_bridge}] \
+                [expr {$x + $half_bridge}] [expr {max($right_y, $middle) + $half_bridge}]
+            paint_box m4 [expr {-$x - $half_bridge}] [expr {$middle - $half_bridge}] \
+                [expr {$x + $half_bridge}] [expr {$middle + $half_bridge}]
+        }
     }
 
     # Draw columns and via2
@@ -926,8 +1483,9 @@ proc rows::draw {top} {
             lassign $column x first last
             set ys {}
             for {set channel $first} {$channel <= $last} {incr channel} {
-                foreach ty [track_centers $channel $net 1] {
+                foreach ty [tracks_at $channel $net $x 1] {
                     lappend ys $ty
+                    add_pad $ty [expr {$x - $half_via2 - $via2_surround}] [expr {$x + $half_via2 + $via2_surround}]
                     paint_box via2 [expr {$x - $half_via2}] [expr {$ty - $half_via2}] [expr {$x + $half_via2}] [expr {$ty + $half_via2}]
                 }
             }
@@ -945,9 +1503,26 @@ proc rows::draw {top} {
         }
     }
 
+    # Widen metal2 around vias, joining pads that stand closer than the spacing rule
+    set half_pad [expr {$via2_size / 2}]
+    dict for {ty spans} $pads {
+        set merged {}
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span x0 x1
+            if {[llength $merged] && $x0 < [lindex $merged end 1] + $track_gap} {
+                lset merged end 1 [expr {max([lindex $merged end 1], $x1)}]
+            } else {
+                lappend merged [list $x0 $x1]
+            }
+        }
+        foreach span $merged {
+            lassign $span x0 x1
+            paint_box m2 $x0 [expr {$ty - $half_pad}] $x1 [expr {$ty + $half_pad}]
+        }
+    }
+
     # Label one track of each net
     set labelled {}
-    set channel 0
     foreach entry $channels {
         foreach track [dict get $entry tracks] center [dict get $entry centers] {
             foreach segment $track {
@@ -964,7 +1539,6 @@ proc rows::draw {top} {
                 }
             }
         }
-        incr channel
     }
     foreach net [dict get $design ports] {
         if {![dict exists $labelled $net]} {
@@ -977,17 +1551,48 @@ proc rows::draw {top} {
 proc rows::build {top spec} {
     variable design
     variable prefix
+    variable turns
+    variable reserved
+    variable splits
+    variable channels
     set design $spec
     set prefix $top
     place_x
     collect_pins
+
+    # Route again when crossings appear, keeping quiet slots free for their bridges
+    set reserved {}
+    set turns {}
+    set splits {}
     choose_columns
     place_y
+    set wanted {}
+    set channel 0
+    foreach entry $channels {
+        set k [expr {[slot_free 0 $channel] ? 1 : 2}]
+        foreach crossing [dict get $entry crossings] {
+            foreach slot [list [expr {$k - 1}] $k [expr {$k + 1}]] {
+                if {$slot > 0} {
+                    dict lappend wanted $slot [list $channel $channel]
+                    dict lappend wanted -$slot [list $channel $channel]
+                }
+            }
+            incr k 2
+        }
+        incr channel
+    }
+    if {[dict size $wanted]} {
+        set reserved $wanted
+        set turns {}
+        set splits {}
+        choose_columns
+        place_y
+    }
     report
     draw $top
 }
 
-# Log the tracks and columns
+# Log the tracks, crossings and columns
 proc rows::report {} {
     variable channels
     variable columns
@@ -995,6 +1600,9 @@ proc rows::report {} {
     foreach entry $channels {
         set names [lmap track [dict get $entry tracks] {join [lmap segment $track {lindex $segment 0}] +}]
         puts "channel $channel: [llength $names] tracks: [join $names {, }]"
+        foreach crossing [dict get $entry crossings] {
+            puts "channel $channel: [dict get $crossing over] bridges [dict get $crossing under] at x [dict get $crossing x]"
+        }
         incr channel
     }
     dict for {net list} $columns {

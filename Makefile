@@ -47,4 +47,17 @@ test: setup
 clean:
 	rm -rf build
 
-.PHONY: all setup netlist benches layout signoff test clean
+.PHONY: all setup netlist benches layout signoff test clean cycle-cost
+
+# Time ngspice on the extracted block at one thread, for the CI budget
+CYCLE_COST = build/cycle_cost
+cycle-cost:
+	signoff extract signoff/$(DESIGN).toml $(DESIGN)
+	mkdir -p $(CYCLE_COST)
+	for cycles in 0 400; do \
+	    sed -e "s|@LIBRARY@|$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" \
+	        -e "s|@NETLIST@|../extracted/$(DESIGN).spice|" \
+	        -e "s|@STOP@|$$(( cycles * 10 + 1 ))n|" \
+	        templates/benches/cycle_cost.sp > $(CYCLE_COST)/cycles_$$cycles.sp; \
+	    ( cd $(CYCLE_COST) && /usr/bin/time -f "$$cycles cycles: %e s" ngspice -b cycles_$$cycles.sp > cycles_$$cycles.out ); \
+	done

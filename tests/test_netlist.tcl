@@ -117,3 +117,11 @@ test "commands outside the format" {
 test "wrong design" {
     refused [variant design "design comparator" "design rival"] "*sizes design rival*"
 }
+
+test "length off the 10 nm grid" {
+    refused [variant off_grid "w 2.2  l 0.37" "w 2.2  l 0.375"] "*in_p*l 0.375 um is off the 10 nm grid*"
+}
+
+test "finger width off the 10 nm grid" {
+    refused [variant off_grid_w "w 0.5  l 0.35 nf 1" "w 0.505  l 0.35 nf 1"] "*ck1_n*finger width 0.505 um is off the 10 nm grid*"
+}

@@ -140,9 +140,10 @@ proc ilmat::sizing::cmd_device {name type args} {
     if {$finger < $min_finger_w - 1e-9} {
         error "device $name: finger width [format %.3f $finger] um is below $min_finger_w um"
     }
+    # The PDK's Magic device generators draw W and L on a 10 nm grid
     foreach {what value} [list "finger width" $finger l $l] {
-        if {abs($value * 200.0 - round($value * 200.0)) > 1e-6} {
-            error "device $name: $what $value um is off the 5 nm grid"
+        if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+            error "device $name: $what $value um is off the 10 nm grid that the layout draws"
         }
     }
     dict set state devices $name [dict create type $type w $w l $l nf $nf]

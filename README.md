@@ -75,7 +75,7 @@ device in_p sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.35 nf 2
 `w` is the total width of all `nf` fingers in um. The file also names the
 design, the PDK and the nominal supply. It is read in a safe Tcl interpreter,
 so it can contain comments but no other commands. Ilmat refuses a length below
-0.35 um, a finger narrower than 0.42 um, a size off the 5 nm grid and a device
+0.35 um, a finger narrower than 0.42 um, a size off the 10 nm grid that the PDK's device generators draw and a device
 or PDK that it does not place. The current sizes are a hand-chosen starting
 point. The sizing step, which will write the same file from characterisation
 tables, is not built yet.

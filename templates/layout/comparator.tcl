@@ -38,25 +38,26 @@ set devices {
     gfp_n {outn outp vdd}
 }
 
-# Stack rows from the bottom, each as its well, gate side, member on the axis
-# and left half from the axis out (the right half is its mirror image). The
-# latch core takes the three lowest rows, with taps on the axis so that the
-# twins stand close together, and the clock inverters sit on the axis above.
+# Stack rows from the bottom, each as its well (n, p, or mixed with ptap and
+# ntap as its taps), gate side, member on the axis and left half from the
+# axis out (the right half is its mirror image). The clock buffer stands on
+# the axis below the latch core. The lower core row holds the tail, the
+# reset devices and the input pair, so that the clock reaches every gate
+# that it drives in one channel. The upper core row faces it with the rest
+# of the latch nodes, and the output latch sits above.
 set floorplan {
-{n down tail  {in_p tap}}
-    {n down tap   {xn_p s1n_p tap}}
-    {p up   tap   {xp_p rx_p rd_p s1p_p tap}}
-    {p up   ck2_p {s2p_p gip_p gfp_p tap}}
-    {n down ck2_n {s2n_p gin_p gfn_p tap}}
-    {n up   ck1_n {tap}}
+    {n down ck1_n {tap}}
     {p up   ck1_p {tap}}
+    {p down ck2_p {tap}}
+    {n down ck2_n {tap}}
+    {mixed down tail {rx_p rd_p ntap in_p ptap}}
+    {mixed up   ptap {xn_p xp_p ntap s1p_p s1n_p ptap}}
+    {p up   tap {s2p_p gip_p gfp_p tap}}
+    {n down tap {s2n_p gin_p gfn_p tap}}
 }
 
-# Give these devices their drains on the odd contacts, which for an even
-# finger count means fewer drain contacts than source contacts. A single
-# finger on the axis stands turned, and there the swap points its drain at
-# the gate channel.
-set swap_drains {in_p rx_p ck2_n}
+# Keep every drain on the even contacts
+set swap_drains {}
 
 # Group nets so that the router keeps a supply track between the latch core
 # and the output latch where they share a channel
@@ -88,7 +89,7 @@ snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
     tap_nets {n vss p vdd} mirror {inp inn inn inp outp outn outn outp} \
-    fast {x_p x_n di_p di_n clki} swap_drains $swap_drains zones $zones]
+    fast {x_p x_n di_p di_n clki clkb tail} swap_drains $swap_drains zones $zones]
 if {[catch {rows::build comparator $spec} message]} {
     layout_error $message
 }

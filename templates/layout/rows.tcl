@@ -26,6 +26,13 @@ namespace eval rows {
     variable element_gap 60
     variable row_gap 60
     variable well_gap 80
+
+    # Unlike neighbours in a row stand apart by the n-well enclosure of
+    # pMOS diffusion plus the n-well spacing to nMOS diffusion, and wells
+    # that are not merged by the n-well spacing
+    variable well_space 108
+    variable well_spacing 254
+
     variable tap_half 29
     variable tap_min_height 84
 
@@ -58,11 +65,20 @@ proc rows::error_out {message} {
     return -code error -errorcode {LAYOUT} $message
 }
 
-# Read the rectangles of a saved cell, by layer
+# Read the rectangles of a saved cell, by layer, in internal units.
+# Magic saves a cell at the coarsest grid that holds it, with a magscale
+# line only where that grid is finer than lambda, so scale every cell.
 proc rows::read_mag {path} {
     set in [open $path r]
     set text [read $in]
     close $in
+    lassign [tech lambda] lambda_units internal_units
+    set numerator $internal_units
+    set denominator $lambda_units
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> file_units file_per]} {
+        set numerator [expr {$internal_units * $file_units}]
+        set denominator [expr {$lambda_units * $file_per}]
+    }
     set layers {}
     set layer ""
     foreach line [split $text \n] {
@@ -70,7 +86,14 @@ proc rows::read_mag {path} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            dict lappend layers $layer [list $x0 $y0 $x1 $y1]
+            set rect {}
+            foreach value [list $x0 $y0 $x1 $y1] {
+                if {$value * $numerator % $denominator} {
+                    error_out "cell [file rootname [file tail $path]] lies off the internal grid"
+                }
+                lappend rect [expr {$value * $numerator / $denominator}]
+            }
+            dict lappend layers $layer $rect
         }
     }
     return $layers
@@ -116,6 +139,16 @@ proc rows::device_cell {model w l nf gates {turned 0}} {
     }
     set parameters [magic::gencell_defaults $model sky130 \
         [dict create w $finger l $l nf $nf m 1 guard 0 topc $top botc $bottom]]
+
+    # Cover only the channel end of each diffusion contact in metal1, where
+    # the stub lands. Full-length strips add side coupling between source
+    # and drain on wide fingers, and the local interconnect below carries
+    # the current along the finger.
+    if {!$turned} {
+        set anchor [expr {$gates eq "up" ? "+" : "-"}]
+        dict set parameters viasrc ${anchor}1
+        dict set parameters viadrn ${anchor}1
+    }
     load $name
     sky130::${model}_draw $parameters
     property library sky130
@@ -206,6 +239,26 @@ proc rows::mirror_name {name} {
     return $name
 }
 
+# Give the device type that a tap serves: n for a substrate tap, p for a
+# well tap, or nothing for a device
+proc rows::tap_type {name kind} {
+    switch -- $name {
+        tap {
+            if {$kind eq "mixed"} {
+                error_out "a mixed row takes ptap and ntap as its taps, not tap"
+            }
+            return $kind
+        }
+        ptap {
+            return n
+        }
+        ntap {
+            return p
+        }
+    }
+    return ""
+}
+
 # Measure and place the members of one row, from the axis out
 proc rows::row_members {index kind gates center left} {
     variable design
@@ -226,8 +279,9 @@ proc rows::row_members {index kind gates center left} {
     set members {}
     foreach entry $names {
         lassign $entry name side position
-        if {$name eq "tap"} {
-            lappend members [dict create kind tap name tap side $side position $position half $tap_half]
+        set type [tap_type $name $kind]
+        if {$type ne ""} {
+            lappend members [dict create kind tap name $name type $type side $side position $position half $tap_half]
             continue
         }
         if {![dict exists $table $name]} {
@@ -238,7 +292,8 @@ proc rows::row_members {index kind gates center left} {
         }
         set size [dict get $sizes $name]
         set model [dict get $size type]
-        if {![string match "*_${kind}fet_*" $model]} {
+        set type [expr {[string match "*_pfet_*" $model] ? "p" : "n"}]
+        if {$kind ne "mixed" && $type ne $kind} {
             error_out "device $name ($model) stands in a row of ${kind}MOS devices"
         }
         # Turn a single finger on the axis, so that its contacts lie
@@ -250,24 +305,39 @@ proc rows::row_members {index kind gates center left} {
             set bx0 [lindex [dict get $geometry bbox] 0]
             set bx1 [lindex [dict get $geometry bbox] 2]
         }
-        lappend members [dict create kind device name $name side $side position $position \
+        lappend members [dict create kind device name $name type $type side $side position $position \
             half [expr {max(-$bx0, $bx1)}] finger [expr {$by1 - $by0}] \
             geometry $geometry nf [dict get $size nf] nets [dict get $table $name]]
     }
 
-    # Walk out from the axis, each half on its own
-    set edges [dict create l [expr {$::rows::element_gap / 2}] r [expr {$::rows::element_gap / 2}]]
+    # Walk out from the axis, each half on its own. Neighbours of different
+    # types stand apart by the well spacing, and the two halves do too
+    # where they meet on the axis.
+    set edges [dict create l 0 r 0]
+    set types [dict create l "" r ""]
     set placed {}
     foreach member $members {
         set side [dict get $member side]
         set half [dict get $member half]
+        set type [dict get $member type]
         if {$side eq "c"} {
             dict set member x 0
             dict set edges l [expr {-$half}]
             dict set edges r [expr {-$half}]
+            dict set types l $type
+            dict set types r $type
         } else {
-            set x [expr {[dict get $edges $side] - $::rows::element_gap - $half}]
+            set previous [dict get $types $side]
+            if {$previous eq ""} {
+                set gap [expr {$::rows::element_gap / 2}]
+            } elseif {$previous eq $type} {
+                set gap $::rows::element_gap
+            } else {
+                set gap $::rows::well_space
+            }
+            set x [expr {[dict get $edges $side] - $gap - $half}]
             dict set edges $side [expr {$x - $half}]
+            dict set types $side $type
             dict set member x [expr {$side eq "l" ? $x : -$x}]
         }
         dict set member row $index
@@ -276,20 +346,93 @@ proc rows::row_members {index kind gates center left} {
     return $placed
 }
 
-# Find where a tap is missing, as an index into the left list, or -1
-proc rows::missing_tap {members} {
-    variable tap_reach
-    set taps {}
-    foreach member $members {
-        if {[dict get $member kind] eq "tap"} {
-            lappend taps [dict get $member x]
+# Number the runs of members of one type from left to right, so that a
+# run of pMOS devices shares one well
+proc rows::type_runs {members} {
+    set ordered [lsort -integer -index 1 [lmap member $members {list $member [dict get $member x]}]]
+    set runs {}
+    set run 0
+    set previous ""
+    foreach item $ordered {
+        set member [lindex $item 0]
+        set type [dict get $member type]
+        if {$previous ne "" && $type ne $previous} {
+            incr run
         }
+        set previous $type
+        lappend runs [list [dict get $member x] $type $run]
+    }
+    return $runs
+}
+
+# List the wells of a row, one for each run of pMOS members, each as its
+# x extent and how far it reaches out of and into the row from the source
+# and drain edge
+proc rows::islands {row} {
+    variable well_margin
+    set extents {}
+    foreach member [dict get $row members] {
+        lassign [member_depths $member [dict get $row gates]] near far
+        dict set extents [dict get $member x] [list [expr {[dict get $member x] - [dict get $member half]}] \
+            [expr {[dict get $member x] + [dict get $member half]}] $near $far]
+    }
+    set spans {}
+    foreach entry [type_runs [dict get $row members]] {
+        lassign $entry x type run
+        if {$type ne "p"} {
+            continue
+        }
+        lassign [dict get $extents $x] x0 x1 near far
+        if {[dict exists $spans $run]} {
+            lassign [dict get $spans $run] a0 a1 a2 a3
+            set x0 [expr {min($x0, $a0)}]
+            set x1 [expr {max($x1, $a1)}]
+            set near [expr {max($near, $a2)}]
+            set far [expr {max($far, $a3)}]
+        }
+        dict set spans $run [list $x0 $x1 $near $far]
+    }
+    return [lmap span [dict values $spans] {
+        lassign $span x0 x1 near far
+        list [expr {$x0 - $well_margin}] [expr {$x1 + $well_margin}] $near $far
+    }]
+}
+
+# Tell whether the wells of two rows come closer along x than the well spacing
+proc rows::wells_face {below above} {
+    variable well_spacing
+    foreach a [islands $below] {
+        foreach b [islands $above] {
+            if {[lindex $a 0] < [lindex $b 1] + $well_spacing && [lindex $b 0] < [lindex $a 1] + $well_spacing} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Find where a tap is missing, as a position in the left list and the tap
+# to put there, or nothing. A pMOS device needs a tap in its own well.
+proc rows::missing_tap {members kind} {
+    variable tap_reach
+    set run_of {}
+    foreach entry [type_runs $members] {
+        lassign $entry x type run
+        dict set run_of $x $run
     }
     foreach member $members {
         if {[dict get $member kind] eq "tap"} {
             continue
         }
         set x [dict get $member x]
+        set type [dict get $member type]
+        set taps {}
+        foreach other $members {
+            if {[dict get $other kind] eq "tap" && [dict get $other type] eq $type
+                    && ($type eq "n" || [dict get $run_of [dict get $other x]] == [dict get $run_of $x])} {
+                lappend taps [dict get $other x]
+            }
+        }
         set half [dict get $member half]
         set position [dict get $member position]
         foreach end [list [expr {$x - $half}] [expr {$x + $half}]] {
@@ -297,13 +440,14 @@ proc rows::missing_tap {members} {
             if {$nearest <= $tap_reach} {
                 continue
             }
+            set tap [expr {$kind ne "mixed" ? "tap" : $type eq "n" ? "ptap" : "ntap"}]
             if {$position == 0} {
-                return 0
+                return [list 0 $tap]
             }
-            return [expr {abs($end) > abs($x) ? $position : $position - 1}]
+            return [list [expr {abs($end) > abs($x) ? $position : $position - 1}] $tap]
         }
     }
-    return -1
+    return {}
 }
 
 # Place every row along x, symmetric about x = 0
@@ -320,31 +464,48 @@ proc rows::place_x {} {
         # Add taps until every device is near one
         for {set tries 0} {$tries < 20} {incr tries} {
             set members [row_members $index $kind $gates $center $left]
-            set position [missing_tap $members]
-            if {$position < 0} {
+            set missing [missing_tap $members $kind]
+            if {[llength $missing] == 0} {
                 break
             }
-            set left [linsert $left $position tap]
+            lassign $missing position tap
+            set left [linsert $left $position $tap]
         }
-        if {$position >= 0} {
+        if {[llength $missing]} {
             error_out "row $index: taps cannot be placed close enough to every device"
         }
 
-        set finger_max $tap_min_height
-        foreach member $members {
-            if {[dict exists $member finger]} {
-                set finger_max [expr {max($finger_max, [dict get $member finger])}]
-            }
+        # Make each tap as tall as the devices that it serves, a well tap
+        # only as tall as those in its own well
+        set run_of {}
+        foreach entry [type_runs $members] {
+            lassign $entry x type run
+            dict set run_of $x $run
         }
-        lappend rows [dict create kind $kind gates $gates members $members tap_height $finger_max]
+        set placed {}
+        foreach member $members {
+            if {[dict get $member kind] eq "tap"} {
+                set type [dict get $member type]
+                set height $tap_min_height
+                foreach other $members {
+                    if {[dict exists $other finger] && [dict get $other type] eq $type
+                            && ($type eq "n" || [dict get $run_of [dict get $other x]] == [dict get $run_of [dict get $member x]])} {
+                        set height [expr {max($height, [dict get $other finger])}]
+                    }
+                }
+                dict set member height $height
+            }
+            lappend placed $member
+        }
+        lappend rows [dict create kind $kind gates $gates members $placed]
         incr index
     }
 }
 
 # Measure how far a member reaches out of the row's source and drain edge, and into the row
-proc rows::member_depths {member gates tap_height} {
+proc rows::member_depths {member gates} {
     if {[dict get $member kind] eq "tap"} {
-        return [list 0 $tap_height]
+        return [list 0 [dict get $member height]]
     }
     set geometry [dict get $member geometry]
     lassign [dict get $geometry body] bx0 by0 bx1 by1
@@ -376,8 +537,9 @@ proc rows::collect_pins {} {
         foreach member [dict get $row members] {
             set x [dict get $member x]
             if {[dict get $member kind] eq "tap"} {
-                lappend pins [dict create net [dict get $tap_nets [dict get $row kind]] \
-                    x $x channel $sd_channel row $index depth $::rows::tap_overlap]
+                lappend pins [dict create net [dict get $tap_nets [dict get $member type]] \
+                    x $x channel $sd_channel row $index depth $::rows::tap_overlap \
+                    far [expr {[dict get $member height] - $::rows::tap_overlap}] far_channel $gate_channel]
                 continue
             }
             set geometry [dict get $member geometry]
@@ -410,6 +572,33 @@ proc rows::collect_pins {} {
             }
         }
     }
+}
+
+# Move a tap to the gate side of its row where its supply has pins of
+# devices there and none on the source and drain side, which spares that
+# side a supply track
+proc rows::move_taps {} {
+    variable pins
+    set device_pins {}
+    foreach pin $pins {
+        if {![dict exists $pin far]} {
+            dict set device_pins [dict get $pin net] [dict get $pin channel] 1
+        }
+    }
+    set moved {}
+    foreach pin $pins {
+        if {[dict exists $pin far]} {
+            set net [dict get $pin net]
+            if {![dict exists $device_pins $net [dict get $pin channel]]
+                    && [dict exists $device_pins $net [dict get $pin far_channel]]} {
+                dict set pin channel [dict get $pin far_channel]
+                dict set pin depth [dict get $pin far]
+            }
+            set pin [dict remove $pin far far_channel]
+        }
+        lappend moved $pin
+    }
+    set pins $moved
 }
 
 # List the pins of a turned device: the diffusion contact nearer the row
@@ -1125,7 +1314,23 @@ proc rows::finish_crossings {channel tracks crossings} {
 proc rows::route_channel {channel} {
     variable splits
     variable pins
+    variable design
     dict set splits $channel {}
+
+    # Give a supply with pins on both sides a track on each side from the
+    # start. Both tracks reach the supply columns, so they need no column of
+    # their own, and their stubs block no signal.
+    set sides {}
+    foreach pin $pins {
+        if {[dict get $pin channel] == $channel} {
+            dict set sides [dict get $pin net] [expr {[dict get $pin row] < $channel}] 1
+        }
+    }
+    foreach net [dict values [dict get $design tap_nets]] {
+        if {[dict exists $sides $net] && [dict size [dict get $sides $net]] == 2} {
+            dict lappend splits $channel $net
+        }
+    }
     while 1 {
         lassign [pack_channel $channel] kind result
         if {$kind eq "tracks"} {
@@ -1190,9 +1395,55 @@ proc rows::needs_space {first second} {
     return 0
 }
 
+# Stretch the tracks of the twin that steps at a crossing out to x = +-reach,
+# or return nothing where another net is in the way
+proc rows::stretch_under {tracks crossing reach} {
+    variable track_gap
+    variable track_width
+    set under [dict get $crossing under]
+    set lower [dict get $crossing lower]
+    set half [expr {$track_width / 2}]
+    foreach over_track [dict get $crossing over_tracks] side {-1 1} {
+        set track [expr {$over_track == $lower ? $lower + 1 : $lower}]
+        set segments [lindex $tracks $track]
+
+        # Find the piece that runs from the far pins to the step on the axis
+        set index -1
+        set position 0
+        foreach segment $segments {
+            lassign $segment part x0 x1
+            if {$part eq $under && ($side < 0 ? $x1 == $half : $x0 == -$half)} {
+                set index $position
+            }
+            incr position
+        }
+        if {$index < 0} {
+            return {}
+        }
+        lassign [lindex $segments $index] part x0 x1
+        if {$side < 0} {
+            set x0 [expr {min($x0, -$reach)}]
+        } else {
+            set x1 [expr {max($x1, $reach)}]
+        }
+        foreach other $segments {
+            lassign $other name o0 o1
+            if {$name ne $under && $x0 < $o1 + $track_gap && $o0 < $x1 + $track_gap} {
+                return {}
+            }
+        }
+        lset segments $index [list $part $x0 $x1]
+        lset tracks $track $segments
+    }
+    return $tracks
+}
+
 # Stack channels and rows from the bottom up
 proc rows::place_y {} {
     variable crossing_space
+    variable column_pitch
+    variable track_end
+    variable taken
     variable rows
     variable channels
     variable edge_clear
@@ -1201,11 +1452,46 @@ proc rows::place_y {} {
     variable fast_space
     variable row_gap
     variable well_gap
+    variable well_spacing
 
     set count [llength $rows]
     set channels {}
     for {set channel 0} {$channel <= $count} {incr channel} {
         lappend channels [route_channel $channel]
+    }
+
+    # Twins that cross an even number of times take turns at the bridge.
+    # Where they cross an odd number of times, the twin that steps at one
+    # crossing gets dummy stacks in the next slot out, with its tracks
+    # stretched to reach them.
+    set crossed {}
+    foreach entry $channels {
+        foreach crossing [lindex $entry 1] {
+            dict incr crossed [lsort [list [base_net [dict get $crossing low]] [base_net [dict get $crossing high]]]]
+        }
+    }
+    set balanced {}
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        lassign [lindex $channels $channel] tracks crossings
+        set marked {}
+        foreach crossing $crossings {
+            set key [lsort [list [base_net [dict get $crossing low]] [base_net [dict get $crossing high]]]]
+            dict set crossing dummy 0
+            set slot [expr {[dict get $crossing slot] + 1}]
+            if {[dict get $crossed $key] % 2 && ![dict exists $balanced $key]
+                    && [slot_free $slot $channel] && [slot_free -$slot $channel]} {
+                set stretched [stretch_under $tracks $crossing [expr {$slot * $column_pitch + $track_end}]]
+                if {[llength $stretched]} {
+                    set tracks $stretched
+                    dict set balanced $key 1
+                    dict set crossing dummy [expr {$slot * $column_pitch}]
+                    dict lappend taken $slot [list $channel $channel]
+                    dict lappend taken -$slot [list $channel $channel]
+                }
+            }
+            lappend marked $crossing
+        }
+        lset channels $channel [list $tracks $marked]
     }
 
     set y 0
@@ -1237,10 +1523,18 @@ proc rows::place_y {} {
         } else {
             set height 0
         }
+        # Keep wells that are not merged a well spacing apart
         if {$channel > 0 && $channel < $count} {
-            set below [dict get [lindex $rows [expr {$channel - 1}]] kind]
-            set above [dict get [lindex $rows $channel] kind]
-            set floor [expr {$below eq $above ? $row_gap : $well_gap}]
+            set below [lindex $rows [expr {$channel - 1}]]
+            set above [lindex $rows $channel]
+            set kinds [list [dict get $below kind] [dict get $above kind]]
+            if {$kinds eq {p p} || $kinds eq {n n}} {
+                set floor $row_gap
+            } elseif {[wells_face $below $above]} {
+                set floor $well_spacing
+            } else {
+                set floor $well_gap
+            }
             set height [expr {max($height, $floor)}]
         }
         lset channels $channel [dict create tracks $tracks centers $centers crossings $crossings \
@@ -1255,7 +1549,7 @@ proc rows::place_y {} {
         set near 0
         set far 0
         foreach member [dict get $row members] {
-            lassign [member_depths $member [dict get $row gates] [dict get $row tap_height]] n f
+            lassign [member_depths $member [dict get $row gates]] n f
             set near [expr {max($near, $n)}]
             set far [expr {max($far, $f)}]
         }
@@ -1350,6 +1644,7 @@ proc rows::draw {top} {
     variable bridge_width
     variable well_margin
     variable stub_conflict
+    variable column_pitch
 
     load $top
     box values 0 0 0 0
@@ -1365,8 +1660,8 @@ proc rows::draw {top} {
         foreach member [dict get $row members] {
             set x [dict get $member x]
             if {[dict get $member kind] eq "tap"} {
-                set far [expr {$sd_y + $sign * [dict get $row tap_height]}]
-                draw_tap [dict get $row kind] $x [expr {min($sd_y, $far)}] [expr {max($sd_y, $far)}]
+                set far [expr {$sd_y + $sign * [dict get $member height]}]
+                draw_tap [dict get $member type] $x [expr {min($sd_y, $far)}] [expr {max($sd_y, $far)}]
                 continue
             }
             set geometry [dict get $member geometry]
@@ -1380,12 +1675,14 @@ proc rows::draw {top} {
             }
             identify [dict get $member name]
         }
-        if {[dict get $row kind] eq "p"} {
-            set members [dict get $row members]
-            set left [tcl::mathfunc::min {*}[lmap member $members {expr {[dict get $member x] - [dict get $member half]}}]]
-            set right [tcl::mathfunc::max {*}[lmap member $members {expr {[dict get $member x] + [dict get $member half]}}]]
-            set box [list [expr {$left - $well_margin}] [dict get $row bottom] [expr {$right + $well_margin}] [dict get $row top]]
-            if {$previous eq "p"} {
+        foreach island [islands $row] {
+            lassign $island x0 x1 near far
+            if {$gates eq "up"} {
+                set box [list $x0 [expr {$sd_y - $near}] $x1 [expr {$sd_y + $far}]]
+            } else {
+                set box [list $x0 [expr {$sd_y - $far}] $x1 [expr {$sd_y + $near}]]
+            }
+            if {$previous eq "p" && [dict get $row kind] eq "p"} {
                 lset wells end [extent [list [lindex $wells end] $box]]
             } else {
                 lappend wells $box
@@ -1394,7 +1691,7 @@ proc rows::draw {top} {
         set previous [dict get $row kind]
     }
 
-    # Draw one n-well over each group of pMOS rows
+    # Draw one n-well over each group of pMOS rows and each run of pMOS members
     foreach well $wells {
         paint_box nwell {*}$well
     }
@@ -1472,6 +1769,23 @@ proc rows::draw {top} {
                 [expr {$x + $half_bridge}] [expr {max($right_y, $middle) + $half_bridge}]
             paint_box m4 [expr {-$x - $half_bridge}] [expr {$middle - $half_bridge}] \
                 [expr {$x + $half_bridge}] [expr {$middle + $half_bridge}]
+
+            # Give the twin that steps dummy stacks, each with a short stub of
+            # metal4 pointing away from the bridge, so that both twins carry
+            # about the same metal on every layer
+            if {![dict get $crossing dummy]} {
+                continue
+            }
+            foreach side {-1 1} track [list $left $right] {
+                set other [expr {$track == $lower ? $lower + 1 : $lower}]
+                set y [lindex $centers $other]
+                set away [expr {$y < $middle ? -1 : 1}]
+                set xs [expr {$side * [dict get $crossing dummy]}]
+                set stub [expr {$away * ($column_min_length - $bridge_width)}]
+                draw_stack $xs $y
+                paint_box m4 [expr {$xs - $half_bridge}] [expr {min($y, $y + $stub) - $half_bridge}] \
+                    [expr {$xs + $half_bridge}] [expr {max($y, $y + $stub) + $half_bridge}]
+            }
         }
     }
 
@@ -1559,6 +1873,7 @@ proc rows::build {top spec} {
     set prefix $top
     place_x
     collect_pins
+    move_taps
 
     # Route again when crossings appear, keeping quiet slots free for their bridges
     set reserved {}

@@ -8,7 +8,7 @@ if {$status} {
 }
 
 set stub_defaults {
-    stub_trip 0 stub_sense 1
+    stub_trip 0 stub_sense 1 stub_memory 0
     stub_rp_rise 50k stub_rp_fall 50k stub_rn_rise 50k stub_rn_fall 50k
     stub_r_supply 1e12 stub_r_clock 1e12
 }
@@ -93,6 +93,21 @@ test "energy from vdd and from the clock source" {
 test "energy with inverted outputs gives no figure that passes" {
     set figures [run_bench energy inverted {stub_sense 0}]
     check {![dict exists $figures per_decision_fj]} "an energy was printed"
+}
+
+test "memory that favours a flip gives no figure" {
+    set figures [run_bench decision memory {stub_memory 3e-3}]
+    check {![dict exists $figures time_ns]} "a time was printed"
+}
+
+test "memory that favours a repeat gives no figure" {
+    set figures [run_bench decision hysteresis {stub_memory -3e-3}]
+    check {![dict exists $figures time_ns]} "a time was printed"
+}
+
+test "memory under the 1 mV overdrive passes" {
+    set figures [run_bench decision small_memory {stub_memory 0.4e-3}]
+    check {[dict exists $figures time_ns]} "no time was printed"
 }
 
 test "outputs that never move give no figure" {

@@ -13,9 +13,18 @@ namespace eval ilmat::benches {
         EVALUATION 4.8e-9
         MAX_STEP 20e-12
     }
+    # Input sign in each clock cycle. The decision bench times the alternating
+    # cycles 3 to 6, then repeats each sign once, so that a comparator whose
+    # decision follows its previous state rather than its input fails.
     variable runs {
-        decision {FIRST_CYCLE 3 LAST_CYCLE 6}
-        energy {FIRST_CYCLE 3 LAST_CYCLE 12 CYCLES 10}
+        decision {
+            SIGNS {1 -1 1 -1 1 -1 -1 1 1}
+            FIRST_CYCLE 3 LAST_TIMED 6 LAST_CYCLE 9
+        }
+        energy {
+            SIGNS {1 -1 1 -1 1 -1 1 -1 1 -1 1 -1}
+            FIRST_CYCLE 3 LAST_CYCLE 12 CYCLES 10
+        }
     }
 }
 
@@ -29,15 +38,29 @@ proc ilmat::benches::timing {bench} {
     dict set values CLOCK_HIGH [expr {$PERIOD / 2 - $EDGE}]
     # Inputs change halfway through the reset phase, far from both clock edges
     dict set values INPUT_DELAY [expr {$CLOCK_DELAY + 0.75 * $PERIOD}]
-    dict set values INPUT_WIDTH [expr {$PERIOD - $EDGE}]
-    dict set values INPUT_PERIOD [expr {2 * $PERIOD}]
     dict set values SEARCH_STOP [expr {$CLOCK_DELAY + 1.5 * $PERIOD}]
     dict set values SEARCH_READ [expr {$CLOCK_DELAY + $PERIOD + $EVALUATION}]
     dict set values STEP $MAX_STEP
-    dict set values FIRST_SIGN [expr {$FIRST_CYCLE % 2 ? 1 : -1}]
+    dict set values WAVE_P [wave $SIGNS up $values]
+    dict set values WAVE_N [wave $SIGNS down $values]
+    # ngspice's compose reads "1 -1" as one difference, so pass 1 and 0
+    dict set values POSITIVE [join [lmap sign $SIGNS {expr {$sign > 0}}]]
     set last_edge [expr {$CLOCK_DELAY + ($LAST_CYCLE - 1) * $PERIOD}]
     dict set values RUN_STOP [expr {$last_edge + 0.8 * $PERIOD}]
     return $values
+}
+
+# Piecewise-linear input for one side, stepping between cycles mid-reset
+proc ilmat::benches::wave {signs side values} {
+    dict with values {}
+    set level [dict create 1 "\$&${side}_pos" -1 "\$&${side}_neg"]
+    set points [list 0 [dict get $level [lindex $signs 0]]]
+    for {set cycle 1} {$cycle < [llength $signs]} {incr cycle} {
+        set change [expr {$INPUT_DELAY + ($cycle - 1) * $PERIOD}]
+        lappend points [format %.6g $change] [dict get $level [lindex $signs $cycle-1]]
+        lappend points [format %.6g [expr {$change + $EDGE}]] [dict get $level [lindex $signs $cycle]]
+    }
+    return [join $points]
 }
 
 proc ilmat::benches::fill {template values} {

@@ -4,8 +4,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} @CLOCK_DELAY@ @EDGE@ @EDGE@ @CLOCK_HIGH@ @PERIOD@)
 Vcm cm 0 {vcm}
-Vdp inp cm dc 0 pulse(0 0 @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@)
-Vdn inn cm dc 0 pulse(0 0 @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@)
+Vdp inp cm dc 0 pwl(0 0 1 0)
+Vdn inn cm dc 0 pwl(0 0 1 0)
 Cp outp 0 @LOAD@
 Cn outn 0 @LOAD@
 .csparam supply={vdd}
@@ -18,25 +18,34 @@ let half = supply / 2
 tran @STEP@ @RUN_STOP@ 0 @MAX_STEP@
 let output = v(outp) - v(outn)
 
-* time each measured cycle to the later output crossing
-let worst = 0
+* every counted cycle must decide with its input, repeated signs included
 let failed = 0
 let cycle = @FIRST_CYCLE@
-let sign = @FIRST_SIGN@
 while cycle <= @LAST_CYCLE@
-  let edge = @CLOCK_DELAY@ + (cycle - 1) * @PERIOD@ + @EDGE@ / 2
-  let before = edge - @EDGE@
-  let after = edge + @EVALUATION@
+  let index = cycle - 1
+  let sign = 2 * positive[index] - 1
+  let after = @CLOCK_DELAY@ + (cycle - 1) * @PERIOD@ + @EDGE@ / 2 + @EVALUATION@
   let state = 0
-  let to_outp = -1
-  let to_outn = -1
-  let to_buffer = -1
-  let to_latch = -1
   meas tran state find output at=$&after
   if state * sign < half
     echo "cycle $&cycle decided against its input"
     let failed = failed + 1
   end
+  let cycle = cycle + 1
+end
+
+* time each alternating cycle to the later output crossing
+let worst = 0
+let cycle = @FIRST_CYCLE@
+while cycle <= @LAST_TIMED@
+  let index = cycle - 1
+  let sign = 2 * positive[index] - 1
+  let edge = @CLOCK_DELAY@ + (cycle - 1) * @PERIOD@ + @EDGE@ / 2
+  let before = edge - @EDGE@
+  let to_outp = -1
+  let to_outn = -1
+  let to_buffer = -1
+  let to_latch = -1
   meas tran to_outp trig v(clk) val=$&half rise=1 td=$&before targ v(outp) val=$&half cross=1 td=$&before
   meas tran to_outn trig v(clk) val=$&half rise=1 td=$&before targ v(outn) val=$&half cross=1 td=$&before
   meas tran to_buffer trig v(clk) val=$&half rise=1 td=$&before targ v(xdut.clki) val=$&half rise=1 td=$&before
@@ -60,7 +69,6 @@ while cycle <= @LAST_CYCLE@
     let worst_core = to_latch - to_buffer
     let worst_latch = later - to_latch
   end
-  let sign = -sign
   let cycle = cycle + 1
 end
 

@@ -4,8 +4,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} @CLOCK_DELAY@ @EDGE@ @EDGE@ @CLOCK_HIGH@ @PERIOD@)
 Vcm cm 0 {vcm}
-Vdp inp cm dc 0 pulse(0 0 @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@)
-Vdn inn cm dc 0 pulse(0 0 @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@)
+Vdp inp cm dc 0 pwl(0 0 1 0)
+Vdn inn cm dc 0 pwl(0 0 1 0)
 Cp outp 0 @LOAD@
 Cn outn 0 @LOAD@
 .csparam supply={vdd}
@@ -20,9 +20,10 @@ let output = v(outp) - v(outn)
 
 * check that every counted cycle decided with its input
 let cycle = @FIRST_CYCLE@
-let sign = @FIRST_SIGN@
 let wrong = 0
 while cycle <= @LAST_CYCLE@
+  let index = cycle - 1
+  let sign = 2 * positive[index] - 1
   let after = @CLOCK_DELAY@ + (cycle - 1) * @PERIOD@ + @EDGE@ / 2 + @EVALUATION@
   let state = 0
   meas tran state find output at=$&after
@@ -30,7 +31,6 @@ while cycle <= @LAST_CYCLE@
     echo "cycle $&cycle decided against its input"
     let wrong = wrong + 1
   end
-  let sign = -sign
   let cycle = cycle + 1
 end
 

@@ -9,8 +9,8 @@ Vlatch vdd_latch 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 pulse(0 {vdd} @CLOCK_DELAY@ @EDGE@ @EDGE@ @CLOCK_HIGH@ @PERIOD@)
 Vcm cm 0 {vcm}
-Vdp inp cm dc 0 pulse(0 0 @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@)
-Vdn inn cm dc 0 pulse(0 0 @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@)
+Vdp inp cm dc 0 pwl(0 0 1 0)
+Vdn inn cm dc 0 pwl(0 0 1 0)
 Cp outp 0 @LOAD@
 Cn outn 0 @LOAD@
 .csparam supply={vdd}
@@ -52,8 +52,8 @@ echo "total_fj = $&total_fj"
 
 * hold the clock high, then low, long enough for every current to settle
 alter @vclk[pulse] = [ 0 $&supply @CLOCK_DELAY@ @EDGE@ @EDGE@ @LEAKAGE_HOLD@ 1 ]
-alter @vdp[pulse] = [ $&up_pos $&up_pos @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
-alter @vdn[pulse] = [ $&down_pos $&down_pos @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
+alter @vdp[pwl] = [ 0 $&up_pos 1 $&up_pos ]
+alter @vdn[pwl] = [ 0 $&down_pos 1 $&down_pos ]
 tran @STEP@ @LEAKAGE_STOP@ 0 @MAX_STEP@
 meas tran i_buffer_high find i(vbuffer) at=@HIGH_END@
 meas tran i_buffer_low find i(vbuffer) at=@LOW_END@

@@ -6,8 +6,8 @@ while count < @SEARCH_STEPS@
   let mid = (low + high) / 2
   let up = mid / 2
   let down = -mid / 2
-  alter @vdp[pulse] = [ $&up $&up @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
-  alter @vdn[pulse] = [ $&down $&down @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
+  alter @vdp[pwl] = [ 0 $&up 1 $&up ]
+  alter @vdn[pwl] = [ 0 $&down 1 $&down ]
   tran @STEP@ @SEARCH_STOP@ 0 @MAX_STEP@
   let output = v(outp) - v(outn)
   meas tran decided find output at=@SEARCH_READ@
@@ -23,10 +23,11 @@ let trip = (low + high) / 2
 let trip_mv = trip * 1e3
 echo "trip_mv = $&trip_mv"
 
-* alternate 1 mV beyond the trip point, positive first
+* step 1 mV beyond the trip point, cycle by cycle in the order of signs
 let up_pos = (trip + @OVERDRIVE@) / 2
 let up_neg = (trip - @OVERDRIVE@) / 2
 let down_pos = -up_pos
 let down_neg = -up_neg
-alter @vdp[pulse] = [ $&up_pos $&up_neg @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
-alter @vdn[pulse] = [ $&down_pos $&down_neg @INPUT_DELAY@ @EDGE@ @EDGE@ @INPUT_WIDTH@ @INPUT_PERIOD@ ]
+compose positive values @POSITIVE@
+alter @vdp[pwl] = [ @WAVE_P@ ]
+alter @vdn[pwl] = [ @WAVE_N@ ]

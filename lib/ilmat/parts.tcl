@@ -115,7 +115,9 @@ proc ilmat::parts::run {design sizing_path} {
     set delay [dict get $values CLOCK_DELAY]
     set period [dict get $values PERIOD]
     dict set values LEAKAGE_HOLD $hold
+    dict set values HIGH_START [expr {$delay + $hold - 2 * $period}]
     dict set values HIGH_END [expr {$delay + $hold - $period}]
+    dict set values LOW_START [expr {$delay + 2 * $hold - 2 * $period}]
     dict set values LOW_END [expr {$delay + 2 * $hold - $period}]
     dict set values LEAKAGE_STOP [expr {$delay + 2 * $hold}]
     set deck [ilmat::benches::fill [ilmat::read_file $template_path] $values]

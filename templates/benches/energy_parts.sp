@@ -51,16 +51,19 @@ echo "wiring_fj = $&wiring_fj"
 echo "total_fj = $&total_fj"
 
 * hold the clock high, then low, long enough for every current to settle
+* Tight tolerances, because at the default ones the supply currents carry
+* numerical noise of several hundred nA, more than the leakage itself.
+option reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-17
 alter @vclk[pulse] = [ 0 $&supply @CLOCK_DELAY@ @EDGE@ @EDGE@ @LEAKAGE_HOLD@ 1 ]
 alter @vdp[pwl] = [ 0 $&up_pos 1 $&up_pos ]
 alter @vdn[pwl] = [ 0 $&down_pos 1 $&down_pos ]
 tran @STEP@ @LEAKAGE_STOP@ 0 @MAX_STEP@
-meas tran i_buffer_high find i(vbuffer) at=@HIGH_END@
-meas tran i_buffer_low find i(vbuffer) at=@LOW_END@
-meas tran i_core_high find i(vcore) at=@HIGH_END@
-meas tran i_core_low find i(vcore) at=@LOW_END@
-meas tran i_latch_high find i(vlatch) at=@HIGH_END@
-meas tran i_latch_low find i(vlatch) at=@LOW_END@
+meas tran i_buffer_high avg i(vbuffer) from=@HIGH_START@ to=@HIGH_END@
+meas tran i_buffer_low avg i(vbuffer) from=@LOW_START@ to=@LOW_END@
+meas tran i_core_high avg i(vcore) from=@HIGH_START@ to=@HIGH_END@
+meas tran i_core_low avg i(vcore) from=@LOW_START@ to=@LOW_END@
+meas tran i_latch_high avg i(vlatch) from=@HIGH_START@ to=@HIGH_END@
+meas tran i_latch_low avg i(vlatch) from=@LOW_START@ to=@LOW_END@
 
 let leak = -supply * @PERIOD@ / 2 * 1e15
 let buffer_leakage_fj = (i_buffer_high + i_buffer_low) * leak

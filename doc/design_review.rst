@@ -133,6 +133,14 @@ they shape later work.
      - The non-critical buffer edge is sized to finish the reset well inside
        the 5 ns reset phase, not for least energy.
      - ``decision`` and ``energy`` benches at ``ff_hot`` after extraction
+   * - A sizing tuned on the extracted netlist moved its trip point by 18 mV
+       towards the previous decision at ``ss_cold``, so it flipped every
+       cycle. An input that only alternates cannot tell this from a correct
+       decision, and the first ``decision`` bench passed it.
+     - The ``decision`` bench repeats each sign once after the timed cycles,
+       and every cycle must decide with its input.
+     - ``tests/test_benches.tcl``: a stand-in whose trip point moves 3 mV
+       with, and 3 mV against, the previous decision gives no figure
 
 Cases from the second review of the plan
 ----------------------------------------

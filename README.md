@@ -88,7 +88,7 @@ common mode `vcm`.
 
 | Bench | Prints | Method |
 |---|---|---|
-| `decision` | `time_ns`, with its parts `buffer_ns`, `core_ns`, `latch_ns` | finds the trip point by bisection in the same run, then applies 1 mV beyond it with alternating sign, 10 fF on each output; time from `clk` rising through `vdd`/2 until both outputs have crossed `vdd`/2, worst of four cycles |
+| `decision` | `time_ns`, with its parts `buffer_ns`, `core_ns`, `latch_ns` | finds the trip point by bisection in the same run, then applies 1 mV beyond it with alternating sign, 10 fF on each output; time from `clk` rising through `vdd`/2 until both outputs have crossed `vdd`/2, worst of four alternating cycles; then repeats each sign once, and every cycle must decide with its input |
 | `energy` | `per_decision_fj`, with `supply_fj` and `clock_fj` | the same input at 100 MHz, energy from `vdd` and from the clock source over 10 cycles after 2 warm-up cycles |
 | `energy_parts` | `buffer_fj`, `core_fj`, `latch_fj`, `clock_fj`, `wiring_fj`, `total_fj` and the leakage of each part | the energy bench with a supply of its own for each part, made by `bin/ilmat parts` from the netlist under test; leakage from the supply currents with the clock held high, then low, for 40 ns |
 

@@ -1,7 +1,9 @@
 # Bench writer
 
 namespace eval ilmat::benches {
-    # Bench timing in seconds, volts and farads
+    # Bench timing in seconds, volts and farads. A maximum step that divides
+    # the clock period lands ngspice's steps on the clock's breakpoints and
+    # aborted runs of more than ten cycles with 'timestep too small'.
     variable settings {
         PERIOD 10e-9
         CLOCK_DELAY 2e-9
@@ -11,7 +13,7 @@ namespace eval ilmat::benches {
         SEARCH_RANGE 20e-3
         SEARCH_STEPS 12
         EVALUATION 4.8e-9
-        MAX_STEP 20e-12
+        MAX_STEP 19e-12
     }
     # Input sign in each clock cycle. The decision bench times the alternating
     # cycles 3 to 6, then repeats each sign once, so that a comparator whose

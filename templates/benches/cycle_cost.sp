@@ -13,6 +13,6 @@ Cp outp 0 10f
 Cn outn 0 10f
 .control
 set num_threads=1
-tran 20p @STOP@ 0 20p
+tran 19p @STOP@ 0 19p
 .endc
 .end

@@ -53,7 +53,7 @@ echo "total_fj = $&total_fj"
 * hold the clock high, then low, long enough for every current to settle
 * Tight tolerances, because at the default ones the supply currents carry
 * numerical noise of several hundred nA, more than the leakage itself.
-option reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-17
+option reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
 alter @vclk[pulse] = [ 0 $&supply @CLOCK_DELAY@ @EDGE@ @EDGE@ @LEAKAGE_HOLD@ 1 ]
 alter @vdp[pwl] = [ 0 $&up_pos 1 $&up_pos ]
 alter @vdn[pwl] = [ 0 $&down_pos 1 $&down_pos ]

@@ -92,7 +92,7 @@ not exist yet is marked *not built yet*. Its pending row in
    * - 12
      - The CI budget was computed on wrong figures
      - serious
-     - Every ngspice run uses one thread and a 20 ps maximum step. The cost of
+     - Every ngspice run uses one thread and a 19 ps maximum step. The cost of
        one clock cycle of the extracted block was measured and the budget
        redone from it in *First StrongARM core*, with the wall time of
        ``.ci/run``.

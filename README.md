@@ -12,6 +12,11 @@ The first block is `comparator`: a clock buffer, a StrongARM latch and a NAND
 set-reset output latch. The trim DAC, the trim search and power-down come
 later. The specification is `signoff/comparator.limits.toml`.
 
+The block is drawn and passes DRC, LVS and extraction. Its decision-time and
+energy rows are not met yet. The report *First StrongARM core* (in `doc/`)
+gives both figures after extraction, split by part, and the CI budget. The
+design review table is in `doc/design_review.rst`.
+
 ## Getting started
 
 On a fresh machine, two commands do all the set-up and the work:

@@ -305,4 +305,4 @@ costed at three times and twice the cycle cost, for their noise generators.
      -
 
 The faults remain the largest item. The last ``.ci/run`` on a clean clone
-with an empty ``HOME`` took 20 s of wall time on this machine.
+with an empty ``HOME`` took 24 s of wall time on this machine.

@@ -4,7 +4,7 @@ DESIGN ?= comparator
 BUILD = build/$(DESIGN)
 SIZING = designs/$(DESIGN)/sizing.tcl
 ILMAT = tclsh bin/ilmat
-APT_PACKAGES = tcl tcllib make patch
+APT_PACKAGES = tcl tcllib make patch time
 TOOLS = tclsh ngspice magic netgen klayout signoff
 
 all: signoff

@@ -57,7 +57,6 @@ test "parts add up to the energy bench on the schematic" {
     check {[regexp -line {^per_decision_fj = (\S+)$} $log -> bench]} "energy bench printed no figure"
 
     # Parts bench as signoff would run it
-    set saved [array get ::env]
     set ::env(SIGNOFF_NETLIST) [file join $dir netlist comparator.spice]
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_DIR) $dir
@@ -70,4 +69,25 @@ test "parts add up to the energy bench on the schematic" {
     check {abs($total - $bench) < 0.02 * $bench} "parts $total fJ, energy bench $bench fJ"
     regexp -line {^leakage_fj = (\S+)$} $parts -> leakage
     check {$leakage > 0 && $leakage < $total} "leakage $leakage fJ"
+}
+
+test "energy split of a comparator that decides against its input fails" {
+    set dir [scratch parts_inverted]
+    lassign [ilmat_cli netlist comparator -out $dir] status output
+    check {$status == 0} $output
+    set netlist [file join $dir netlist comparator.spice]
+    set text [ilmat::read_file $netlist]
+    set swapped [string map {"xlatch vdd vss x_p x_n outp outn" "xlatch vdd vss x_p x_n outn outp"} $text]
+    check {$swapped ne $text} "outputs not swapped"
+    ilmat::write_file $netlist $swapped
+    set header [file join $dir header.spice]
+    ilmat::write_file $header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2 vcm=0.7\n"
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_DIR) $dir
+    set status [catch {exec tclsh [file join $root bin ilmat] parts comparator 2>@1} parts]
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        unset ::env($name)
+    }
+    check {$status != 0 && [string match "*failed in*" $parts]} $parts
 }

@@ -88,6 +88,7 @@ proc ilmat::benches::write {design sizing_path out_dir} {
     }
     set template_dir [ilmat::project_path templates benches]
     set search [ilmat::read_file [file join $template_dir trip_search.inc]]
+    set check [ilmat::read_file [file join $template_dir cycle_check.inc]]
 
     set written {}
     set texts {}
@@ -96,6 +97,7 @@ proc ilmat::benches::write {design sizing_path out_dir} {
         set values [timing $bench]
         if {[catch {
             dict set values TRIP_SEARCH [fill $search $values]
+            dict set values CYCLE_CHECK [fill $check $values]
             set text [fill [ilmat::read_file $template_path] $values]
         } message]} {
             ilmat::fail $template_path $message

@@ -108,7 +108,9 @@ proc ilmat::parts::run {design sizing_path} {
     set template_path [ilmat::project_path templates benches energy_parts.sp]
     set values [ilmat::benches::timing energy]
     set search [ilmat::read_file [ilmat::project_path templates benches trip_search.inc]]
+    set check [ilmat::read_file [ilmat::project_path templates benches cycle_check.inc]]
     dict set values TRIP_SEARCH [ilmat::benches::fill $search $values]
+    dict set values CYCLE_CHECK [ilmat::benches::fill $check $values]
     dict set values HEADER [file normalize $::env(SIGNOFF_HEADER)]
     dict set values NETLIST parts_netlist.spice
     set hold 40e-9
@@ -126,10 +128,10 @@ proc ilmat::parts::run {design sizing_path} {
     # Run ngspice in the bench folder and pass its figures on
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b parts.sp 2>@1} log]
+    catch {exec ngspice -b parts.sp 2>@1} log
     cd $here
     ilmat::write_file [file join $dir parts.log] $log
-    if {[regexp -line {^(Error|.*failed!|.*[Tt]imestep too small).*$} $log problem]} {
+    if {[regexp -line {^(Error|.*failed!|.*[Tt]imestep too small|.*failed in).*$} $log problem]} {
         ilmat::fail [file join $dir parts.log] "ngspice: $problem"
     }
     set figures [regexp -all -inline -line {^\w+_fj = \S+$} $log]

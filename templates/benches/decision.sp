@@ -18,21 +18,7 @@ let half = supply / 2
 tran @STEP@ @RUN_STOP@ 0 @MAX_STEP@
 let output = v(outp) - v(outn)
 
-* every counted cycle must decide with its input, repeated signs included
-let failed = 0
-let cycle = @FIRST_CYCLE@
-while cycle <= @LAST_CYCLE@
-  let index = cycle - 1
-  let sign = 2 * positive[index] - 1
-  let after = @CLOCK_DELAY@ + (cycle - 1) * @PERIOD@ + @EDGE@ / 2 + @EVALUATION@
-  let state = 0
-  meas tran state find output at=$&after
-  if state * sign < half
-    echo "cycle $&cycle decided against its input"
-    let failed = failed + 1
-  end
-  let cycle = cycle + 1
-end
+@CYCLE_CHECK@
 
 * time each alternating cycle to the later output crossing
 let worst = 0
@@ -56,7 +42,7 @@ while cycle <= @LAST_TIMED@
   end
   if to_outp < 0 | to_outn < 0 | to_buffer < 0 | to_latch < 0
     echo "cycle $&cycle has a crossing missing"
-    let failed = failed + 1
+    let wrong = wrong + 1
   end
   let later = to_outp
   if to_outn > later
@@ -73,8 +59,8 @@ while cycle <= @LAST_TIMED@
 end
 
 * print no figure from a run that went wrong
-if failed > 0
-  echo "decision bench failed in $&failed cycles"
+if wrong > 0
+  echo "decision bench failed in $&wrong checks"
 else
   let time_ns = worst * 1e9
   let buffer_ns = worst_buffer * 1e9

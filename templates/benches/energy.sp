@@ -18,21 +18,7 @@ let half = supply / 2
 tran @STEP@ @RUN_STOP@ 0 @MAX_STEP@
 let output = v(outp) - v(outn)
 
-* check that every counted cycle decided with its input
-let cycle = @FIRST_CYCLE@
-let wrong = 0
-while cycle <= @LAST_CYCLE@
-  let index = cycle - 1
-  let sign = 2 * positive[index] - 1
-  let after = @CLOCK_DELAY@ + (cycle - 1) * @PERIOD@ + @EDGE@ / 2 + @EVALUATION@
-  let state = 0
-  meas tran state find output at=$&after
-  if state * sign < half
-    echo "cycle $&cycle decided against its input"
-    let wrong = wrong + 1
-  end
-  let cycle = cycle + 1
-end
+@CYCLE_CHECK@
 
 * integrate the power from vdd and from the clock source
 let from = @CLOCK_DELAY@ + (@FIRST_CYCLE@ - 1) * @PERIOD@ - 0.35 * @PERIOD@

@@ -21,6 +21,9 @@ let half = supply / 2
 @TRIP_SEARCH@
 
 tran @STEP@ @RUN_STOP@ 0 @MAX_STEP@
+let output = v(outp) - v(outn)
+
+@CYCLE_CHECK@
 
 * integrate each source over the counted cycles
 let from = @CLOCK_DELAY@ + (@FIRST_CYCLE@ - 1) * @PERIOD@ - 0.35 * @PERIOD@
@@ -43,12 +46,17 @@ let latch_fj = e_latch * scale
 let clock_fj = e_clock * scale
 let wiring_fj = e_wiring * scale
 let total_fj = buffer_fj + core_fj + latch_fj + clock_fj + wiring_fj
-echo "buffer_fj = $&buffer_fj"
-echo "core_fj = $&core_fj"
-echo "latch_fj = $&latch_fj"
-echo "clock_fj = $&clock_fj"
-echo "wiring_fj = $&wiring_fj"
-echo "total_fj = $&total_fj"
+* print no energy from a run that went wrong
+if wrong > 0
+  echo "energy split failed in $&wrong checks"
+else
+  echo "buffer_fj = $&buffer_fj"
+  echo "core_fj = $&core_fj"
+  echo "latch_fj = $&latch_fj"
+  echo "clock_fj = $&clock_fj"
+  echo "wiring_fj = $&wiring_fj"
+  echo "total_fj = $&total_fj"
+end
 
 * hold the clock high, then low, long enough for every current to settle
 * Tight tolerances, because at the default ones the supply currents carry

@@ -27,7 +27,7 @@ make test     # run the project's own tests
 ```
 
 Both first run `make setup`, which installs the Debian packages that Ilmat
-uses (`tcl`, `tcllib`, `make`, `patch`) where they are missing and stops with
+uses (`tcl`, `tcllib`, `make`, `patch`, `time`) where they are missing and stops with
 a message if a tool is not on `PATH`.
 
 Ilmat needs these tools:
@@ -95,7 +95,7 @@ common mode `vcm`.
 |---|---|---|
 | `decision` | `time_ns`, with its parts `buffer_ns`, `core_ns`, `latch_ns` | finds the trip point by bisection in the same run, then applies 1 mV beyond it with alternating sign, 10 fF on each output; time from `clk` rising through `vdd`/2 until both outputs have crossed `vdd`/2, worst of four alternating cycles; then repeats each sign once, and every cycle must decide with its input |
 | `energy` | `per_decision_fj`, with `supply_fj` and `clock_fj` | the same input at 100 MHz, energy from `vdd` and from the clock source over 10 cycles after 2 warm-up cycles |
-| `energy_parts` | `buffer_fj`, `core_fj`, `latch_fj`, `clock_fj`, `wiring_fj`, `total_fj` and the leakage of each part | the energy bench with a supply of its own for each part, made by `bin/ilmat parts` from the netlist under test; leakage from the supply currents with the clock held high, then low, for 40 ns |
+| `energy_parts` | `buffer_fj`, `core_fj`, `latch_fj`, `clock_fj`, `wiring_fj`, `total_fj` and the leakage of each part | the energy bench with a supply of its own for each part, made by `bin/ilmat parts` from the netlist under test; leakage from the supply currents averaged over the last 10 ns of 40 ns with the clock held high, then low |
 
 A bench that sees a decision against its input or a missing crossing prints
 no figure, so the row fails.

@@ -298,11 +298,11 @@ costed at three times and twice the cycle cost, for their noise generators.
      - 40 min
      - the offset row twice more, layout rebuilt
    * - project tests
-     - 13 s
+     - 19 s
      - measured, ``make test``
    * - total
      - about 70 min of CPU, about 36 min on 2 cores
      -
 
 The faults remain the largest item. The last ``.ci/run`` on a clean clone
-with an empty ``HOME`` took 24 s of wall time on this machine.
+with an empty ``HOME`` took 29 s of wall time on this machine.

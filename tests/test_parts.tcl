@@ -40,30 +40,37 @@ test "parts bench outside signoff is refused" {
     check {$status != 0 && [string match "*SIGNOFF_NETLIST is not set*" $output]} $output
 }
 
+# Run the parts bench as signoff would, at tt; returns {status output header}
+proc run_parts {dir netlist} {
+    global root
+    set header [file join $dir header.spice]
+    ilmat::write_file $header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2 vcm=0.7\n"
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_DIR) $dir
+    set status [catch {exec tclsh [file join $root bin ilmat] parts comparator 2>@1} output]
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+        unset ::env($name)
+    }
+    return [list $status $output $header]
+}
+
 test "parts add up to the energy bench on the schematic" {
     set dir [scratch parts_total]
     lassign [ilmat_cli netlist comparator -out $dir] status output
     check {$status == 0} $output
     lassign [ilmat_cli benches comparator -out $dir] status output
     check {$status == 0} $output
-    set header [file join $dir header.spice]
-    ilmat::write_file $header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2 vcm=0.7\n"
+    set netlist [file join $dir netlist comparator.spice]
+    lassign [run_parts $dir $netlist] status parts header
 
     # Energy bench with the same header and netlist
-    set deck "* energy bench on the schematic\n.include $header\n.include [file join $dir netlist comparator.spice]\n"
+    set deck "* energy bench on the schematic\n.include $header\n.include $netlist\n"
     append deck [ilmat::read_file [file join $dir benches energy.sp]]
     ilmat::write_file [file join $dir energy.sp] $deck
     catch {exec ngspice -b [file join $dir energy.sp] 2>@1} log
     check {[regexp -line {^per_decision_fj = (\S+)$} $log -> bench]} "energy bench printed no figure"
 
-    # Parts bench as signoff would run it
-    set ::env(SIGNOFF_NETLIST) [file join $dir netlist comparator.spice]
-    set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_DIR) $dir
-    set status [catch {exec tclsh [file join $root bin ilmat] parts comparator 2>@1} parts]
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        unset ::env($name)
-    }
     check {$status == 0} $parts
     check {[regexp -line {^total_fj = (\S+)$} $parts -> total]} "parts printed no total"
     check {abs($total - $bench) < 0.02 * $bench} "parts $total fJ, energy bench $bench fJ"
@@ -80,14 +87,6 @@ test "energy split of a comparator that decides against its input fails" {
     set swapped [string map {"xlatch vdd vss x_p x_n outp outn" "xlatch vdd vss x_p x_n outn outp"} $text]
     check {$swapped ne $text} "outputs not swapped"
     ilmat::write_file $netlist $swapped
-    set header [file join $dir header.spice]
-    ilmat::write_file $header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2 vcm=0.7\n"
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_DIR) $dir
-    set status [catch {exec tclsh [file join $root bin ilmat] parts comparator 2>@1} parts]
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
-        unset ::env($name)
-    }
+    lassign [run_parts $dir $netlist] status parts
     check {$status != 0 && [string match "*failed in*" $parts]} $parts
 }

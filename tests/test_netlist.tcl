@@ -37,7 +37,7 @@ test "small case netlist" {
     check {[regexp -line {^\.subckt comparator vdd vss clk inp inn outp outn$} $text]} "top port order"
     check {![regexp -nocase {\ym\s*=} $text]} "m= in the netlist"
 
-    set sizing [ilmat::sizing::load $case_file]
+    set sizing [ilmat::sizing::load $case_file comparator]
     dict for {name size} [dict get $sizing devices] {
         set lines [regexp -all -inline -line "^X$name .*$" $text]
         check {[llength $lines] == 1} "device $name appears [llength $lines] times"

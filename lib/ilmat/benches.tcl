@@ -80,25 +80,28 @@ proc ilmat::benches::fill {template values} {
     return $text
 }
 
+# Timing of one bench with the shared trip search and cycle check filled in
+proc ilmat::benches::values {bench} {
+    set values [timing $bench]
+    foreach {key file} {TRIP_SEARCH trip_search.inc CYCLE_CHECK cycle_check.inc} {
+        set path [ilmat::project_path templates benches $file]
+        if {[catch {fill [ilmat::read_file $path] $values} text]} {
+            ilmat::fail $path $text
+        }
+        dict set values $key $text
+    }
+    return $values
+}
+
 # Write the benches of one design into build/DESIGN/benches
 proc ilmat::benches::write {design sizing_path out_dir} {
-    set sizing [ilmat::sizing::load $sizing_path]
-    if {[dict get $sizing design] ne $design} {
-        ilmat::fail $sizing_path "sizes design [dict get $sizing design], not $design"
-    }
-    set template_dir [ilmat::project_path templates benches]
-    set search [ilmat::read_file [file join $template_dir trip_search.inc]]
-    set check [ilmat::read_file [file join $template_dir cycle_check.inc]]
-
+    set sizing [ilmat::sizing::load $sizing_path $design]
     set written {}
     set texts {}
     foreach bench {decision energy} {
-        set template_path [file join $template_dir $bench.sp]
-        set values [timing $bench]
+        set template_path [ilmat::project_path templates benches $bench.sp]
         if {[catch {
-            dict set values TRIP_SEARCH [fill $search $values]
-            dict set values CYCLE_CHECK [fill $check $values]
-            set text [fill [ilmat::read_file $template_path] $values]
+            set text [fill [ilmat::read_file $template_path] [values $bench]]
         } message]} {
             ilmat::fail $template_path $message
         }

@@ -27,10 +27,7 @@ proc ilmat::netlist::device_line {sizing name nodes} {
 
 # Write the subcircuits of one design into build/DESIGN/netlist/DESIGN.spice
 proc ilmat::netlist::write {design sizing_path out_dir} {
-    set sizing [ilmat::sizing::load $sizing_path]
-    if {[dict get $sizing design] ne $design} {
-        ilmat::fail $sizing_path "sizes design [dict get $sizing design], not $design"
-    }
+    set sizing [ilmat::sizing::load $sizing_path $design]
     if {[info commands ::ilmat::topology::$design] eq ""} {
         ilmat::fail $sizing_path "Ilmat has no schematic for design $design"
     }

@@ -106,11 +106,7 @@ proc ilmat::parts::run {design sizing_path} {
     ilmat::write_file [file join $dir parts_netlist.spice] $text
 
     set template_path [ilmat::project_path templates benches energy_parts.sp]
-    set values [ilmat::benches::timing energy]
-    set search [ilmat::read_file [ilmat::project_path templates benches trip_search.inc]]
-    set check [ilmat::read_file [ilmat::project_path templates benches cycle_check.inc]]
-    dict set values TRIP_SEARCH [ilmat::benches::fill $search $values]
-    dict set values CYCLE_CHECK [ilmat::benches::fill $check $values]
+    set values [ilmat::benches::values energy]
     dict set values HEADER [file normalize $::env(SIGNOFF_HEADER)]
     dict set values NETLIST parts_netlist.spice
     set hold 40e-9

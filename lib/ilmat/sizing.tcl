@@ -10,8 +10,8 @@ namespace eval ilmat::sizing {
     variable state
 }
 
-# Read and check a sizing file; returns a dict with design, kit, vdd and devices
-proc ilmat::sizing::load {path} {
+# Read and check a sizing file of one design; returns a dict with design, kit, vdd and devices
+proc ilmat::sizing::load {path design} {
     variable state
     set text [ilmat::read_file $path]
     set state [dict create file $path design "" kit "" vdd "" devices {} order {}]
@@ -56,6 +56,9 @@ proc ilmat::sizing::load {path} {
     }
     if {[dict size [dict get $state devices]] == 0} {
         ilmat::fail $path "no devices"
+    }
+    if {[dict get $state design] ne $design} {
+        ilmat::fail $path "sizes design [dict get $state design], not $design"
     }
     return $state
 }

@@ -3,7 +3,7 @@
 namespace eval ilmat {}
 
 proc ilmat::usage {} {
-    return "usage: ilmat netlist|benches|layout|parts DESIGN \[-sizing FILE\] \[-out DIR\]"
+    return "usage: ilmat netlist|benches|layout|parts DESIGN \[-sizing FILE\] \[-out DIR\], or [string range [characterise::usage] 7 end]"
 }
 
 # Parse "STEP DESIGN ?-sizing FILE? ?-out DIR?" into a dict
@@ -34,6 +34,10 @@ proc ilmat::parse_args {argv} {
 }
 
 proc ilmat::run {argv} {
+    if {[lindex $argv 0] eq "characterise"} {
+        characterise::run [lrange $argv 1 end]
+        return
+    }
     set request [parse_args $argv]
     dict with request {}
     switch -- $step {

@@ -4,7 +4,7 @@ DESIGN ?= comparator
 BUILD = build/$(DESIGN)
 SIZING = designs/$(DESIGN)/sizing.tcl
 ILMAT = tclsh bin/ilmat
-APT_PACKAGES = tcl tcllib make patch time
+APT_PACKAGES = tcl tcllib make patch time python3-matplotlib
 TOOLS = tclsh ngspice magic netgen klayout signoff
 
 all: signoff
@@ -23,6 +23,20 @@ setup:
 	done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT does not hold sky130A"; exit 1; }
 
+# Characterisation tables: `make tables` rewrites the committed ones,
+# `make tables-rebuilt` writes fresh ones for signoff to compare
+JOBS ?= $(shell nproc)
+TABLES ?= tables
+
+tables:
+	$(ILMAT) characterise -jobs $(JOBS) -out $(TABLES)
+
+tables-rebuilt:
+	$(ILMAT) characterise -jobs $(JOBS) -out build/tables
+
+plots:
+	/usr/bin/python3 doc/plots.py tables doc/plots
+
 netlist: $(BUILD)/netlist/$(DESIGN).spice
 benches: $(BUILD)/benches/decision.sp
 layout: $(BUILD)/gds/$(DESIGN).gds
@@ -36,7 +50,7 @@ $(BUILD)/benches/decision.sp: $(SIZING) lib/ilmat/*.tcl templates/benches/*
 $(BUILD)/gds/$(DESIGN).gds: $(SIZING) lib/ilmat/*.tcl templates/layout/*
 	$(ILMAT) layout $(DESIGN)
 
-signoff: setup netlist benches layout
+signoff: setup netlist benches layout tables-rebuilt
 	signoff run signoff/$(DESIGN).toml
 
 test: setup
@@ -47,7 +61,7 @@ test: setup
 clean:
 	rm -rf build
 
-.PHONY: all setup netlist benches layout signoff test clean cycle-cost
+.PHONY: all setup tables tables-rebuilt plots netlist benches layout signoff test clean cycle-cost
 
 # Time ngspice on the extracted block at one thread, for the CI budget
 CYCLE_COST = build/cycle_cost

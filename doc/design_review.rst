@@ -105,6 +105,62 @@ not exist yet is marked *not built yet*. Its pending row in
      - ``decision_time`` at 0.65 V on ``ss_cold``;
        ``decision_time_half_supply`` (stretch)
 
+Findings of the review of the amended plan
+------------------------------------------
+
+Findings 14, 16 and 18 replace the fixes given above for findings 1, 10
+and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 38 28
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 14
+     - Device noise generators pace the whole offset run
+     - serious
+     - The offset and power-up benches will use one input-referred
+       ``trrandom`` source with a new value each cycle, in the reset phase;
+       the device generators stay in the noise bench. The channel noise
+       table that the generators will read is built
+       (*Characterisation tables*).
+     - not built yet (``comparator:spec:trim_time*``, both offset rows)
+   * - 15
+     - Rows closed before the parts that load them exist
+     - serious
+     - The trim DAC and the power-down gating are drawn before the
+       decision and energy rows are closed.
+     - not built yet (``ilmat:cell:trim_dac``); both rows stay pending
+   * - 16
+     - Long L on clocked devices raises energy
+     - serious
+     - The device tables give gate capacitance per um from AC runs (overlap
+       included) at L from 0.35 um to 2 um and at 125 °C, and the leakage
+       current per um at VGS = 0, for the sizing step's energy sum.
+     - not built yet (``ilmat:step:size``); tables in ``tables/device_*``
+   * - 17
+     - The ``.noise`` check fails with a correct generator
+     - serious
+     - The check will set the load resistors ``noisy=0``.
+     - not built yet (``comparator:spec:noise*``)
+   * - 18
+     - The 1.2 mV LSB floor does not give 2.4 mV when doubled
+     - moderate
+     - The LSB bound will come from the search model.
+     - not built yet (``ilmat:fault:doubled_trim_lsb``)
+   * - —
+     - The expected Pelgrom figure of the pfet was wrong
+     - found while preparing the characterisation step
+     - The characterisation measures each size's sensitivity of VGS to the
+       kit's delvto in a second run and compares the Monte Carlo sigma of
+       each size with sw_mm_vth0 times that sensitivity times
+       sqrt(2 / (W L)).
+     - ``tests/test_pelgrom.tcl``, on the committed Pelgrom tables
+
 Findings from the first extracted layout
 ----------------------------------------
 

@@ -139,3 +139,36 @@ test "characterise refuses bad options in one line" {
     check {$status != 0 && [string match "*none.toml: no such file*" $output]} $output
     check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
 }
+
+# Hand figure: Cox = 3.9 e0 / toxe with toxe = 4.148 nm from the model card,
+# 8.33 fF/um2; a channel in strong inversion at VDS = 0.05 V carries about
+# Cox W L, less the inversion layer's own capacitance
+test "gate capacitance per um against Cox L" {
+    set tables [file join $root tables]
+    set cox [expr {3.9 * 8.854e-12 / 4.148e-9 * 1e3}]
+    foreach type {nfet pfet} {
+        set table [ilmat::tables::load [ilmat::tables::path $tables device_$type tt] sky130A]
+        set cgg [ilmat::tables::lookup $table cgg_ff_per_um {l_um 2.0 w_um 1 vds_v 0.05 vsb_v 0 vgs_v 1.2}]
+        set hand [expr {$cox * 2.0}]
+        puts -nonewline "($type: [format %.2f $cgg] fF/um against Cox L [format %.2f $hand]) "
+        check {$cgg > 0.8 * $hand && $cgg < 1.2 * $hand} "$type Cgg $cgg fF/um, hand $hand"
+    }
+}
+
+test "plots are drawn from the tables, and a garbled table stops them" {
+    set out [scratch plots]
+    set script [file join $root doc plots.py]
+    set status [catch {exec /usr/bin/python3 $script [file join $root tables] $out 2>@1} output]
+    check {$status == 0} "plots.py failed: $output"
+    foreach name {gm_id regeneration pelgrom} {
+        check {[file size [file join $out $name.png]] > 1000} "no $name.png"
+    }
+    set tables [scratch plots_garbled]
+    foreach path [glob [file join $root tables *.tsv]] {
+        file copy $path $tables
+    }
+    set path [file join $tables pelgrom_nfet_tt.tsv]
+    ilmat::write_file $path [string map {"\t400\t" "\t400\tx\t"} [ilmat::read_file $path]]
+    set status [catch {exec /usr/bin/python3 $script $tables [scratch plots_none] 2>@1} output]
+    check {$status != 0 && [string match "*pelgrom_nfet_tt.tsv: line 5 has 13 values for 12 columns*" $output]} $output
+}

@@ -235,6 +235,21 @@ proc ilmat::characterise::fingers {name nodes device w l {widest 2.0}} {
     return $lines
 }
 
+# Linear interpolation of a waveform at one time inside its span
+proc ilmat::characterise::at {times values time} {
+    set index [lsearch -bisect -real $times $time]
+    if {$index < 0 || ($index == [llength $times] - 1 && [lindex $times $index] != $time)} {
+        error "no value at [format %.4g $time] s"
+    }
+    set before [lindex $times $index]
+    if {$before == $time} {
+        return [lindex $values $index]
+    }
+    set after [lindex $times $index+1]
+    set value [lindex $values $index]
+    return [expr {$value + ([lindex $values $index+1] - $value) * ($time - $before) / ($after - $before)}]
+}
+
 # Gate voltages from 0 to vdd in equal steps of at most 20 mV
 proc ilmat::characterise::gate_steps {vdd} {
     set count [expr {int(ceil($vdd / 0.02 - 1e-9))}]

@@ -167,16 +167,22 @@ proc ilmat::kit::header {kit corner {mismatch 0}} {
     return $text
 }
 
-# Body of the kit's subcircuit of one device, continuation lines joined
+# Body of the kit's subcircuit of one device, continuation lines joined.
+# A non-greedy match over the 2 MB model file takes minutes in Tcl, so the
+# body is cut out between its own .subckt line and the next .ends.
 proc ilmat::kit::subckt {kit device} {
     set text [ilmat::read_file [file join [models $kit] models_fet.spice]]
     regsub -all -line {^\*.*$} $text {} text
     regsub -all {\n\+} $text { } text
-    set pattern "\n\\.subckt\\s+$device\\s\[^\n\]*\n(.*?)\n\\.ends\\s+$device"
-    if {![regexp $pattern $text -> body]} {
+    if {![regexp -indices "\n\\.subckt\\s+$device\\s\[^\n\]*\n" $text head]} {
         error "the kit's models_fet.spice has no subcircuit $device"
     }
-    return $body
+    set start [expr {[lindex $head 1] + 1}]
+    set end [string first "\n.ends" $text $start]
+    if {$end < 0 || ![regexp "^\n\\.ends\\s+$device\\M" [string range $text $end [expr {$end + 200}]]]} {
+        error "the kit's models_fet.spice has no end of subcircuit $device"
+    }
+    return [string range $text $start [expr {$end - 1}]]
 }
 
 # Value of one global model parameter, such as sw_mm_vth0 of a device

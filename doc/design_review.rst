@@ -96,7 +96,8 @@ not exist yet is marked *not built yet*. Its pending row in
        one clock cycle of the extracted block was measured and the budget
        redone from it in *First StrongARM core*, with the wall time of
        ``.ci/run``.
-     - *First StrongARM core*, section CI budget
+     - *First StrongARM core*, section CI budget; the characterisation
+       rebuilt in CI, *Characterisation tables*, section Cost
    * - 13
      - The input pair is below threshold at ``ss_cold`` with a half-supply
        common mode

@@ -43,6 +43,20 @@ proc ilmat_cli {args} {
     return [list $status $output]
 }
 
+# Expect a script to fail with one line that matches a pattern
+proc fails_with {script pattern} {
+    set status [catch {uplevel 1 $script} message]
+    check {$status != 0} "accepted"
+    check {[llength [split $message \n]] == 1} "not one line: $message"
+    check {[string match $pattern $message]} "unexpected message: $message"
+}
+
+# One committed characterisation table
+proc committed_table {name corner} {
+    global root
+    return [ilmat::tables::load [ilmat::tables::path [file join $root tables] $name $corner] sky130A]
+}
+
 proc scratch {name} {
     global root
     set dir [file join $root build tests $name]

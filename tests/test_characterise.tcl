@@ -13,13 +13,6 @@ proc limits_variant {name old new} {
     return $path
 }
 
-proc refused_with {script pattern} {
-    set status [catch {uplevel 1 $script} message]
-    check {$status != 0} "accepted"
-    check {[llength [split $message \n]] == 1} "not one line: $message"
-    check {[string match $pattern $message]} "unexpected message: $message"
-}
-
 test "corners of the locked limits" {
     set corners [ilmat::kit::corners $limits_file]
     check {[lmap corner $corners {dict get $corner name}] eq {tt ss_cold ff_hot}} "names"
@@ -31,23 +24,23 @@ test "corners of the locked limits" {
 
 test "corner with an unknown key is refused" {
     set path [limits_variant key "temp = -40" "temp = -40\nvoltage = 1"]
-    refused_with {ilmat::kit::corners $path} "*: unknown corner key 'voltage'"
+    fails_with {ilmat::kit::corners $path} "*: unknown corner key 'voltage'"
 }
 
 test "corner with a garbled supply is refused" {
     set path [limits_variant vdd "vdd = 1.14" "vdd = 1.1x"]
-    refused_with {ilmat::kit::corners $path} "*vdd '1.1x' is not a number"
+    fails_with {ilmat::kit::corners $path} "*vdd '1.1x' is not a number"
 }
 
 test "corner without a temperature is refused" {
     set path [limits_variant notemp "temp = 125\n" ""]
-    refused_with {ilmat::kit::corners $path} "*corner at line * has no temp"
+    fails_with {ilmat::kit::corners $path} "*corner at line * has no temp"
 }
 
 test "limits with no corner are refused" {
     set path [file join [scratch limits_none] limits.toml]
     ilmat::write_file $path "kind = \"analog\"\n"
-    refused_with {ilmat::kit::corners $path} "*no ??corner?? blocks"
+    fails_with {ilmat::kit::corners $path} "*no ??corner?? blocks"
 }
 
 test "deck header follows the corner" {
@@ -61,7 +54,7 @@ test "deck header follows the corner" {
 }
 
 test "another kit is refused" {
-    refused_with {ilmat::kit::identity nokit} "kit nokit is not one that Ilmat characterises"
+    fails_with {ilmat::kit::identity nokit} "kit nokit is not one that Ilmat characterises"
 }
 
 # Hand figures from the model lines of models_global.spice and models_fet.spice
@@ -77,7 +70,7 @@ test "kit mismatch parameter and delvto factor" {
     set factor [ilmat::kit::delvto_factor sky130A $pfet 1.0 1.0]
     check {abs($factor - $hand) < 1e-9} "pfet 1 x 1: $factor, hand $hand"
     check {[ilmat::kit::mismatch_terms sky130A $nfet] eq "delvto"} "nfet mismatch terms"
-    refused_with {ilmat::kit::parameter sky130A sw_mm_vth0_nokit} "*gives no number for sw_mm_vth0_nokit"
+    fails_with {ilmat::kit::parameter sky130A sw_mm_vth0_nokit} "*gives no number for sw_mm_vth0_nokit"
 }
 
 test "gate steps reach vdd in steps of at most 20 mV" {
@@ -94,7 +87,7 @@ test "fingers are separate instances with drawn junctions" {
     check {[llength $rows] == 3} "[llength $rows] fingers for 6 um"
     # One 2 um finger: ad = 2 x 0.29, pd = 2 (2 + 0.29)
     check {[regexp {^Xin_1 d g s b sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58$} [lindex $rows 0]]} [lindex $rows 0]
-    refused_with {ilmat::characterise::fingers in {d g s b} sky130_fd_pr__nfet_01v8_lvt 5.0 0.35} "5.0 um does not split*"
+    fails_with {ilmat::characterise::fingers in {d g s b} sky130_fd_pr__nfet_01v8_lvt 5.0 0.35} "5.0 um does not split*"
 }
 
 test "a log with an error or without its end is a failed run" {
@@ -104,20 +97,13 @@ test "a log with an error or without its end is a failed run" {
     check {[ilmat::characterise::problem "x\n"] eq "the run did not finish"} "no end"
 }
 
-test "echoed rows are read strictly" {
-    set log "r 1 2 3\nother 4\nr 4 5 6\n"
-    check {[ilmat::characterise::rows $log r 3] eq {{1 2 3} {4 5 6}}} "rows"
-    refused_with {ilmat::characterise::rows "r 1 2\n" r 3} "*has 2 values, not 3*"
-    refused_with {ilmat::characterise::rows "r 1 2 x\n" r 3} "*'x', which is not a number"
-}
-
 test "a failing deck fails the step and names its run" {
     set dir [scratch characterise_fail]
     set good "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho sweep finished\n.endc\n.end\n"
     set bad "* bad\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\necho sweep finished\n.endc\n.end\n"
     set runs [list [dict create id tt/good dir [file join $dir good] deck $good] \
         [dict create id tt/bad dir [file join $dir bad] deck $bad]]
-    refused_with {ilmat::characterise::execute $runs 2} "1 of 2 runs failed; first: tt/bad: *"
+    fails_with {ilmat::characterise::execute $runs 2} "1 of 2 runs failed; first: tt/bad: *"
 }
 
 test "raw reader refuses a garbled file" {
@@ -127,7 +113,7 @@ test "raw reader refuses a garbled file" {
     set plots [ilmat::characterise::raw $runs one ok.raw]
     check {[dict get [lindex $plots 0] v(b)] eq {2.0 4.0}} "values [lindex $plots 0]"
     ilmat::write_file [file join $dir bad.raw] "Title: t\nPlotname: p\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nValues:\n 0\t1.0\n\t2.x\n"
-    refused_with {ilmat::characterise::raw $runs one bad.raw} "*'2.x' is not a number"
+    fails_with {ilmat::characterise::raw $runs one bad.raw} "*'2.x' is not a number"
 }
 
 test "characterise refuses bad options in one line" {

@@ -1,18 +1,6 @@
 # Integration sweep: tables, hand check and measurement code
 
-set tables_dir [expr {[info exists ::env(ILMAT_TABLES)] ? $::env(ILMAT_TABLES) : [file join $root tables]}]
 set integration_corners {tt ss_cold ff_hot}
-
-proc integration_fails {script pattern} {
-    set status [catch {uplevel 1 $script} message]
-    check {$status != 0} "accepted"
-    check {[string match $pattern $message]} "unexpected message: $message"
-}
-
-proc integration_table {name corner} {
-    global tables_dir
-    return [ilmat::tables::load [ilmat::tables::path $tables_dir $name $corner] sky130A]
-}
 
 # A plot of one circuit whose nodes fall from vdd as straight lines from the
 # midpoint of the clock edge, the node on the higher input at rate_p
@@ -31,7 +19,7 @@ proc integration_ramps {vdd rate_p rate_n current} {
 
 test "integration tables: whole grid at every corner, every drop reached" {
     foreach corner $integration_corners {
-        set table [integration_table integration $corner]
+        set table [committed_table integration $corner]
         check {[dict get $table grid] && [llength [dict get $table rows]] == 768} "$corner: not a 768-row grid"
         set missing [llength [lsearch -all -index 5 [dict get $table rows] -]]
         puts -nonewline "\[$corner: $missing missing\] "
@@ -41,7 +29,7 @@ test "integration tables: whole grid at every corner, every drop reached" {
 
 test "gain is positive and grows with the drop, and so does the time" {
     foreach corner $integration_corners {
-        set table [integration_table integration $corner]
+        set table [committed_table integration $corner]
         set previous {}
         set least ""
         foreach row [dict get $table rows] {
@@ -74,9 +62,9 @@ test "hand check: time to a 0.4 V drop at tt against C dV / I" {
     set common 0.70
     set drop 0.4
     set vdd 1.2
-    set row [ilmat::tables::row [integration_table integration tt] \
+    set row [ilmat::tables::row [committed_table integration tt] \
         [list win_um $win wtail_um 8 cint_ff $load vcm_v $common drop_v $drop]]
-    set device [integration_table device_nfet tt]
+    set device [committed_table device_nfet tt]
     set point [list l_um 0.35 w_um $win vds_v [expr {$vdd - $drop / 2.0}] vsb_v 0 vgs_v $common]
     set current [expr {[ilmat::tables::lookup $device id_ua_per_um $point] * 1e-6 * $win}]
     set body [ilmat::kit::subckt sky130A [ilmat::kit::device nfet]]
@@ -109,13 +97,13 @@ test "straight falling ramps give their crossing time, gain and current" {
 }
 
 test "node on the lower input falling faster or as fast fails" {
-    integration_fails {ilmat::sweeps::integration::measure {1 1 2} 0.7 [integration_ramps 1.2 0.9e9 1.1e9 20e-6] 1 1.2} "*lower input fell faster*"
-    integration_fails {ilmat::sweeps::integration::measure {1 1 2} 0.7 [integration_ramps 1.2 1.0e9 1.0e9 20e-6] 1 1.2} "*lower input fell faster*"
+    fails_with {ilmat::sweeps::integration::measure {1 1 2} 0.7 [integration_ramps 1.2 0.9e9 1.1e9 20e-6] 1 1.2} "*lower input fell faster*"
+    fails_with {ilmat::sweeps::integration::measure {1 1 2} 0.7 [integration_ramps 1.2 1.0e9 1.0e9 20e-6] 1 1.2} "*lower input fell faster*"
 }
 
 test "drop not reached is missing, a start below the level fails" {
     check {[ilmat::sweeps::integration::crossing {0 1 2} {1.2 1.15 1.12} 1.1 0] eq "-"} "not missing"
-    integration_fails {ilmat::sweeps::integration::crossing {0 1 2} {1.05 1.0 0.9} 1.1 0} "*already below*"
+    fails_with {ilmat::sweeps::integration::crossing {0 1 2} {1.05 1.0 0.9} 1.1 0} "*already below*"
 }
 
 test "time step across a crossing: 0.29 of the time passes, 0.31 fails" {
@@ -135,23 +123,23 @@ test "time step across a crossing: 0.29 of the time passes, 0.31 fails" {
 test "droop before the clock: 0.99 mV passes, 1.01 mV fails" {
     set times {0 10e-12 20e-12 30e-12}
     ilmat::sweeps::integration::settled $times {1.2 1.2 1.19901 1.1} 1.2
-    integration_fails {ilmat::sweeps::integration::settled $times {1.2 1.2 1.19899 1.1} 1.2} "*not at vdd*"
-    integration_fails {ilmat::sweeps::integration::settled $times {1.2 1.2 1.20101 1.1} 1.2} "*not at vdd*"
+    fails_with {ilmat::sweeps::integration::settled $times {1.2 1.2 1.19899 1.1} 1.2} "*not at vdd*"
+    fails_with {ilmat::sweeps::integration::settled $times {1.2 1.2 1.20101 1.1} 1.2} "*not at vdd*"
 }
 
 test "missing vector, wrong plot count, lost run and garbled raw file fail" {
     set plot [integration_ramps 1.2 1.1e9 0.9e9 20e-6]
-    integration_fails {ilmat::sweeps::integration::waveforms [dict remove $plot i(vt1)] 1} "*no vector i(vt1)*"
-    integration_fails {ilmat::sweeps::integration::waveforms $plot 2} "*no vector v(dp2)*"
+    fails_with {ilmat::sweeps::integration::waveforms [dict remove $plot i(vt1)] 1} "*no vector i(vt1)*"
+    fails_with {ilmat::sweeps::integration::waveforms $plot 2} "*no vector v(dp2)*"
     set corner {name tt process tt vdd 1.2 temp 27 res nom cap nom}
-    integration_fails {ilmat::sweeps::integration::tables sky130A $corner {}} "no run integration"
+    fails_with {ilmat::sweeps::integration::tables sky130A $corner {}} "no run integration"
     set dir [scratch integration_raw]
     set header "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(dp1)\tvoltage\nValues:\n"
     set logs [dict create integration [dict create log "" dir $dir]]
     ilmat::write_file [file join $dir tran.raw] "$header 0\t0\n\t1.2\n"
-    integration_fails {ilmat::sweeps::integration::tables sky130A $corner $logs} "*wrote 1 plots, not one a common mode*"
+    fails_with {ilmat::sweeps::integration::tables sky130A $corner $logs} "*wrote 1 plots, not one a common mode*"
     ilmat::write_file [file join $dir tran.raw] "$header 0\t0\n\t1.x2\n"
-    integration_fails {ilmat::sweeps::integration::tables sky130A $corner $logs} "*'1.x2' is not a number*"
+    fails_with {ilmat::sweeps::integration::tables sky130A $corner $logs} "*'1.x2' is not a number*"
 }
 
 test "deck: fingers of at most 2 um, under 400 instances, one run a common mode" {
@@ -168,6 +156,6 @@ test "deck: fingers of at most 2 um, under 400 instances, one run a common mode"
 }
 
 test "corner without a stop time and kit nokit are refused" {
-    integration_fails {ilmat::sweeps::integration::runs sky130A {name sf_hot process sf vdd 1.2 temp 125 res nom cap nom}} "no integration stop time for corner sf_hot"
-    integration_fails {ilmat::sweeps::integration::runs nokit {name tt process tt vdd 1.2 temp 27 res nom cap nom}} "*nokit*"
+    fails_with {ilmat::sweeps::integration::runs sky130A {name sf_hot process sf vdd 1.2 temp 125 res nom cap nom}} "no integration stop time for corner sf_hot"
+    fails_with {ilmat::sweeps::integration::runs nokit {name tt process tt vdd 1.2 temp 27 res nom cap nom}} "*nokit*"
 }

@@ -1,7 +1,5 @@
 # Junction tables against the kit's model cards
 
-set tables_dir [expr {[info exists ::env(ILMAT_TABLES)] ? $::env(ILMAT_TABLES) : [file join $root tables]}]
-
 # Model card figures of the bins at W 1 um, L 0.35 um (nlowvt_model.30 and
 # plowvt_model.28): cjs in fF/um2, cjsws in fF/um, pbs in V, mjs
 set junction_cards {
@@ -10,8 +8,7 @@ set junction_cards {
 }
 
 proc junction_row {type corner vr} {
-    global tables_dir
-    set table [ilmat::tables::load [ilmat::tables::path $tables_dir junction_$type $corner] sky130A]
+    set table [committed_table junction_$type $corner]
     return [ilmat::tables::row $table [list vr_v $vr]]
 }
 

@@ -1,6 +1,5 @@
 # Channel noise tables, flicker check and the gm/ID hand check
 
-set tables_dir [expr {[info exists ::env(ILMAT_TABLES)] ? $::env(ILMAT_TABLES) : [file join $root tables]}]
 set noise_corners [ilmat::kit::corners [file join $root signoff comparator.limits.toml]]
 set boltzmann 1.380649e-23
 set charge 1.602176634e-19
@@ -13,11 +12,6 @@ proc noise_corner {name} {
         }
     }
     error "no corner $name in the limits"
-}
-
-proc noise_table {table corner} {
-    global tables_dir
-    return [ilmat::tables::load [ilmat::tables::path $tables_dir $table $corner] sky130A]
 }
 
 # Write an ASCII raw file of one noise point with the given vectors
@@ -74,7 +68,7 @@ test "noise tables cover the grid at every corner" {
         set name [dict get $corner name]
         set vdd [dict get $corner vdd]
         foreach type {nfet pfet} {
-            set table [noise_table noise_$type $name]
+            set table [committed_table noise_$type $name]
             check {[dict get $table grid]} "$type at $name: the rows do not fill a grid"
             check {[ilmat::tables::axis $table l_um] eq {0.35 0.5 1.0 2.0}} "$type at $name: lengths"
             set gates [ilmat::tables::axis $table vgs_v]
@@ -88,7 +82,7 @@ test "noise tables cover the grid at every corner" {
 
 test "gamma is not defined at vds 0 and defined elsewhere" {
     foreach type {nfet pfet} {
-        set table [noise_table noise_$type tt]
+        set table [committed_table noise_$type tt]
         set position [lsearch -exact [dict get $table columns] gamma]
         foreach row [dict get $table rows] {
             set vds [lindex $row 1]
@@ -106,7 +100,7 @@ test "noise at vds 0 is the thermal noise of gds" {
     set kelvin [expr {[dict get [noise_corner tt] temp] + 273.15}]
     set outside {}
     foreach type {nfet pfet} {
-        set table [noise_table noise_$type tt]
+        set table [committed_table noise_$type tt]
         foreach l {0.35 0.5 1 2} {
             foreach vgs {0.6 0.8 1.0 1.2} {
                 set row [ilmat::tables::row $table [list l_um $l vds_v 0 vgs_v $vgs]]
@@ -126,7 +120,7 @@ test "gm/ID in weak inversion is 1 / (n Ut)" {
     set kelvin [expr {[dict get [noise_corner tt] temp] + 273.15}]
     set thermal [expr {$boltzmann * $kelvin / $charge}]
     foreach type {nfet pfet} {
-        set table [noise_table device_$type tt]
+        set table [committed_table device_$type tt]
         set point {l_um 1 w_um 1 vds_v 0.6 vsb_v 0}
         set low [ilmat::tables::row $table [dict merge $point {vgs_v 0.04}]]
         set high [ilmat::tables::row $table [dict merge $point {vgs_v 0.08}]]

@@ -1,6 +1,5 @@
 # Pelgrom fit, mismatch check and the Pelgrom tables
 
-set tables_dir [expr {[info exists ::env(ILMAT_TABLES)] ? $::env(ILMAT_TABLES) : [file join $root tables]}]
 set pelgrom_sizes {{0.42 0.35} {1 0.35} {4 0.35} {1 1} {4 1}}
 
 # Sigma of every size for a given A
@@ -10,18 +9,6 @@ proc pelgrom_set {avt} {
         lassign $size w l
         list $w $l [expr {$avt / sqrt($w * $l)}]
     }]
-}
-
-# Expect a one-line error from the pelgrom procedures
-proc pelgrom_refused {script} {
-    check {[catch {uplevel 1 $script} message]} "accepted: $script"
-    check {[llength [split $message \n]] == 1} "not one line: $message"
-    check {[string match "pelgrom: *" $message]} "unexpected message: $message"
-}
-
-proc pelgrom_table {type} {
-    global tables_dir
-    return [ilmat::tables::load [ilmat::tables::path $tables_dir pelgrom_$type tt] sky130A]
 }
 
 test "fit returns a known A_VT" {
@@ -49,24 +36,24 @@ test "fit weighs scattered sizes" {
 }
 
 test "fit refuses a single size" {
-    pelgrom_refused {ilmat::pelgrom::fit {{1 1 7.7}}}
-    pelgrom_refused {ilmat::pelgrom::fit {{1 1 7.7} {1 1 7.9}}}
-    pelgrom_refused {ilmat::pelgrom::fit {}}
+    fails_with {ilmat::pelgrom::fit {{1 1 7.7}}} "pelgrom: *"
+    fails_with {ilmat::pelgrom::fit {{1 1 7.7} {1 1 7.9}}} "pelgrom: *"
+    fails_with {ilmat::pelgrom::fit {}} "pelgrom: *"
 }
 
 test "fit refuses a garbled set" {
-    pelgrom_refused {ilmat::pelgrom::fit {{1 0.35} {4 1 3.9}}}
-    pelgrom_refused {ilmat::pelgrom::fit {{1 0.35 x} {4 1 3.9}}}
+    fails_with {ilmat::pelgrom::fit {{1 0.35} {4 1 3.9}}} "pelgrom: *"
+    fails_with {ilmat::pelgrom::fit {{1 0.35 x} {4 1 3.9}}} "pelgrom: *"
     set unbalanced "\x7b1 0.35 13 \x7b4 1 3.9\x7d"
-    pelgrom_refused {ilmat::pelgrom::fit $unbalanced}
-    pelgrom_refused {ilmat::pelgrom::fit {{1 0.35 13 2} {4 1 3.9}}}
+    fails_with {ilmat::pelgrom::fit $unbalanced} "pelgrom: *"
+    fails_with {ilmat::pelgrom::fit {{1 0.35 13 2} {4 1 3.9}}} "pelgrom: *"
 }
 
 test "fit refuses a size or sigma that is not positive" {
-    pelgrom_refused {ilmat::pelgrom::fit {{0 0.35 13} {4 1 3.9}}}
-    pelgrom_refused {ilmat::pelgrom::fit {{1 -0.35 13} {4 1 3.9}}}
-    pelgrom_refused {ilmat::pelgrom::fit {{1 0.35 0} {4 1 3.9}}}
-    pelgrom_refused {ilmat::pelgrom::fit {{1 0.35 13} {4 1 -3.9}}}
+    fails_with {ilmat::pelgrom::fit {{0 0.35 13} {4 1 3.9}}} "pelgrom: *"
+    fails_with {ilmat::pelgrom::fit {{1 -0.35 13} {4 1 3.9}}} "pelgrom: *"
+    fails_with {ilmat::pelgrom::fit {{1 0.35 0} {4 1 3.9}}} "pelgrom: *"
+    fails_with {ilmat::pelgrom::fit {{1 0.35 13} {4 1 -3.9}}} "pelgrom: *"
 }
 
 test "check passes ratios just inside 10 %" {
@@ -87,9 +74,9 @@ test "check takes another tolerance" {
 }
 
 test "check refuses garbled or no ratios" {
-    pelgrom_refused {ilmat::pelgrom::check {}}
-    pelgrom_refused {ilmat::pelgrom::check {{1 1}}}
-    pelgrom_refused {ilmat::pelgrom::check {{1 1 high}}}
+    fails_with {ilmat::pelgrom::check {}} "pelgrom: *"
+    fails_with {ilmat::pelgrom::check {{1 1}}} "pelgrom: *"
+    fails_with {ilmat::pelgrom::check {{1 1 high}}} "pelgrom: *"
 }
 
 test "worst ratio in both orders" {
@@ -101,7 +88,7 @@ test "worst ratio in both orders" {
         set worst [ilmat::pelgrom::worst $set]
         check {$worst eq {1 1 0.90}} "worst of $set is $worst"
     }
-    pelgrom_refused {ilmat::pelgrom::worst {}}
+    fails_with {ilmat::pelgrom::worst {}} "pelgrom: *"
 }
 
 test "sweep stops on a mismatch term other than delvto" {
@@ -123,7 +110,7 @@ test "sweep runs at tt only" {
 test "every Pelgrom ratio within 10 % for both types" {
     set misses {}
     foreach type {nfet pfet} {
-        set table [pelgrom_table $type]
+        set table [committed_table pelgrom_$type tt]
         set ratios {}
         foreach row [dict get $table rows] {
             set values [dict create {*}[concat {*}[lmap column [dict get $table columns] value $row {list $column $value}]]]
@@ -139,7 +126,7 @@ test "every Pelgrom ratio within 10 % for both types" {
 
 test "Pelgrom fit table agrees with the sizes" {
     foreach type {nfet pfet} {
-        set table [pelgrom_table $type]
+        set table [committed_table pelgrom_$type tt]
         set measured {}
         foreach size $pelgrom_sizes {
             lassign $size w l
@@ -147,7 +134,7 @@ test "Pelgrom fit table agrees with the sizes" {
             check {[dict get $row pairs] == 400} "$type $w x $l: [dict get $row pairs] pairs"
             lappend measured [list $w $l [dict get $row sigma_mv]]
         }
-        set fit [ilmat::tables::load [ilmat::tables::path $tables_dir pelgrom_fit_$type tt] sky130A]
+        set fit [committed_table pelgrom_fit_$type tt]
         set row [ilmat::tables::row $fit {}]
         set avt [ilmat::pelgrom::fit $measured]
         check {abs([dict get $row avt_fit_mv_um] / $avt - 1) < 0.002} "$type: table $row, refit $avt"
@@ -156,13 +143,13 @@ test "Pelgrom fit table agrees with the sizes" {
 }
 
 test "nfet sensitivity at 1 x 0.35 close to one" {
-    set row [ilmat::tables::row [pelgrom_table nfet] {w_um 1 l_um 0.35}]
+    set row [ilmat::tables::row [committed_table pelgrom_nfet tt] {w_um 1 l_um 0.35}]
     set sensitivity [dict get $row sensitivity]
     check {abs($sensitivity - 1) < 0.05} "sensitivity $sensitivity"
 }
 
 test "pfet sensitivity at 1 x 1 below 0.9" {
-    set row [ilmat::tables::row [pelgrom_table pfet] {w_um 1 l_um 1}]
+    set row [ilmat::tables::row [committed_table pelgrom_pfet tt] {w_um 1 l_um 1}]
     set sensitivity [dict get $row sensitivity]
     check {$sensitivity < 0.9 && $sensitivity > 0} "sensitivity $sensitivity"
 }

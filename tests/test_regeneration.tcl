@@ -1,13 +1,6 @@
 # Regeneration sweep: tables, hand check and measurement code
 
-set tables_dir [expr {[info exists ::env(ILMAT_TABLES)] ? $::env(ILMAT_TABLES) : [file join $root tables]}]
 set regeneration_corners {tt 1.2 ss_cold 1.14 ff_hot 1.26}
-
-proc regeneration_fails {script pattern} {
-    set status [catch {uplevel 1 $script} message]
-    check {$status != 0} "accepted"
-    check {[string match $pattern $message]} "unexpected message: $message"
-}
 
 # Drawn junction capacitance of one device at zero bias, in F, from the
 # model card's cjs, cjsws and cjswgs. The kit scales them by a process
@@ -25,11 +18,6 @@ proc regeneration_junction {type w} {
     return [expr {$count * ($cjs * $ad * 1e-12 + $cjsws * ($pd - $finger) * 1e-6 + $cjswgs * $finger * 1e-6)}]
 }
 
-proc regeneration_table {name corner} {
-    global tables_dir
-    return [ilmat::tables::load [ilmat::tables::path $tables_dir $name $corner] sky130A]
-}
-
 # Samples of 1 mV times exp(t / tau) at the given times
 proc regeneration_samples {times tau {sign 1}} {
     return [lmap time $times {expr {$sign * 1e-3 * exp($time / $tau)}}]
@@ -37,7 +25,7 @@ proc regeneration_samples {times tau {sign 1}} {
 
 test "regeneration tables: whole grid at every corner, tau grows with the load" {
     dict for {corner vdd} $regeneration_corners {
-        set table [regeneration_table regeneration $corner]
+        set table [committed_table regeneration $corner]
         check {[dict get $table grid] && [llength [dict get $table rows]] == 36} "$corner: not a 36-row grid"
         set missing 0
         set falls 0
@@ -77,13 +65,13 @@ test "hand check: tau at tt, 1 um nMOS and pMOS on 3 fF, against C over gm" {
     set wp 1
     set load 3
     set vdd 1.2
-    set row [ilmat::tables::row [regeneration_table regeneration tt] [list wn_um $wn wp_um $wp cload_ff $load]]
+    set row [ilmat::tables::row [committed_table regeneration tt] [list wn_um $wn wp_um $wp cload_ff $load]]
     set vm [dict get $row vm_v]
     set tau [dict get $row tau_ps]
     set conductance 0.0
     set capacitance [expr {$load * 1e-15}]
     foreach type {nfet pfet} w [list $wn $wp] bias [list $vm [expr {$vdd - $vm}]] {
-        set table [regeneration_table device_$type tt]
+        set table [committed_table device_$type tt]
         set point [list l_um 0.35 w_um $w vds_v $bias vsb_v 0 vgs_v $bias]
         foreach column {id_ua_per_um gm_id_per_v gds_id_per_v cgg_ff_per_um cgd_ff_per_um cdd_ff_per_um} {
             set $column [ilmat::tables::lookup $table $column $point]
@@ -101,7 +89,7 @@ test "hand check: tau at tt, 1 um nMOS and pMOS on 3 fF, against C over gm" {
 
 test "StrongARM table: decision after the growth, missing figures only at ss_cold" {
     dict for {corner vdd} $regeneration_corners {
-        set table [regeneration_table regeneration_strongarm $corner]
+        set table [committed_table regeneration_strongarm $corner]
         check {[dict get $table grid] && [llength [dict get $table rows]] == 108} "$corner: not a 108-row grid"
         set missing {}
         foreach row [dict get $table rows] {
@@ -155,37 +143,37 @@ test "growth that never reaches 40 mV is missing, one the wrong way fails" {
     set times {0 1 2 3 4}
     set flat {0.001 0.002 0.005 0.01 0.02}
     check {[ilmat::sweeps::regeneration::growth_tau $times $flat 0] eq "-"} "not missing"
-    regeneration_fails {ilmat::sweeps::regeneration::growth_tau $times [regeneration_samples $times 1.0 -1] 0} "*against the imbalance*"
-    regeneration_fails {ilmat::sweeps::regeneration::crossing $times {0.005 0.01 0.02 0.03 0.05} 0 0.004 log} "*already*"
+    fails_with {ilmat::sweeps::regeneration::growth_tau $times [regeneration_samples $times 1.0 -1] 0} "*against the imbalance*"
+    fails_with {ilmat::sweeps::regeneration::crossing $times {0.005 0.01 0.02 0.03 0.05} 0 0.004 log} "*already*"
 }
 
 test "metastable check: 4.9 uV before the kick passes, 5.1 uV fails" {
     set times {0 5e-12 10e-12 19e-12 25e-12 30e-12}
     foreach sign {1 -1} {
         ilmat::sweeps::regeneration::still $times [list 0 1e-9 [expr {$sign * 4.9e-6}] 0 1e-3 2e-3]
-        regeneration_fails {ilmat::sweeps::regeneration::still $times [list 0 [expr {$sign * 5.1e-6}] 0 0 1e-3 2e-3]} "not metastable*"
+        fails_with {ilmat::sweeps::regeneration::still $times [list 0 [expr {$sign * 5.1e-6}] 0 0 1e-3 2e-3]} "not metastable*"
     }
-    regeneration_fails {ilmat::sweeps::regeneration::still {25e-12 30e-12} {0 0}} "the run does not span the kick"
-    regeneration_fails {ilmat::sweeps::regeneration::still {0 10e-12} {0 0}} "the run does not span the kick"
+    fails_with {ilmat::sweeps::regeneration::still {25e-12 30e-12} {0 0}} "the run does not span the kick"
+    fails_with {ilmat::sweeps::regeneration::still {0 10e-12} {0 0}} "the run does not span the kick"
 }
 
 test "release check: 1 mV at vdd passes, 1.02 mV or a low start fails" {
     ilmat::sweeps::regeneration::released {1.2 0.5} {1.199 0.6} 1.2
-    regeneration_fails {ilmat::sweeps::regeneration::released {1.2} {1.19898} 1.2} "did not start*"
-    regeneration_fails {ilmat::sweeps::regeneration::released {1.1985} {1.1975} 1.2} "did not start*"
+    fails_with {ilmat::sweeps::regeneration::released {1.2} {1.19898} 1.2} "did not start*"
+    fails_with {ilmat::sweeps::regeneration::released {1.1985} {1.1975} 1.2} "did not start*"
 }
 
 test "missing vector, lost run and garbled raw file fail" {
     set plot [dict create time {0 1} v(xp1) {0.6 0.6} v(xn1) {0.6 0.6}]
-    regeneration_fails {ilmat::sweeps::regeneration::waveforms $plot 2} "*no vector v(xp2)*"
+    fails_with {ilmat::sweeps::regeneration::waveforms $plot 2} "*no vector v(xp2)*"
     dict set plot v(xn1) {0.6}
-    regeneration_fails {ilmat::sweeps::regeneration::waveforms $plot 1} "*unequal length*"
+    fails_with {ilmat::sweeps::regeneration::waveforms $plot 1} "*unequal length*"
     set corner {name tt process tt vdd 1.2 temp 27 res nom cap nom}
-    regeneration_fails {ilmat::sweeps::regeneration::tables sky130A $corner {}} "no run regeneration_metastable"
+    fails_with {ilmat::sweeps::regeneration::tables sky130A $corner {}} "no run regeneration_metastable"
     set dir [scratch regeneration_garbled]
     ilmat::write_file [file join $dir tran.raw] "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(xp1)\tvoltage\nValues:\n 0\t0\n\tabc\n"
     set logs [dict create regeneration_metastable [dict create log "" dir $dir]]
-    regeneration_fails {ilmat::sweeps::regeneration::tables sky130A $corner $logs} "*'abc' is not a number*"
+    fails_with {ilmat::sweeps::regeneration::tables sky130A $corner $logs} "*'abc' is not a number*"
 }
 
 test "decks: fingers of at most 2 um, under 400 instances, one thread" {
@@ -203,6 +191,6 @@ test "decks: fingers of at most 2 um, under 400 instances, one thread" {
 }
 
 test "corner without stop times and kit nokit are refused" {
-    regeneration_fails {ilmat::sweeps::regeneration::runs sky130A {name sf_hot process sf vdd 1.2 temp 125 res nom cap nom}} "no regeneration stop times for corner sf_hot"
-    regeneration_fails {ilmat::sweeps::regeneration::runs nokit {name tt process tt vdd 1.2 temp 27 res nom cap nom}} "*nokit*"
+    fails_with {ilmat::sweeps::regeneration::runs sky130A {name sf_hot process sf vdd 1.2 temp 125 res nom cap nom}} "no regeneration stop times for corner sf_hot"
+    fails_with {ilmat::sweeps::regeneration::runs nokit {name tt process tt vdd 1.2 temp 27 res nom cap nom}} "*nokit*"
 }

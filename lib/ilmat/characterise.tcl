@@ -3,7 +3,7 @@
 # Each sweep is a namespace under ilmat::sweeps with two commands:
 #   runs KIT CORNER          -> {id deck ...}, none where the sweep skips the corner
 #   tables KIT CORNER RUNS   -> {name description keys columns rows ...}
-# RUNS holds the finished runs of that corner by id, for log, data and raw.
+# RUNS holds the finished runs of that corner by id, for raw.
 namespace eval ilmat::characterise {
     variable sweeps {device junction noise regeneration integration pelgrom}
 }
@@ -195,28 +195,6 @@ proc ilmat::characterise::problem {log} {
     return ""
 }
 
-# Rows that a deck echoed as "TAG value ...", each with the given count of numbers
-proc ilmat::characterise::rows {log tag count} {
-    set rows {}
-    foreach line [split $log \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne $tag} {
-            continue
-        }
-        set values [lrange $words 1 end]
-        if {[llength $values] != $count} {
-            error "a '$tag' line has [llength $values] values, not $count: $line"
-        }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "a '$tag' line holds '$value', which is not a number"
-            }
-        }
-        lappend rows $values
-    }
-    return $rows
-}
-
 # Instance lines of one device drawn as equal fingers no wider than widest,
 # each finger its own instance with the junctions that the netlist writer
 # draws for one finger, so the kit picks the model bin of the finger
@@ -253,45 +231,11 @@ proc ilmat::characterise::at {times values time} {
 # Gate voltages from 0 to vdd in equal steps of at most 20 mV
 proc ilmat::characterise::gate_steps {vdd} {
     set count [expr {int(ceil($vdd / 0.02 - 1e-9))}]
-    return [lmap step [lseq_count [expr {$count + 1}]] {expr {$vdd * $step / $count}}]
-}
-
-proc ilmat::characterise::lseq_count {count} {
-    set values {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend values $index
+    set steps {}
+    for {set step 0} {$step <= $count} {incr step} {
+        lappend steps [expr {$vdd * $step / $count}]
     }
-    return $values
-}
-
-# Look up a run's log; a sweep that lost a run fails
-proc ilmat::characterise::log {logs id} {
-    if {![dict exists $logs $id]} {
-        error "no log of run $id"
-    }
-    return [dict get $logs $id log]
-}
-
-# Numbers that a run wrote with wrdata, a list of rows
-proc ilmat::characterise::data {logs id name columns} {
-    if {![dict exists $logs $id]} {
-        error "no run $id"
-    }
-    set path [file join [dict get $logs $id dir] $name]
-    set rows {}
-    foreach line [split [string trim [ilmat::read_file $path]] \n] {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $columns} {
-            error "$path: a line has [llength $values] values, not $columns"
-        }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "$path: '$value' is not a number"
-            }
-        }
-        lappend rows $values
-    }
-    return $rows
+    return $steps
 }
 
 # Plots of an ASCII raw file, each a dict of vector name to its list of

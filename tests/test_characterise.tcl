@@ -158,3 +158,8 @@ test "plots are drawn from the tables, and a garbled table stops them" {
     set status [catch {exec /usr/bin/python3 $script $tables [scratch plots_none] 2>@1} output]
     check {$status != 0 && [string match "*pelgrom_nfet_tt.tsv: line 5 has 13 values for 12 columns*" $output]} $output
 }
+
+test "grid product keeps the first list outermost" {
+    check {[ilmat::characterise::product {{1 2} {a b}}] eq {{1 a} {1 b} {2 a} {2 b}}} "order"
+    check {[ilmat::characterise::gate_steps 1.0 0.3] eq {0.0 0.25 0.5 0.75 1.0}} [ilmat::characterise::gate_steps 1.0 0.3]
+}

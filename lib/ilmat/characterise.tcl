@@ -228,14 +228,29 @@ proc ilmat::characterise::at {times values time} {
     return [expr {$value + ([lindex $values $index+1] - $value) * ($time - $before) / ($after - $before)}]
 }
 
-# Gate voltages from 0 to vdd in equal steps of at most 20 mV
-proc ilmat::characterise::gate_steps {vdd} {
-    set count [expr {int(ceil($vdd / 0.02 - 1e-9))}]
+# Gate voltages from 0 to vdd in equal steps of at most largest volts
+proc ilmat::characterise::gate_steps {vdd {largest 0.02}} {
+    set count [expr {int(ceil($vdd / $largest - 1e-9))}]
     set steps {}
     for {set step 0} {$step <= $count} {incr step} {
         lappend steps [expr {$vdd * $step / $count}]
     }
     return $steps
+}
+
+# Every combination of one value from each list, the first list outermost
+proc ilmat::characterise::product {lists} {
+    set combinations {{}}
+    foreach values $lists {
+        set longer {}
+        foreach combination $combinations {
+            foreach value $values {
+                lappend longer [list {*}$combination $value]
+            }
+        }
+        set combinations $longer
+    }
+    return $combinations
 }
 
 # Plots of an ASCII raw file, each a dict of vector name to its list of

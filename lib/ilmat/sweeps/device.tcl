@@ -18,17 +18,7 @@ proc ilmat::sweeps::device::configs {corner} {
     variable widths
     variable bodies
     set vdd [dict get $corner vdd]
-    set configs {}
-    foreach l $lengths {
-        foreach w $widths {
-            foreach vds [list 0.05 [expr {$vdd / 2.0}] $vdd] {
-                foreach vsb $bodies {
-                    lappend configs [list $l $w $vds $vsb]
-                }
-            }
-        }
-    }
-    return $configs
+    return [ilmat::characterise::product [list $lengths $widths [list 0.05 [expr {$vdd / 2.0}] $vdd] $bodies]]
 }
 
 proc ilmat::sweeps::device::runs {kit corner} {

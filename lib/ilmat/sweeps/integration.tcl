@@ -39,15 +39,7 @@ proc ilmat::sweeps::integration::configs {} {
     variable input_widths
     variable tail_widths
     variable loads
-    set configs {}
-    foreach win $input_widths {
-        foreach wtail $tail_widths {
-            foreach load $loads {
-                lappend configs [list $win $wtail $load]
-            }
-        }
-    }
-    return $configs
+    return [ilmat::characterise::product [list $input_widths $tail_widths $loads]]
 }
 
 proc ilmat::sweeps::integration::stop {corner} {

@@ -101,7 +101,7 @@ proc ilmat::sweeps::junction::tables {kit corner logs} {
             lappend rows [list $vr $area $perimeter]
         }
         lappend tables junction_$type \
-            "drain junction capacitance of $device by AC at [frequency_text $frequency] on an off device\
+            "drain junction capacitance of $device by AC at [format %g [expr {$frequency / 1e6}]] MHz on an off device\
             of W [ilmat::um $width] um and L [ilmat::um $length] um at reverse bias vr_v (a magnitude).\
             Add cj_area x ad + cj_perimeter x (pd - W), since the model counts no sidewall along the gate edge\
             and that edge is already in the device table's Cdd" \
@@ -110,6 +110,3 @@ proc ilmat::sweeps::junction::tables {kit corner logs} {
     return $tables
 }
 
-proc ilmat::sweeps::junction::frequency_text {frequency} {
-    return "[format %g [expr {$frequency / 1e6}]] MHz"
-}

@@ -16,25 +16,13 @@ namespace eval ilmat::sweeps::noise {
 proc ilmat::sweeps::noise::configs {corner} {
     variable lengths
     set vdd [dict get $corner vdd]
-    set configs {}
-    foreach l $lengths {
-        foreach vds [list 0 [expr {$vdd / 2.0}] $vdd] {
-            lappend configs [list $l $vds]
-        }
-    }
-    return $configs
+    return [ilmat::characterise::product [list $lengths [list 0 [expr {$vdd / 2.0}] $vdd]]]
 }
 
 # Gate voltages from 0 to vdd in equal steps no larger than largest_step
 proc ilmat::sweeps::noise::gates {corner} {
     variable largest_step
-    set vdd [dict get $corner vdd]
-    set count [expr {int(ceil($vdd / $largest_step - 1e-9))}]
-    set gates {}
-    for {set step 0} {$step <= $count} {incr step} {
-        lappend gates [expr {$vdd * $step / $count}]
-    }
-    return $gates
+    return [ilmat::characterise::gate_steps [dict get $corner vdd] $largest_step]
 }
 
 proc ilmat::sweeps::noise::runs {kit corner} {

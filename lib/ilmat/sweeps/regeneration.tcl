@@ -48,15 +48,7 @@ proc ilmat::sweeps::regeneration::configs {} {
     variable nmos_widths
     variable pmos_widths
     variable loads
-    set configs {}
-    foreach wn $nmos_widths {
-        foreach wp $pmos_widths {
-            foreach load $loads {
-                lappend configs [list $wn $wp $load]
-            }
-        }
-    }
-    return $configs
+    return [ilmat::characterise::product [list $nmos_widths $pmos_widths $loads]]
 }
 
 # Stop time in s of one run

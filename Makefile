@@ -35,7 +35,7 @@ tables-rebuilt:
 	$(ILMAT) characterise -jobs $(JOBS) -out build/tables
 
 plots:
-	/usr/bin/python3 doc/plots.py tables doc/plots
+	/usr/bin/python3 doc/plots.py tables doc/plots doc/sizing_front.tsv
 
 netlist: $(BUILD)/netlist/$(DESIGN).spice
 benches: $(BUILD)/benches/decision.sp
@@ -61,7 +61,7 @@ test: setup
 clean:
 	rm -rf build
 
-.PHONY: all setup tables tables-rebuilt plots netlist benches layout signoff test clean cycle-cost
+.PHONY: all setup tables tables-rebuilt plots netlist benches layout signoff test clean cycle-cost size
 
 # Time ngspice on the extracted block at one thread, for the CI budget
 CYCLE_COST = build/cycle_cost
@@ -76,3 +76,8 @@ cycle-cost:
 	    ( cd $(CYCLE_COST) && /usr/bin/time -f "$$cycles cycles: %e s" ngspice -b cycles_$$cycles.sp > cycles_$$cycles.out ) || exit 1; \
 	    grep -q "Simulation executed" $(CYCLE_COST)/cycles_$$cycles.out && ! grep -q "aborted" $(CYCLE_COST)/cycles_$$cycles.out || { echo "cycle-cost: the run of $$cycles cycles did not finish"; exit 1; }; \
 	done
+
+# Sizing: `make size` rewrites the committed sizing, its front and its report
+size:
+	$(ILMAT) size $(DESIGN) -jobs $(JOBS)
+	/usr/bin/python3 doc/plots.py tables doc/plots doc/sizing_front.tsv

@@ -69,26 +69,38 @@ not exist yet is marked *not built yet*. Its pending row in
    * - 9
      - Decision time at ``ss_cold`` does not close
      - serious
-     - The ``decision`` bench splits the time into buffer, core and output
-       latch (``buffer_ns``, ``core_ns``, ``latch_ns``) on the extracted
-       netlist. The row is not met yet; the split and the distance to the part
-       targets are in *First StrongARM core*.
-     - ``decision_time`` row at ``ss_cold`` and 0.65 V in every ``signoff run``;
-       pending row ``comparator:spec:decision_time*``
+     - The sizing step splits the decision time into buffer, core and output
+       stage in its model, chooses the variant and sizes for 2.3 ns on the
+       schematic with a wiring allowance, and simulates the chosen point
+       beside the prediction. The chosen point decides in 2.37 ns there and
+       3.63 ns after extraction with capacitance only, because the layout
+       does not hold the allowance yet; the row is not met.
+     - *Sizing the comparator*; ``decision_time`` row at ``ss_cold`` and
+       0.65 V in every ``signoff run``; pending row
+       ``comparator:spec:decision_time*``
    * - 10
      - Energy at ``ff_hot`` does not close
      - serious
-     - The ``energy_parts`` bench splits the energy on the extracted netlist by
-       supply (clock buffer, core, output latch, clock source, wiring to
-       ``vdd``) and measures leakage with the clock held. The row is not met
-       yet; see *First StrongARM core*.
-     - ``energy`` row at ``ff_hot`` in every ``signoff run``; pending row
+     - The sizing step counts the energy part by part (clock source, buffer,
+       core, output stage, leakage) and minimises it under the decision-time
+       and noise bounds. No variant of the front reaches 150 fJ at the
+       noise that the offset and noise rows need; the chosen point draws
+       251 fJ on the schematic with the allowance and 314 fJ after
+       extraction. The row is not met.
+     - *Sizing the comparator*, "What limits the front"; ``energy`` row at
+       ``ff_hot`` in every ``signoff run``; pending row
        ``comparator:spec:energy*``
    * - 11
      - The noise margin lies inside the measurement's scatter
      - serious
-     - Noise targets of 0.5 mV at ``tt`` and 0.7 mV at ``ff_hot``.
-     - not built yet (``comparator:spec:noise*``)
+     - Noise targets of 0.5 mV at ``tt`` and 0.7 mV at ``ff_hot``. The
+       sizing step predicts the noise of every point; no point under the
+       2.3 ns bound reaches 0.5 mV, and the chosen point is predicted at
+       0.67 mV at ``tt`` and 1.14 mV at ``ff_hot``. A transient check of the
+       input pair's share (``tests/noise_check.tcl``) read 1.07 to 1.19
+       times the prediction at ``tt`` and 0.65 to 0.85 times at ``ff_hot``.
+     - *Sizing the comparator*; the noise bench is not built yet
+       (``comparator:spec:noise*``)
    * - 12
      - The CI budget was computed on wrong figures
      - serious
@@ -134,15 +146,22 @@ and 3.
      - Rows closed before the parts that load them exist
      - serious
      - The trim DAC and the power-down gating are drawn before the
-       decision and energy rows are closed.
+       decision and energy rows are closed. The sizing step does not close
+       them: it sizes the core without the trim DAC, and both rows stay
+       pending.
      - not built yet (``ilmat:cell:trim_dac``); both rows stay pending
    * - 16
      - Long L on clocked devices raises energy
      - serious
-     - The device tables give gate capacitance per um from AC runs (overlap
-       included) at L from 0.35 um to 2 um and at 125 °C, and the leakage
-       current per um at VGS = 0, for the sizing step's energy sum.
-     - not built yet (``ilmat:step:size``); tables in ``tables/device_*``
+     - The sizing step takes every pMOS length outside the latch as a
+       variable of the energy sum at ``ff_hot`` (0.35, 0.5 or 0.75 um), with
+       the decision time as a bound; the input pair, tail and latch stay at
+       0.35 um, where the integration and regeneration tables are. The
+       report gives the energy by part, predicted beside simulated, and the
+       predicted energy and time of the chosen point at each other length of
+       each group.
+     - *Sizing the comparator*, sections "Predicted beside simulated" and
+       the length table (``make size``)
    * - 17
      - The ``.noise`` check fails with a correct generator
      - serious
@@ -161,6 +180,47 @@ and 3.
        each size with sw_mm_vth0 times that sensitivity times
        sqrt(2 / (W L)).
      - ``tests/test_pelgrom.tcl``, on the committed Pelgrom tables
+
+Findings that the chosen variant reopens
+----------------------------------------
+
+The sizing step chose the pull-down output stage with the integration-node
+reset (*Sizing the comparator*, from the ``make size`` run of 2026-12-22).
+These findings bear on that choice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Fix
+     - Test or run
+   * - Memory between decisions: a variant whose latch-node load depends on
+       the held decision, or whose nodes are not reset in time, moves its
+       trip point with the last decision, and no trim removes that.
+     - The sizing step simulates every variant's candidate with the
+       ``memory`` bench at ``ss_cold`` and ``ff_hot`` and rejects one beyond
+       0.2 mV. The Nikolic-style candidates moved by up to about 4.8 mV and
+       the equaliser candidates by up to about 0.3 mV; the chosen point moves
+       by 0.013 mV. Design rules hold every reset to ten time constants
+       inside the reset phase and every keeper and helper below half its
+       opposing device.
+     - ``make size`` (the report's memory table); ``tests/test_size.tcl``
+       measures a stand-in comparator with a known memory in both senses,
+       and one just past the limit
+   * - Kickback: the latch nodes swing fully while the input pair sees them
+       through its gate-drain capacitance.
+     - Not changed by the variant, since the output stage loads only the
+       latch nodes and the pull-down stage puts inverters there. The
+       kickback bench is not built yet.
+     - not built yet (stretch row ``kickback``, pending
+       ``ilmat:stretch:kickback``)
+   * - The trim's loading of the integration nodes slows integration at the
+       extreme code.
+     - Not sized yet. The chosen point's integration node carries the
+       allowance and its devices only; the trim DAC issue adds its units and
+       closes the rows at three codes.
+     - not built yet (``ilmat:cell:trim_dac``)
 
 Findings from the first extracted layout
 ----------------------------------------

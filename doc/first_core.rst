@@ -8,9 +8,11 @@ decision time and energy after extraction, splits both into their parts, and
 redoes the CI budget from the measured cost of simulating the extracted block.
 It answers findings 9, 10 and 12 of the design review.
 
-Every figure below comes from the sizing in ``designs/comparator/sizing.tcl``
-and the layout drawn from it in the commit that adds this report. The run that
-made each figure is named with it.
+Every figure below comes from the hand sizing that ``designs/comparator/sizing.tcl``
+held in the commit that adds this report, and the layout drawn from it. Those
+sizes are kept in ``designs/comparator/attempts/first_core.tcl``; the sizing
+step has since replaced them (*Sizing the comparator*). The run that made each
+figure is named with it.
 
 Circuit
 -------
@@ -56,7 +58,7 @@ simulation of this core:
 The sizes are a hand-chosen starting point. They were picked by trial runs of
 the ``decision`` bench at ``ss_cold`` and the ``energy`` bench at ``ff_hot`` on
 the extracted layout, keeping the decision time near 4 ns and lowering the
-energy. The sizing step that will replace them is not built yet.
+energy. The sizing step has since replaced them.
 
 The block measures 17.54 um by 29.20 um (516 um2, under the 800 um2 stretch
 limit) and carries 67.4 fF of extracted wiring capacitance (``signoff run``,

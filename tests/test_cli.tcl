@@ -52,6 +52,16 @@ test "layout of the small case writes a GDS" {
     check {[file size [file join $out gds comparator.gds]] > 0} "no GDS"
 }
 
+test "layout of every variant case writes a GDS" {
+    foreach name {pulldown nikolic nand_equaliser pulldown_reset} {
+        set out [file join [scratch cli_layout_$name] out]
+        set sizing [file join $tests_dir cases sizing_$name.tcl]
+        lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
+        check {$status == 0} "$name: $output"
+        check {[file size [file join $out gds comparator.gds]] > 0} "$name: no GDS"
+    }
+}
+
 test "layout without Magic leaves no GDS" {
     set out [file join [scratch cli_nomagic] out]
     set saved $::env(PATH)

@@ -39,21 +39,58 @@ test "small case netlist" {
 
     set sizing [ilmat::sizing::load $case_file comparator]
     dict for {name size} [dict get $sizing devices] {
-        set lines [regexp -all -inline -line "^X$name .*$" $text]
-        check {[llength $lines] == 1} "device $name appears [llength $lines] times"
-        set line [lindex $lines 0]
-        regexp {L=(\S+)} $line -> l
-        regexp {W=(\S+)} $line -> w
-        regexp {nf=(\S+)} $line -> nf
-        check {abs($l - [dict get $size l]) < 1e-9} "$name: L $l"
-        check {abs($w - [dict get $size w]) < 1e-9} "$name: W $w"
-        check {$nf == [dict get $size nf]} "$name: nf $nf"
-        check {[lindex $line 5] eq [dict get $size type]} "$name: model [lindex $line 5]"
+        set nf [dict get $size nf]
+        set pattern [expr {$nf == 1 ? "^X$name .*$" : "^X${name}_\\d+ .*$"}]
+        set lines [regexp -all -inline -line $pattern $text]
+        check {[llength $lines] == $nf} "device $name appears [llength $lines] times, not $nf"
+        set total 0.0
+        foreach line $lines {
+            regexp {L=(\S+)} $line -> l
+            regexp {W=(\S+)} $line -> w
+            regexp {nf=(\S+)} $line -> fingers
+            check {abs($l - [dict get $size l]) < 1e-9} "$name: L $l"
+            check {$fingers == 1} "$name: nf $fingers on one finger"
+            check {[lindex $line 5] eq [dict get $size type]} "$name: model [lindex $line 5]"
+            set total [expr {$total + $w}]
+        }
+        check {abs($total - [dict get $size w]) < 1e-6} "$name: fingers add up to W $total"
     }
 
-    check {[regexp -line {^Xin_p di_p inp tail vss } $text]} "in_p connections"
+    check {[regexp -line {^Xin_p_1 di_p inp tail vss } $text]} "in_p connections"
     check {[regexp -line {^Xxn_n x_n x_p di_n vss } $text]} "xn_n connections"
     check {[regexp -line {^Xgin_p m_p sb_p vss vss } $text]} "output latch input on the ground side"
+}
+
+test "every variant case places exactly its variant's devices" {
+    foreach name {small pulldown nikolic nand_equaliser pulldown_reset} {
+        set path [file join $tests_dir cases sizing_$name.tcl]
+        set sizing [ilmat::sizing::load $path comparator]
+        set text [ilmat::netlist::text comparator $sizing]
+        set expected {}
+        dict for {part rows} [ilmat::topology::comparator_devices [dict get $sizing variant]] {
+            foreach row $rows {
+                lappend expected [lindex $row 0]
+            }
+        }
+        check {[lsort $expected] eq [lsort [dict keys [dict get $sizing devices]]]} "$name: sized devices differ from the variant's"
+        foreach device $expected {
+            check {[regexp -line "^X${device}(_\\d+)? " $text]} "$name: $device not in the netlist"
+        }
+    }
+}
+
+test "an unknown variant choice is refused" {
+    refused [variant bad_variant "variant output nand" "variant output nor"] "*output 'nor' is not one of*"
+    refused [variant short_variant "variant output nand integration_reset reset helper none" "variant output nand"] "*no value for 'integration_reset'*"
+}
+
+test "allowance puts one wiring capacitor on each net" {
+    set sizing [ilmat::sizing::load $case_file comparator]
+    set text [ilmat::netlist::text comparator $sizing {clki 3.0 * 1.5}]
+    check {[regexp -all -line {^Cwire_clki clki vss 3f$} $text] == 1} "clki allowance"
+    check {[regexp -all -line {^Cwire_x_p x_p vss 1.5f$} $text] == 1} "x_p allowance"
+    check {![regexp -line {^Cwire_(vdd|vss|clk|inp|inn) } $text]} "allowance on a supply or an input"
+    check {![regexp {Cwire} [ilmat::netlist::text comparator $sizing]]} "allowance without asking"
 }
 
 test "multi-finger junctions" {

@@ -1,44 +1,34 @@
-# Comparator device sizes: a hand-chosen starting point.
-# These sizes were not written by `ilmat size`. They were picked by trial runs
-# of the decision and energy benches on the extracted layout, at ss_cold and
-# ff_hot; the sizing step will rewrite this file in the same format.
+# Comparator sizes, written by `ilmat size comparator` from the tables in tables/
+# (kit sky130A (sky130_fd_pr afc63d2, open_pdks 1.0.493), ngspice-45) and the corners of signoff/comparator.limits.toml.
+# Wiring allowance assumed on every net in fF: clki 3.0 * 1.5 ("*" is every other net).
+# Rerun `make size` rather than editing this file.
 design comparator
 kit sky130A
 vdd 1.2
+variant output pulldown integration_reset reset helper none
 
-# clock buffer
-device ck1_n sky130_fd_pr__nfet_01v8_lvt w 2.90 l 0.35 nf 2
-device ck1_p sky130_fd_pr__pfet_01v8_lvt w 0.48 l 0.54 nf 1
+device ck1_n sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1
+device ck1_p sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.5 nf 1
 device ck2_n sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
-device ck2_p sky130_fd_pr__pfet_01v8_lvt w 1.88 l 0.36 nf 1
-
-# StrongARM latch
-device tail  sky130_fd_pr__nfet_01v8_lvt w 4.02 l 0.35 nf 3
-device in_p  sky130_fd_pr__nfet_01v8_lvt w 8.00 l 0.39 nf 4
-device in_n  sky130_fd_pr__nfet_01v8_lvt w 8.00 l 0.39 nf 4
-device xn_p  sky130_fd_pr__nfet_01v8_lvt w 0.59 l 0.39 nf 1
-device xn_n  sky130_fd_pr__nfet_01v8_lvt w 0.59 l 0.39 nf 1
+device ck2_p sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1
+device tail  sky130_fd_pr__nfet_01v8_lvt w 4 l 0.35 nf 1
+device in_p  sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 nf 2
+device in_n  sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 nf 2
+device xn_p  sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1
+device xn_n  sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1
 device xp_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
 device xp_n  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
-device rd_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.50 nf 1
-device rd_n  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.50 nf 1
-device rx_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.38 nf 1
-device rx_n  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.38 nf 1
-
-# output latch
-device s1n_p sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.36 nf 1
-device s1p_p sky130_fd_pr__pfet_01v8_lvt w 0.65 l 0.35 nf 1
-device s1n_n sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.36 nf 1
-device s1p_n sky130_fd_pr__pfet_01v8_lvt w 0.65 l 0.35 nf 1
-device s2n_p sky130_fd_pr__nfet_01v8_lvt w 1.03 l 0.35 nf 1
-device s2p_p sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.56 nf 1
-device s2n_n sky130_fd_pr__nfet_01v8_lvt w 1.03 l 0.35 nf 1
-device s2p_n sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.56 nf 1
-device gin_p sky130_fd_pr__nfet_01v8_lvt w 1.17 l 0.35 nf 1
-device gfn_p sky130_fd_pr__nfet_01v8_lvt w 0.61 l 0.35 nf 1
-device gip_p sky130_fd_pr__pfet_01v8_lvt w 1.64 l 0.35 nf 1
-device gfp_p sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.53 nf 1
-device gin_n sky130_fd_pr__nfet_01v8_lvt w 1.17 l 0.35 nf 1
-device gfn_n sky130_fd_pr__nfet_01v8_lvt w 0.61 l 0.35 nf 1
-device gip_n sky130_fd_pr__pfet_01v8_lvt w 1.64 l 0.35 nf 1
-device gfp_n sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.53 nf 1
+device rx_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device rx_n  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device rd_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device rd_n  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device s1n_p sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device s1p_p sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35 nf 1
+device s1n_n sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device s1p_n sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35 nf 1
+device pd_p  sky130_fd_pr__nfet_01v8_lvt w 2 l 0.35 nf 1
+device pd_n  sky130_fd_pr__nfet_01v8_lvt w 2 l 0.35 nf 1
+device kn_p  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device kp_p  sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35 nf 1
+device kn_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device kp_n  sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35 nf 1

@@ -107,12 +107,17 @@ proc ilmat::characterise::run {argv} {
 }
 
 # Run ngspice decks, each in its own folder, several at once; returns logs by id
-proc ilmat::characterise::execute {runs jobs} {
+proc ilmat::characterise::execute {runs jobs {label characterise} {strict 1}} {
     variable state
-    set state [dict create waiting $runs running 0 done 0 total [llength $runs] logs {} failed {}]
+    set state [dict create waiting $runs running 0 done 0 total [llength $runs] logs {} failed {} \
+        label $label]
     foreach run $runs {
         file delete -force [dict get $run dir]
-        ilmat::write_file [file join [dict get $run dir] run.sp] [dict get $run deck]
+        if {[dict exists $run deck]} {
+            ilmat::write_file [file join [dict get $run dir] run.sp] [dict get $run deck]
+        } else {
+            file mkdir [dict get $run dir]
+        }
     }
     for {set slot 0} {$slot < $jobs} {incr slot} {
         start_next
@@ -121,7 +126,7 @@ proc ilmat::characterise::execute {runs jobs} {
         vwait ilmat::characterise::state
     }
     set failed [dict get $state failed]
-    if {[llength $failed]} {
+    if {[llength $failed] && $strict} {
         set first [lindex $failed 0]
         error "[llength $failed] of [dict get $state total] runs failed; first: $first"
     }
@@ -136,8 +141,13 @@ proc ilmat::characterise::start_next {} {
     }
     set run [lindex $waiting 0]
     dict set state waiting [lrange $waiting 1 end]
-    set script {cd "$1" && exec ngspice -b run.sp > run.log 2>&1}
-    set pipe [open |[list sh -c $script sh [dict get $run dir]] r]
+    # A run is an ngspice deck unless it names its own command
+    set command {ngspice -b run.sp}
+    if {[dict exists $run command]} {
+        set command [dict get $run command]
+    }
+    set script {cd "$1" && shift && exec "$@" > run.log 2>&1}
+    set pipe [open |[list sh -c $script sh [dict get $run dir] {*}$command] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list ilmat::characterise::finished $pipe $run [clock milliseconds]]
     dict incr state running
@@ -167,7 +177,7 @@ proc ilmat::characterise::finished {pipe run start} {
         dict set state logs $id [dict create log $log dir [dict get $run dir]]
         set verdict done
     }
-    puts [format "characterise: %3d/%d %-34s %s in %.1f s" [dict get $state done] \
+    puts [format "%s: %3d/%d %-34s %s in %.1f s" [dict get $state label] [dict get $state done] \
         [dict get $state total] $id $verdict $seconds]
     flush stdout
     dict incr state running -1
@@ -189,7 +199,7 @@ proc ilmat::characterise::problem {log} {
             }
         }
     }
-    if {![regexp -line {^sweep finished$} $log]} {
+    if {![regexp -line {^(sweep|run) finished$} $log]} {
         return "the run did not finish"
     }
     return ""

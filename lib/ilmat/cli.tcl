@@ -3,7 +3,7 @@
 namespace eval ilmat {}
 
 proc ilmat::usage {} {
-    return "usage: ilmat netlist|benches|layout|parts DESIGN \[-sizing FILE\] \[-out DIR\], or [string range [characterise::usage] 7 end]"
+    return "usage: ilmat netlist|benches|layout|parts DESIGN \[-sizing FILE\] \[-out DIR\], [string range [size::usage] 7 end], or [string range [characterise::usage] 7 end]"
 }
 
 # Parse "STEP DESIGN ?-sizing FILE? ?-out DIR?" into a dict
@@ -34,9 +34,19 @@ proc ilmat::parse_args {argv} {
 }
 
 proc ilmat::run {argv} {
-    if {[lindex $argv 0] eq "characterise"} {
-        characterise::run [lrange $argv 1 end]
-        return
+    switch -- [lindex $argv 0] {
+        characterise {
+            characterise::run [lrange $argv 1 end]
+            return
+        }
+        size {
+            size::run [lrange $argv 1 end]
+            return
+        }
+        size-front {
+            size::worker [lrange $argv 1 end]
+            return
+        }
     }
     set request [parse_args $argv]
     dict with request {}

@@ -4,7 +4,8 @@ namespace eval ilmat::layout {}
 
 # Write the sizes as a Tcl dict for the Magic script
 proc ilmat::layout::sizes_text {sizing} {
-    set text "# Sizes from [file tail [dict get $sizing file]]\nset sizes {\n"
+    set text "# Sizes from [file tail [dict get $sizing file]]\n"
+    append text "[list set variant [dict get $sizing variant]]\nset sizes {\n"
     dict for {name size} [dict get $sizing devices] {
         append text "    [list $name $size]\n"
     }

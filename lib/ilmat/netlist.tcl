@@ -15,48 +15,94 @@ proc ilmat::netlist::junctions {w nf} {
     return [list $ad $as $pd $ps]
 }
 
-proc ilmat::netlist::device_line {sizing name nodes} {
+# One instance a finger, since the kit picks its model bin from the instance's W.
+# The fingers share the drawn junctions equally.
+proc ilmat::netlist::device_lines {sizing name nodes} {
     set size [ilmat::sizing::device $sizing $name]
     dict with size {}
-    lassign [junctions $w $nf] ad as pd ps
-    set fmt {X%s %s %s L=%s W=%s nf=%d ad=%s as=%s pd=%s ps=%s}
-    return [format $fmt $name [join $nodes] $type \
-        [ilmat::um $l] [ilmat::um $w] $nf \
-        [format %.4g $ad] [format %.4g $as] [format %.4g $pd] [format %.4g $ps]]
+    set finger [expr {double($w) / $nf}]
+    set shares [lmap value [junctions $w $nf] {format %.4g [expr {$value / $nf}]}]
+    lassign $shares ad as pd ps
+    set lines {}
+    for {set index 1} {$index <= $nf} {incr index} {
+        set instance [expr {$nf == 1 ? $name : "${name}_$index"}]
+        lappend lines [format {X%s %s %s L=%s W=%s nf=1 ad=%s as=%s pd=%s ps=%s} \
+            $instance [join $nodes] $type [ilmat::um $l] [ilmat::um $finger] $ad $as $pd $ps]
+    }
+    return [join $lines \n]
 }
 
-# Write the subcircuits of one design into build/DESIGN/netlist/DESIGN.spice
-proc ilmat::netlist::write {design sizing_path out_dir} {
-    set sizing [ilmat::sizing::load $sizing_path $design]
-    if {[info commands ::ilmat::topology::$design] eq ""} {
-        ilmat::fail $sizing_path "Ilmat has no schematic for design $design"
+# Schematic text of one design. ALLOWANCE maps a net to its wiring capacitance
+# in fF for simulation decks, with "*" for every other net of a part; the
+# netlist that LVS compares has none.
+proc ilmat::netlist::text {design sizing {allowance {}}} {
+    set name [dict get $sizing file]
+    if {[catch {ilmat::topology::$design [dict get $sizing variant]} cells]} {
+        ilmat::fail $name $cells
     }
 
     set used {}
-    set text "* $design schematic, written by ilmat netlist from [file tail $sizing_path]\n"
-    foreach {cell ports body} [ilmat::topology::$design] {
+    set counted {vdd vss clk inp inn}
+    set text "* $design schematic, written by ilmat netlist from [file tail $name]\n"
+    if {[dict size $allowance]} {
+        append text "* with a wiring allowance on every net, for simulation only\n"
+    }
+    foreach {cell ports body} $cells {
         append text "\n.subckt $cell [join $ports]\n"
+        set nets {}
         foreach row $body {
             if {[llength $row] == 3} {
                 lassign $row instance master nodes
                 append text "$instance [join $nodes] $master\n"
-            } else {
-                set name [lindex $row 0]
-                append text [device_line $sizing $name [lrange $row 1 end]] \n
-                lappend used $name
+                continue
             }
+            set device [lindex $row 0]
+            append text [device_lines $sizing $device [lrange $row 1 end]] \n
+            lappend used $device
+            foreach net [lrange $row 1 3] {
+                if {$net ni $counted} {
+                    lappend nets $net
+                    lappend counted $net
+                }
+            }
+        }
+        if {[dict size $allowance]} {
+            append text [wiring $nets $allowance]
         }
         append text ".ends $cell\n"
     }
 
     # Every sized device must be placed exactly once
-    foreach name [dict keys [dict get $sizing devices]] {
-        if {$name ni $used} {
-            ilmat::fail $sizing_path "device $name is sized but not in the $design schematic"
+    foreach device [dict keys [dict get $sizing devices]] {
+        if {$device ni $used} {
+            ilmat::fail $name "device $device is sized but not in the $design schematic"
         }
     }
+    return $text
+}
 
+# Wiring capacitors on the nets that a cell is the first to name
+proc ilmat::netlist::wiring {nets allowance} {
+    set text ""
+    foreach net $nets {
+        if {[dict exists $allowance $net]} {
+            set value [dict get $allowance $net]
+        } elseif {[dict exists $allowance *]} {
+            set value [dict get $allowance *]
+        } else {
+            continue
+        }
+        if {$value > 0} {
+            append text "Cwire_$net $net vss [format %.4g $value]f\n"
+        }
+    }
+    return $text
+}
+
+# Write the subcircuits of one design into OUT_DIR/DESIGN.spice
+proc ilmat::netlist::write {design sizing_path out_dir {allowance {}}} {
+    set sizing [ilmat::sizing::load $sizing_path $design]
     set path [file join $out_dir $design.spice]
-    ilmat::write_file $path $text
+    ilmat::write_file $path [text $design $sizing $allowance]
     return $path
 }

@@ -91,6 +91,24 @@ proc ilmat::parts::split_supply {text} {
     return "[join [concat $before $out $after] \n]\n"
 }
 
+# Energy split deck on a netlist whose parts have their own supplies
+proc ilmat::parts::deck {header netlist} {
+    set template_path [ilmat::project_path templates benches energy_parts.sp]
+    set values [ilmat::benches::values energy]
+    dict set values HEADER $header
+    dict set values NETLIST $netlist
+    set hold 40e-9
+    set delay [dict get $values CLOCK_DELAY]
+    set period [dict get $values PERIOD]
+    dict set values LEAKAGE_HOLD $hold
+    dict set values HIGH_START [expr {$delay + $hold - 2 * $period}]
+    dict set values HIGH_END [expr {$delay + $hold - $period}]
+    dict set values LOW_START [expr {$delay + 2 * $hold - 2 * $period}]
+    dict set values LOW_END [expr {$delay + 2 * $hold - $period}]
+    dict set values LEAKAGE_STOP [expr {$delay + 2 * $hold}]
+    return [ilmat::benches::fill [ilmat::read_file $template_path] $values]
+}
+
 # Run the energy split as a signoff command bench and print its figures
 proc ilmat::parts::run {design sizing_path} {
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
@@ -105,20 +123,7 @@ proc ilmat::parts::run {design sizing_path} {
     }
     ilmat::write_file [file join $dir parts_netlist.spice] $text
 
-    set template_path [ilmat::project_path templates benches energy_parts.sp]
-    set values [ilmat::benches::values energy]
-    dict set values HEADER [file normalize $::env(SIGNOFF_HEADER)]
-    dict set values NETLIST parts_netlist.spice
-    set hold 40e-9
-    set delay [dict get $values CLOCK_DELAY]
-    set period [dict get $values PERIOD]
-    dict set values LEAKAGE_HOLD $hold
-    dict set values HIGH_START [expr {$delay + $hold - 2 * $period}]
-    dict set values HIGH_END [expr {$delay + $hold - $period}]
-    dict set values LOW_START [expr {$delay + 2 * $hold - 2 * $period}]
-    dict set values LOW_END [expr {$delay + 2 * $hold - $period}]
-    dict set values LEAKAGE_STOP [expr {$delay + 2 * $hold}]
-    set deck [ilmat::benches::fill [ilmat::read_file $template_path] $values]
+    set deck [deck [file normalize $::env(SIGNOFF_HEADER)] parts_netlist.spice]
     ilmat::write_file [file join $dir parts.sp] $deck
 
     # Run ngspice in the bench folder and pass its figures on

@@ -14,14 +14,14 @@ namespace eval ilmat::sizing {
 proc ilmat::sizing::load {path design} {
     variable state
     set text [ilmat::read_file $path]
-    set state [dict create file $path design "" kit "" vdd "" devices {} order {}]
+    set state [dict create file $path design "" kit "" vdd "" variant "" devices {} order {}]
 
     set slave [interp create -safe]
-    foreach command {design kit vdd device} {
+    foreach command {design kit vdd variant device} {
         $slave alias $command ilmat::sizing::cmd_$command
     }
     foreach command [$slave eval {info commands}] {
-        if {$command ni {design kit vdd device}} {
+        if {$command ni {design kit vdd variant device}} {
             $slave hide $command
         }
     }
@@ -49,7 +49,7 @@ proc ilmat::sizing::load {path design} {
         ilmat::fail $path "line $start: unterminated command (an unbalanced brace or quote)"
     }
 
-    foreach key {design kit vdd} {
+    foreach key {design kit vdd variant} {
         if {[dict get $state $key] eq ""} {
             ilmat::fail $path "no '$key' line"
         }
@@ -60,6 +60,10 @@ proc ilmat::sizing::load {path design} {
     if {[dict get $state design] ne $design} {
         ilmat::fail $path "sizes design [dict get $state design], not $design"
     }
+    if {[catch {ilmat::topology::variant $design [dict get $state variant]} variant]} {
+        ilmat::fail $path $variant
+    }
+    dict set state variant $variant
     return $state
 }
 
@@ -88,6 +92,14 @@ proc ilmat::sizing::cmd_kit {name} {
         error "kit $name is not installed under PDK_ROOT or not supported"
     }
     dict set state kit $name
+}
+
+proc ilmat::sizing::cmd_variant {args} {
+    variable state
+    if {[llength $args] == 0} {
+        error "the variant names no choices"
+    }
+    dict set state variant $args
 }
 
 proc ilmat::sizing::cmd_vdd {value} {

@@ -297,8 +297,17 @@ proc rows::row_members {index kind gates center left} {
             error_out "device $name ($model) stands in a row of ${kind}MOS devices"
         }
         # Turn a single finger on the axis, so that its contacts lie
-        # symmetric about the axis
-        set turned [expr {$side eq "c" && [dict get $size nf] == 1}]
+        # symmetric about the axis. A device whose drain and source are
+        # twins stays upright instead, with one twin on each side. More
+        # fingers would put both twins on both sides of the axis, where
+        # their tracks cannot cross.
+        set nf [dict get $size nf]
+        lassign [dict get $table $name] drain gate source
+        set bridging [expr {$side eq "c" && $drain ne $source && [mirror_name $drain] eq $source}]
+        if {$bridging && $nf != 1} {
+            error_out "device $name joins twins $drain and $source on the axis, so it must have one finger, not $nf"
+        }
+        set turned [expr {$side eq "c" && $nf == 1 && !$bridging}]
         set geometry [device_cell $model [dict get $size w] [dict get $size l] [dict get $size nf] $gates $turned]
         lassign [dict get $geometry body] bx0 by0 bx1 by1
         if {$turned} {
@@ -1048,13 +1057,26 @@ proc rows::order_items {channel items ends clashes} {
     }
 
     # Try each supply track as the shield, with the core below and above it,
-    # and keep the order that the stubs allow most fully
+    # and keep the order that the stubs allow most fully. Between orders
+    # that the stubs allow equally, put the zone whose wires come more
+    # from below lower down.
     set shields {{}}
     if {[dict exists $zone_items power]} {
         set shields [concat [lmap index [dict get $zone_items power] {list $index}] $shields]
     }
+    set leans [item_leans $channel $items $ends]
+    set lift 0.0
+    foreach zone {latch core} sign {1 -1} {
+        set indices [dict get $zone_items $zone]
+        set sum 0
+        foreach index $indices {
+            incr sum [lindex $leans $index]
+        }
+        set lift [expr {$lift + $sign * double($sum) / [llength $indices]}]
+    }
     set best ""
     set best_count -1
+    set best_lift 0
     foreach shield $shields {
         foreach core_below {1 0} {
             set layers [list [dict get $zone_items core] $shield [dict get $zone_items latch]]
@@ -1073,9 +1095,11 @@ proc rows::order_items {channel items ends clashes} {
                     }
                 }
             }
-            if {$count > $best_count} {
+            set trial_lift [expr {$core_below ? $lift : -$lift}]
+            if {$count > $best_count || $count == $best_count && $trial_lift > $best_lift} {
                 set best $trial
                 set best_count $count
+                set best_lift $trial_lift
             }
         }
     }

@@ -1,0 +1,30 @@
+# Comparator sizes of an earlier attempt: hand sizes with the pull-down
+# output stage and the equaliser, kept for the sizing report's comparison.
+design comparator
+kit sky130A
+vdd 1.2
+variant output pulldown integration_reset equaliser helper none
+device ck1_n sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device ck1_p sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1
+device ck2_n sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1
+device ck2_p sky130_fd_pr__pfet_01v8_lvt w 2.0 l 0.35 nf 1
+device tail sky130_fd_pr__nfet_01v8_lvt w 3 l 0.35 nf 2
+device in_p sky130_fd_pr__nfet_01v8_lvt w 6 l 0.35 nf 3
+device in_n sky130_fd_pr__nfet_01v8_lvt w 6 l 0.35 nf 3
+device xn_p sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1
+device xn_n sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1
+device xp_p sky130_fd_pr__pfet_01v8_lvt w 0.6 l 0.35 nf 1
+device xp_n sky130_fd_pr__pfet_01v8_lvt w 0.6 l 0.35 nf 1
+device rx_p sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device rx_n sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device eq sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device s1n_p sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1
+device s1p_p sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device s1n_n sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1
+device s1p_n sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device pd_p sky130_fd_pr__nfet_01v8_lvt w 1.5 l 0.35 nf 1
+device pd_n sky130_fd_pr__nfet_01v8_lvt w 1.5 l 0.35 nf 1
+device kn_p sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device kn_n sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device kp_p sky130_fd_pr__pfet_01v8_lvt w 1.0 l 0.5 nf 1
+device kp_n sky130_fd_pr__pfet_01v8_lvt w 1.0 l 0.5 nf 1

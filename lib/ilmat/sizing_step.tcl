@@ -1,0 +1,329 @@
+# Sizing step: command, front search, simulation and outputs
+
+namespace eval ilmat::size {
+    variable corners_needed {tt ss_cold ff_hot}
+    variable tables_needed {
+        device_nfet device_pfet junction_nfet junction_pfet noise_nfet
+        integration regeneration_strongarm
+    }
+    # Hand sizings simulated beside the chosen point, as earlier attempts
+    variable attempts {
+        first_core {the first core's hand sizes, inverters and NAND latch}
+        pulldown_equaliser {hand sizes with the pull-down stage and the equaliser}
+    }
+}
+
+proc ilmat::size::usage {} {
+    return "usage: ilmat size DESIGN \[-tables DIR\] \[-limits FILE\] \[-out FILE\] \[-report FILE\] \[-front FILE\] \[-jobs N\] \[-work DIR\]"
+}
+
+proc ilmat::size::options {argv} {
+    if {[llength $argv] < 1 || [llength $argv] % 2 == 0} {
+        error "ilmat: [usage]"
+    }
+    set design [lindex $argv 0]
+    if {$design ne "comparator"} {
+        error "ilmat: Ilmat sizes only the comparator, not '$design'"
+    }
+    set options [dict create -tables [ilmat::project_path tables] \
+        -limits [ilmat::project_path signoff comparator.limits.toml] \
+        -out [ilmat::project_path designs comparator sizing.tcl] \
+        -report [ilmat::project_path doc sizing.rst] \
+        -front [ilmat::project_path doc sizing_front.tsv] \
+        -jobs [ilmat::characterise::cores] -work [ilmat::project_path build size]]
+    foreach {key value} [lrange $argv 1 end] {
+        if {![dict exists $options $key] || $value eq ""} {
+            error "ilmat: unknown or incomplete option '$key'; [usage]"
+        }
+        dict set options $key $value
+    }
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "ilmat: -jobs '$jobs' is not a positive whole number"
+    }
+    return $options
+}
+
+# Load every table that the model reads, so that a missing or garbled one
+# stops the step before anything is searched or written
+proc ilmat::size::context {tables limits} {
+    variable kit
+    variable corners_needed
+    variable tables_needed
+    set corners [ilmat::kit::corners $limits]
+    set names [lmap corner $corners {dict get $corner name}]
+    foreach name $corners_needed {
+        if {$name ni $names} {
+            ilmat::fail $limits "no corner $name, which the sizing model needs"
+        }
+    }
+    set context [ilmat::model::context $tables $kit $corners]
+    foreach name $corners_needed {
+        foreach table $tables_needed {
+            ilmat::model::table $context $table $name
+        }
+    }
+    foreach kind {nfet pfet} {
+        ilmat::model::table $context pelgrom_fit_$kind tt
+    }
+    return $context
+}
+
+# Front of one variant: the least-cost point under each bound, each search
+# starting also from the point of the looser bound before it
+proc ilmat::size::front {context variant} {
+    variable bounds
+    set front {}
+    set previous {}
+    foreach bound $bounds {
+        set found [search $context $variant $bound [starts $variant $previous]]
+        set previous [lrange [concat [list [dict get $found point]] $previous] 0 1]
+        lassign [cost [dict get $found figures] $bound] total excess
+        lappend front [dict create variant $variant bound $bound point [dict get $found point] \
+            figures [dict get $found figures] excess $excess evaluated [dict get $found evaluated]]
+    }
+    return $front
+}
+
+# Worker of the parallel front search: one variant into one file
+proc ilmat::size::worker {argv} {
+    lassign $argv variant tables limits out
+    set context [context $tables $limits]
+    set front [front $context $variant]
+    ilmat::write_file $out "$front\n"
+    puts "run finished"
+}
+
+# Fronts of every variant, one worker each
+proc ilmat::size::fronts {options} {
+    dict with options {}
+    set runs {}
+    set index 0
+    foreach variant [variants] {
+        incr index
+        set dir [file normalize [file join ${-work} front_$index]]
+        set out [file join $dir front.tcl]
+        set command [list [info nameofexecutable] [ilmat::project_path bin ilmat] size-front \
+            $variant [file normalize ${-tables}] [file normalize ${-limits}] $out]
+        lappend runs [dict create id [join [dict values $variant] -] dir $dir command $command out $out]
+    }
+    ilmat::characterise::execute $runs ${-jobs} size
+    set fronts {}
+    foreach run $runs {
+        lappend fronts {*}[ilmat::read_file [dict get $run out]]
+    }
+    return $fronts
+}
+
+# Each variant's candidate: its point under the time target at the least
+# noise bound that it meets, or its least excess there if it meets none
+proc ilmat::size::candidates {fronts} {
+    variable targets
+    set best {}
+    foreach point $fronts {
+        lassign [dict get $point bound] time noise
+        if {$time != [dict get $targets time_ns]} {
+            continue
+        }
+        set variant [dict get $point variant]
+        set key [expr {[dict get $point excess] > 0 ? [list 1 [dict get $point excess] 0] \
+            : [list 0 $noise [dict get $point figures energy_fj]]}]
+        if {![dict exists $best $variant] || [ranks_before $key [dict get $best $variant key]]} {
+            dict set best $variant [dict create key $key point $point]
+        }
+    }
+    return [lmap {variant item} $best {dict get $item point}]
+}
+
+proc ilmat::size::ranks_before {first second} {
+    foreach a $first b $second {
+        if {$a < $b - 1e-9} {
+            return 1
+        }
+        if {$a > $b + 1e-9} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# The chosen point: among the candidates of the variants that the memory
+# check kept, the one that meets the least noise bound, then the least energy
+proc ilmat::size::choose {candidates rejected} {
+    set best ""
+    foreach point $candidates {
+        if {[dict get $point variant] in $rejected} {
+            continue
+        }
+        set key [expr {[dict get $point excess] > 0 ? [list 1 [dict get $point excess] 0] \
+            : [list 0 [lindex [dict get $point bound] 1] [dict get $point figures energy_fj]]}]
+        if {$best eq "" || [ranks_before $key $best_key]} {
+            set best $point
+            set best_key $key
+        }
+    }
+    if {$best eq ""} {
+        error "every variant failed the memory check or did not decide in simulation"
+    }
+    return $best
+}
+
+# Sizing file text of one point
+proc ilmat::size::sizing_text {point context} {
+    variable allowance
+    set sizing [sizing [dict get $point variant] [dict get $point point]]
+    set identity [ilmat::kit::identity [dict get $sizing kit]]
+    set text "# Comparator sizes, written by `ilmat size comparator` from the tables in tables/\n"
+    append text "# ($identity) and the corners of signoff/comparator.limits.toml.\n"
+    append text "# Wiring allowance assumed on every net in fF: [join $allowance { }] (\"*\" is every other net).\n"
+    append text "# Rerun `make size` rather than editing this file.\n"
+    append text "design comparator\nkit [dict get $sizing kit]\nvdd [dict get $sizing vdd]\n"
+    append text "variant [dict get $sizing variant]\n\n"
+    dict for {name size} [dict get $sizing devices] {
+        append text [format "device %-5s %s w %s l %s nf %d\n" $name [dict get $size type] \
+            [dict get $size w] [dict get $size l] [dict get $size nf]]
+    }
+    return $text
+}
+
+# Simulation requests of a chosen, a front and an attempt point, and of a memory check
+proc ilmat::size::requests {kind} {
+    set timing {{decision ss_cold 0.65} {decision ss_cold 0.75} {energy ff_hot 0.65} {energy ff_hot 0.75}}
+    set memory {{memory ss_cold 0.7} {memory ff_hot 0.7}}
+    switch -- $kind {
+        chosen {return [concat $timing $memory]}
+        front - attempt {return $timing}
+        memory {return $memory}
+        bare {return {{decision ss_cold 0.65} {energy ff_hot 0.75}}}
+    }
+}
+
+# Simulate every point at once; return a dict from each name to its results
+proc ilmat::size::simulate {points options} {
+    variable allowance
+    dict with options {}
+    set runs {}
+    set planned {}
+    dict for {name item} $points {
+        lassign $item sizing kind
+        set wiring [expr {$kind eq "bare" ? {} : $allowance}]
+        set work [file join ${-work} sim $name]
+        set these [ilmat::simulate::plan comparator $sizing $wiring [requests $kind] $work ${-limits}]
+        dict set planned $name $these
+        lappend runs {*}$these
+    }
+    set logs [ilmat::characterise::execute $runs ${-jobs} size 0]
+    set results {}
+    dict for {name these} $planned {
+        dict set results $name [ilmat::simulate::collect $these $logs]
+    }
+    return $results
+}
+
+# Memory of one simulated point: the largest magnitude over its corners,
+# or "" where a run printed no figure
+proc ilmat::size::memory {results} {
+    set worst 0.0
+    foreach corner {ss_cold ff_hot} {
+        set key [list memory $corner 0.7]
+        if {![dict exists $results $key memory_mv]} {
+            return ""
+        }
+        set worst [expr {max($worst, abs([dict get $results $key memory_mv]))}]
+    }
+    return $worst
+}
+
+# Worst simulated decision time and energy over both common modes, or "" for a run that failed
+proc ilmat::size::simulated {results} {
+    set time 0.0
+    set energy 0.0
+    foreach vcm {0.65 0.75} {
+        if {![dict exists $results [list decision ss_cold $vcm] time_ns]
+                || ![dict exists $results [list energy ff_hot $vcm] total_fj]} {
+            return ""
+        }
+        set time [expr {max($time, [dict get $results [list decision ss_cold $vcm] time_ns])}]
+        set energy [expr {max($energy, [dict get $results [list energy ff_hot $vcm] total_fj])}]
+    }
+    return [dict create time_ns $time energy_fj $energy]
+}
+
+# Sizing dict of a hand sizing kept as an earlier attempt
+proc ilmat::size::attempt_sizing {name} {
+    return [ilmat::sizing::load [ilmat::project_path designs comparator attempts $name.tcl] comparator]
+}
+
+proc ilmat::size::run {argv} {
+    variable memory_limit_mv
+    variable attempts
+    set options [options $argv]
+    dict with options {}
+    set context [context ${-tables} ${-limits}]
+    foreach attempt [dict keys $attempts] {
+        attempt_sizing $attempt
+    }
+    file delete -force ${-work}
+    puts "size: searching [llength [variants]] variants on ${-jobs} jobs"
+    set fronts [fronts $options]
+
+    # Simulate each variant's candidate for memory, the best candidate for
+    # everything with two looser points of its front, and the hand attempts
+    set candidates [candidates $fronts]
+    set rejected {}
+    set chosen ""
+    while {$chosen eq ""} {
+        set best [choose $candidates $rejected]
+        set points {}
+        set index 0
+        foreach point $candidates {
+            incr index
+            dict set points variant_$index [list [sizing [dict get $point variant] [dict get $point point]] \
+                [expr {[same_point $point $best] ? "chosen" : "memory"}] $point]
+        }
+        dict set points bare [list [sizing [dict get $best variant] [dict get $best point]] bare $best]
+        set noise [lindex [dict get $best bound] 1]
+        set index 0
+        foreach point $fronts {
+            incr index
+            lassign [dict get $point bound] time level
+            if {[dict get $point variant] eq [dict get $best variant] && $level == $noise
+                    && $time in {2.8 3.2}} {
+                dict set points front_$index [list [sizing [dict get $point variant] [dict get $point point]] \
+                    front $point]
+            }
+        }
+        dict for {attempt about} $attempts {
+            dict set points attempt_$attempt [list [attempt_sizing $attempt] attempt ""]
+        }
+        set results [simulate $points $options]
+
+        # Reject variants that remember their last decision or do not decide
+        set memories {}
+        dict for {name item} $points {
+            lassign $item sizing kind point
+            if {$kind ni {chosen memory}} {
+                continue
+            }
+            set worst [memory [dict get $results $name]]
+            dict set memories [dict get $point variant] $worst
+            if {$worst eq "" || $worst > $memory_limit_mv} {
+                lappend rejected [dict get $point variant]
+            } elseif {$kind eq "chosen" && [simulated [dict get $results $name]] eq ""} {
+                lappend rejected [dict get $point variant]
+            }
+        }
+        if {[dict get $best variant] ni $rejected} {
+            set chosen $best
+        }
+    }
+    puts "size: chose [join [dict get $chosen variant]] at [format %.2f [dict get $chosen figures time_ns]] ns, [format %.0f [dict get $chosen figures energy_fj]] fJ predicted"
+
+    # Write the sizing, the front and the report only once all is known
+    set report [report_text $context $fronts $chosen $results $points $memories $rejected $options]
+    set front_text [front_table $fronts $chosen]
+    ilmat::write_file ${-out} [sizing_text $chosen $context]
+    ilmat::write_file ${-front} $front_text
+    ilmat::write_file ${-report} $report
+    puts "size: wrote ${-out}, ${-front} and ${-report}"
+}

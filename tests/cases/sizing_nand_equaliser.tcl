@@ -1,0 +1,38 @@
+# Comparator sizes of one variant, for the netlist and layout tests
+design comparator
+kit sky130A
+vdd 1.2
+variant output nand integration_reset equaliser helper feedback
+
+device ck1_n sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device ck1_p sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1
+device ck2_n sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1
+device ck2_p sky130_fd_pr__pfet_01v8_lvt w 2.0 l 0.35 nf 1
+device tail  sky130_fd_pr__nfet_01v8_lvt w 3 l 0.35 nf 2
+device in_p  sky130_fd_pr__nfet_01v8_lvt w 6 l 0.35 nf 3
+device in_n  sky130_fd_pr__nfet_01v8_lvt w 6 l 0.35 nf 3
+device xn_p  sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1
+device xn_n  sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1
+device xp_p  sky130_fd_pr__pfet_01v8_lvt w 0.6 l 0.35 nf 1
+device xp_n  sky130_fd_pr__pfet_01v8_lvt w 0.6 l 0.35 nf 1
+device rx_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device rx_n  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device eq    sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.35 nf 1
+device s1n_p sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1
+device s1p_p sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1
+device s1n_n sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1
+device s1p_n sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1
+device s2n_p sky130_fd_pr__nfet_01v8_lvt w 1.03 l 0.35 nf 1
+device s2p_p sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.56 nf 1
+device s2n_n sky130_fd_pr__nfet_01v8_lvt w 1.03 l 0.35 nf 1
+device s2p_n sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.56 nf 1
+device gin_p sky130_fd_pr__nfet_01v8_lvt w 1.17 l 0.35 nf 1
+device gfn_p sky130_fd_pr__nfet_01v8_lvt w 0.61 l 0.35 nf 1
+device gip_p sky130_fd_pr__pfet_01v8_lvt w 1.64 l 0.35 nf 1
+device gfp_p sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.53 nf 1
+device gin_n sky130_fd_pr__nfet_01v8_lvt w 1.17 l 0.35 nf 1
+device gfn_n sky130_fd_pr__nfet_01v8_lvt w 0.61 l 0.35 nf 1
+device gip_n sky130_fd_pr__pfet_01v8_lvt w 1.64 l 0.35 nf 1
+device gfp_n sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.53 nf 1
+device hx_p  sky130_fd_pr__nfet_01v8_lvt w 0.6 l 0.35 nf 1
+device hx_n  sky130_fd_pr__nfet_01v8_lvt w 0.6 l 0.35 nf 1

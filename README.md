@@ -8,18 +8,23 @@ a digital search, after the dissertation *Development of Robust Analog and
 Mixed-Signal Circuits in the Presence of Process-Voltage-Temperature
 Variations* (Sections IV.2 and VI.2).
 
-The first block is `comparator`: a clock buffer, a StrongARM latch and a NAND
-set-reset output latch. The trim DAC, the trim search and power-down come
-later. The specification is `signoff/comparator.limits.toml`.
+The first block is `comparator`: a clock buffer, a StrongARM latch and a
+set-reset output stage whose kind the sizing step chooses. The trim DAC, the
+trim search and power-down come later. The specification is
+`signoff/comparator.limits.toml`.
 
 Ilmat characterises both devices with its own ngspice sweeps and keeps the
-results in `tables/`, which the sizing step (not built yet) will read. The
-user guide *Characterisation tables* in `doc/` describes each table.
+results in `tables/`. The user guide *Characterisation tables* in `doc/`
+describes each table. The sizing step reads them, chooses the circuit variant
+and every size, and predicts the figures before any layout is drawn; the
+user guide *Sizing the comparator* (`doc/sizing.rst`, written by the step)
+gives the model, the front of every variant and the predictions beside
+schematic simulations.
 
 The block is drawn and passes DRC, LVS and extraction. Its decision-time and
 energy rows are not met yet. The report *First StrongARM core* (in `doc/`)
-gives both figures after extraction, split by part, and the CI budget. The
-design review table is in `doc/design_review.rst`.
+gives the first hand-sized core's figures after extraction, split by part,
+and the CI budget. The design review table is in `doc/design_review.rst`.
 
 ## Getting started
 
@@ -57,19 +62,24 @@ Every step reads files and writes files, so you can rerun any step alone.
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | characterise | `bin/ilmat characterise` | the kit's models, the corners of `signoff/comparator.limits.toml` | `tables/*.tsv` |
+| size | `bin/ilmat size comparator` | `tables/`, the corners of the limits | `designs/comparator/sizing.tcl`, `doc/sizing_front.tsv`, `doc/sizing.rst` |
 | netlist | `bin/ilmat netlist comparator` | `designs/comparator/sizing.tcl` | `build/comparator/netlist/comparator.spice` |
 | benches | `bin/ilmat benches comparator` | the sizing, `templates/benches/` | `build/comparator/benches/*.sp` |
 | layout | `bin/ilmat layout comparator` | the sizing, `templates/layout/` | `build/comparator/gds/comparator.gds` |
 | sign-off | `signoff run signoff/comparator.toml` | all of the above | `build/signoff/comparator/report.json` |
 
-The make targets `tables`, `netlist`, `benches`, `layout` and `signoff` run
-the same steps. `make` runs all but `tables`: it rebuilds the tables into
+The make targets `tables`, `size`, `netlist`, `benches`, `layout` and
+`signoff` run the same steps. `make` runs all but `tables`: it rebuilds the tables into
 `build/tables` (`make tables-rebuilt`), and `signoff` compares them with the
 committed ones. Run `make tables` after a change to the sweeps or the kit,
 and commit the tables that it writes. `bin/ilmat characterise` takes `-jobs N`
 (default: the number of cores), `-out DIR`, `-limits FILE` and `-only
 SWEEPS`; each ngspice run uses one thread and its own folder under
-`build/characterise/`. The design steps take `-sizing FILE` and
+`build/characterise/`. Run `make size` after a change to the tables, the
+model or the variants, and commit the three files that it writes (it takes
+about 20 minutes on eight cores, and also redraws the plots). `bin/ilmat size
+comparator` takes `-jobs N`, `-tables DIR`, `-limits FILE` and `-out`,
+`-report` and `-front` for its three files. The design steps take `-sizing FILE` and
 `-out DIR` to work on another sizing file or into another folder. Bad input
 gives a one-line error that names the file and the problem, a non-zero exit
 status and no output file.
@@ -83,19 +93,30 @@ signoff extract signoff/comparator.toml comparator
 
 ## Sizing file
 
-`designs/comparator/sizing.tcl` holds one line for each transistor:
+`designs/comparator/sizing.tcl` is written by the sizing step. It names the
+design, the PDK, the nominal supply and the circuit variant, and holds one
+line for each transistor:
 
 ```
-device in_p sky130_fd_pr__nfet_01v8_lvt w 4.0 l 0.35 nf 2
+variant output pulldown integration_reset reset helper none
+device in_p sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 nf 2
 ```
 
-`w` is the total width of all `nf` fingers in um. The file also names the
-design, the PDK and the nominal supply. It is read in a safe Tcl interpreter,
-so it can contain comments but no other commands. Ilmat refuses a length below
-0.35 um, a finger narrower than 0.42 um, a size off the 10 nm grid that the PDK's device generators draw and a device
-or PDK that it does not place. The current sizes are a hand-chosen starting
-point. The sizing step, which will write the same file from characterisation
-tables, is not built yet.
+| Variant choice | Values |
+|---|---|
+| `output` | `nand` (inverters and a NAND latch), `nikolic` (each output pulled up by its own latch node, down through an inverter on the other), `pulldown` (inverters on the latch nodes set a cross-coupled pair through nMOS pull-downs) |
+| `integration_reset` | `reset` (a pMOS reset switch on each integration node), `equaliser` (one pMOS joins the two integration nodes during reset) |
+| `helper` | `none`, `feedback` (an nMOS from each latch node to ground, driven by the inverter on that node) |
+
+`w` is the total width of all `nf` fingers in um. The netlist writer and the
+layout generator both follow the variant. The netlist writer writes each
+finger as its own instance of W = `w`/`nf`, since the PDK picks a model bin
+from the instance's width. The file is read in a safe Tcl interpreter, so it
+can contain comments but no other commands. Ilmat refuses a length below 0.35
+um, a finger narrower than 0.42 um, a size off the 10 nm grid that the PDK's
+device generators draw, an unknown variant and a device or PDK that it does
+not place. `designs/comparator/attempts/` keeps two hand sizings that the
+sizing report simulates beside its own points.
 
 ## Benches
 
@@ -110,7 +131,10 @@ common mode `vcm`.
 | `energy_parts` | `buffer_fj`, `core_fj`, `latch_fj`, `clock_fj`, `wiring_fj`, `total_fj` and the leakage of each part | the energy bench with a supply of its own for each part, made by `bin/ilmat parts` from the netlist under test; leakage from the supply currents averaged over the last 10 ns of 40 ns with the clock held high, then low |
 
 A bench that sees a decision against its input or a missing crossing prints
-no figure, so the row fails.
+no figure, so the row fails. The sizing step also runs a `memory` bench on
+the schematic (`templates/benches/memory.sp`): two decisions with +20 mV, then
+the third cycle's trip point by bisection, the same after -20 mV, printing
+`after_positive_mv`, `after_negative_mv` and their difference `memory_mv`.
 
 To time ngspice on the extracted block at one thread, for the CI budget, run
 `make cycle-cost`. It simulates 0 and 400 clock cycles and prints the wall
@@ -122,7 +146,9 @@ time of each.
 failed`. It then prints `tests/misses`, the listed cases that fail and are
 known. The bench tests run the generated benches on a stand-in comparator
 (`tests/cases/stub_comparator.spice`) whose delays and power are known by hand
-calculation.
+calculation. `tests/noise_check.tcl` is run by hand: it compares the sizing
+model's noise prediction with a transient simulation of the input pair's
+noise, as *Sizing the comparator* reports.
 
 ## Repository
 
@@ -132,7 +158,7 @@ calculation.
 | `lib/ilmat/` | the Tcl package |
 | `templates/` | bench templates and Magic layout scripts |
 | `tables/` | characterisation tables, generated by `bin/ilmat characterise` |
-| `designs/comparator/` | the sizing |
+| `designs/comparator/` | the sizing, written by `bin/ilmat size`, and the hand-sized attempts |
 | `signoff/` | sign-off configuration, the locked limits and pending list |
 | `tests/` | tests, their own inputs in `tests/cases/` |
 | `doc/` | reports and the design review table |

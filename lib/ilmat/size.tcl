@@ -114,11 +114,7 @@ proc ilmat::size::groups {variant} {
 proc ilmat::size::predict {context variant point} {
     variable allowance
     set sizing [sizing $variant $point]
-    set figures {}
-    foreach vcm {0.65 0.75} {
-        dict set figures decision $vcm [ilmat::model::decision $context ss_cold $sizing $allowance $vcm]
-        dict set figures energy $vcm [ilmat::model::energy $context ff_hot $sizing $allowance $vcm]
-    }
+    set figures [predict_sizing $context $sizing]
     foreach corner {tt ff_hot} {
         dict set figures noise $corner [ilmat::model::noise $context $corner $sizing $allowance 0.75]
     }

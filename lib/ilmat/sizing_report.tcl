@@ -341,7 +341,7 @@ proc ilmat::size::report_text {context fronts chosen results points memories rej
     return $text
 }
 
-# Predicted figures of a sizing file, as predict gives them for a point
+# Predicted decision time and energy of a sizing at both ends of the common mode
 proc ilmat::size::predict_sizing {context sizing} {
     variable allowance
     set figures {}

@@ -77,7 +77,7 @@ and commit the tables that it writes. `bin/ilmat characterise` takes `-jobs N`
 SWEEPS`; each ngspice run uses one thread and its own folder under
 `build/characterise/`. Run `make size` after a change to the tables, the
 model or the variants, and commit the three files that it writes (it takes
-about 20 minutes on eight cores, and also redraws the plots). `bin/ilmat size
+about 15 minutes on eight cores, and also redraws the plots). `bin/ilmat size
 comparator` takes `-jobs N`, `-tables DIR`, `-limits FILE` and `-out`,
 `-report` and `-front` for its three files. The design steps take `-sizing FILE` and
 `-out DIR` to work on another sizing file or into another folder. Bad input

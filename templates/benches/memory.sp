@@ -9,8 +9,8 @@ Vdn inn cm dc 0 pwl(0 0 1 0)
 Cp outp 0 @LOAD@
 Cn outn 0 @LOAD@
 * Gear integration: the trapezoidal rule stopped with 'timestep too small'
-* at the clock's falling edge on some sizings, and both give the same
-* decision time and energy within 0.1 % where both run
+* at the clock's falling edge on some sizings; on the chosen sizing both
+* gave the same decision time, energy and memory within 0.1 %
 .option method=gear
 .csparam supply={vdd}
 .control

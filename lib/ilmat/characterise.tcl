@@ -26,22 +26,10 @@ proc ilmat::characterise::cores {} {
 
 proc ilmat::characterise::options {argv} {
     variable sweeps
-    set options [dict create -jobs [cores] -out [ilmat::project_path tables] \
+    set defaults [dict create -jobs [cores] -out [ilmat::project_path tables] \
         -limits [ilmat::project_path signoff comparator.limits.toml] -kit sky130A \
         -only $sweeps -work [ilmat::project_path build characterise]]
-    if {[llength $argv] % 2} {
-        error "ilmat: incomplete options; [usage]"
-    }
-    foreach {key value} $argv {
-        if {![dict exists $options $key] || $value eq ""} {
-            error "ilmat: unknown or incomplete option '$key'; [usage]"
-        }
-        dict set options $key $value
-    }
-    set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "ilmat: -jobs '$jobs' is not a positive whole number"
-    }
+    set options [ilmat::options $defaults $argv [usage]]
     foreach sweep [dict get $options -only] {
         if {$sweep ni $sweeps} {
             error "ilmat: no sweep '$sweep'; the sweeps are [join $sweeps {, }]"
@@ -106,7 +94,8 @@ proc ilmat::characterise::run {argv} {
     return $written
 }
 
-# Run ngspice decks, each in its own folder, several at once; returns logs by id
+# Run ngspice decks, or commands that a run names, each in its own folder,
+# several at once; returns logs by id
 proc ilmat::characterise::execute {runs jobs {label characterise} {strict 1}} {
     variable state
     set state [dict create waiting $runs running 0 done 0 total [llength $runs] logs {} failed {} \

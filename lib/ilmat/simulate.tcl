@@ -139,17 +139,3 @@ proc ilmat::simulate::collect {runs logs} {
     }
     return $results
 }
-
-# Run REQUESTS on the sizing with the allowance and return a dict from each
-# request to its figures; any failed run stops the call
-proc ilmat::simulate::run {design sizing allowance requests work jobs limits} {
-    set runs [plan $design $sizing $allowance $requests $work $limits]
-    set logs [ilmat::characterise::execute $runs $jobs size]
-    set results [collect $runs $logs]
-    dict for {request found} $results {
-        if {[dict exists $found problem]} {
-            error "[join $request]: [dict get $found problem] (see $work)"
-        }
-    }
-    return $results
-}

@@ -37,6 +37,9 @@ namespace eval ilmat::size {
     }
     variable widest_finger 4.0
     variable kit sky130A
+
+    # Largest shift of the trip point with the last decision, in mV
+    variable memory_limit_mv 0.2
 }
 
 # Device type of a device or of its group
@@ -107,6 +110,17 @@ proc ilmat::size::groups {variant} {
         }
     }
     return $groups
+}
+
+# Predicted decision time and energy of a sizing at both ends of the common mode
+proc ilmat::size::predict_sizing {context sizing} {
+    variable allowance
+    set figures {}
+    foreach vcm {0.65 0.75} {
+        dict set figures decision $vcm [ilmat::model::decision $context ss_cold $sizing $allowance $vcm]
+        dict set figures energy $vcm [ilmat::model::energy $context ff_hot $sizing $allowance $vcm]
+    }
+    return $figures
 }
 
 # Predicted figures of one point: worst decision time at ss_cold and worst

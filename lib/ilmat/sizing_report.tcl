@@ -1,9 +1,5 @@
 # Sizing report and front table
 
-namespace eval ilmat::size {
-    variable memory_limit_mv 0.2
-}
-
 # Simple reStructuredText table
 proc ilmat::size::rst_table {headers rows} {
     set widths {}
@@ -339,15 +335,4 @@ proc ilmat::size::report_text {context fronts chosen results points memories rej
         ilmat::fail [ilmat::project_path templates report sizing.rst] $text
     }
     return $text
-}
-
-# Predicted decision time and energy of a sizing at both ends of the common mode
-proc ilmat::size::predict_sizing {context sizing} {
-    variable allowance
-    set figures {}
-    foreach vcm {0.65 0.75} {
-        dict set figures decision $vcm [ilmat::model::decision $context ss_cold $sizing $allowance $vcm]
-        dict set figures energy $vcm [ilmat::model::energy $context ff_hot $sizing $allowance $vcm]
-    }
-    return $figures
 }

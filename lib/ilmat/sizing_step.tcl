@@ -18,30 +18,20 @@ proc ilmat::size::usage {} {
 }
 
 proc ilmat::size::options {argv} {
-    if {[llength $argv] < 1 || [llength $argv] % 2 == 0} {
+    if {[llength $argv] < 1} {
         error "ilmat: [usage]"
     }
     set design [lindex $argv 0]
     if {$design ne "comparator"} {
         error "ilmat: Ilmat sizes only the comparator, not '$design'"
     }
-    set options [dict create -tables [ilmat::project_path tables] \
+    set defaults [dict create -tables [ilmat::project_path tables] \
         -limits [ilmat::project_path signoff comparator.limits.toml] \
         -out [ilmat::project_path designs comparator sizing.tcl] \
         -report [ilmat::project_path doc sizing.rst] \
         -front [ilmat::project_path doc sizing_front.tsv] \
         -jobs [ilmat::characterise::cores] -work [ilmat::project_path build size]]
-    foreach {key value} [lrange $argv 1 end] {
-        if {![dict exists $options $key] || $value eq ""} {
-            error "ilmat: unknown or incomplete option '$key'; [usage]"
-        }
-        dict set options $key $value
-    }
-    set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "ilmat: -jobs '$jobs' is not a positive whole number"
-    }
-    return $options
+    return [ilmat::options $defaults [lrange $argv 1 end] [usage]]
 }
 
 # Load every table that the model reads, so that a missing or garbled one

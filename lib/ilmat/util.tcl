@@ -40,3 +40,22 @@ proc ilmat::project_path {args} {
     variable root
     return [file join $root {*}$args]
 }
+
+# Options given as "-key value" pairs over DEFAULTS, with -jobs a positive whole number
+proc ilmat::options {defaults argv usage} {
+    if {[llength $argv] % 2} {
+        error "ilmat: incomplete options; $usage"
+    }
+    set options $defaults
+    foreach {key value} $argv {
+        if {![dict exists $options $key] || $value eq ""} {
+            error "ilmat: unknown or incomplete option '$key'; $usage"
+        }
+        dict set options $key $value
+    }
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "ilmat: -jobs '$jobs' is not a positive whole number"
+    }
+    return $options
+}

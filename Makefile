@@ -65,14 +65,14 @@ clean:
 
 # Time ngspice on the extracted block at one thread, for the CI budget
 CYCLE_COST = build/cycle_cost
-cycle-cost:
+cycle-cost: benches
 	signoff extract signoff/$(DESIGN).toml $(DESIGN)
 	mkdir -p $(CYCLE_COST)
 	for cycles in 0 400; do \
 	    sed -e "s|@LIBRARY@|$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" \
 	        -e "s|@NETLIST@|../extracted/$(DESIGN).spice|" \
 	        -e "s|@STOP@|$$(( cycles * 10 + 2 ))n|" \
-	        templates/benches/cycle_cost.sp > $(CYCLE_COST)/cycles_$$cycles.sp; \
+	        $(BUILD)/benches/cycle_cost.sp > $(CYCLE_COST)/cycles_$$cycles.sp; \
 	    ( cd $(CYCLE_COST) && /usr/bin/time -f "$$cycles cycles: %e s" ngspice -b cycles_$$cycles.sp > cycles_$$cycles.out ) || exit 1; \
 	    grep -q "Simulation executed" $(CYCLE_COST)/cycles_$$cycles.out && ! grep -q "aborted" $(CYCLE_COST)/cycles_$$cycles.out || { echo "cycle-cost: the run of $$cycles cycles did not finish"; exit 1; }; \
 	done

@@ -18,22 +18,32 @@ not exist yet is marked *not built yet*. Its pending row in
    * - 1
      - The trim search fails the offset rows under the comparator's noise
      - serious
-     - The search will run with the design's own noise generators, driven by
-       ``trrandom``; the split between single and repeated decisions will come
-       from a model of the search.
-     - not built yet (``ilmat:rtl:trim_search``, both offset rows pending)
+     - The search will run with the design's own noise, driven by
+       ``trrandom``. The split between single and repeated decisions comes
+       from the search model of the sizing step (``lib/ilmat/search.tcl``),
+       which runs the search on Gaussian die offsets with each corner's
+       predicted noise and chooses the split at each corner.
+     - *Sizing the comparator*, section "Predicted offset and faults"
+       (``make size``); ``tests/test_search.tcl``. The search RTL and the
+       offset rows are not built yet (``ilmat:rtl:trim_search``, both
+       offset rows pending)
    * - 2
      - The halved-width fault can be absorbed by the trim
      - serious
-     - The trim range will be 4.5 sigma of the untrimmed offset where it is
-       smallest, never rounded up to a power of two; the catch is predicted
-       in the sizing report.
-     - not built yet (``ilmat:fault:halved_input_width``)
+     - The trim range is 4.5 sigma of the untrimmed offset where it is
+       smallest, the LSB that range over 2^(N-1), never rounded up to a
+       power of two. The sizing step predicts the catch on 40 fixed seeds
+       and over 400 seed sets at each corner, with the trip shift of a
+       halved input device simulated on the schematic: in the ``make size`` run of 2026-12-22 the halved width shifts the trip point by +21, +18 and +26 mV at ``tt``, ``ss_cold`` and ``ff_hot``, inside the drawn range of about ±36 and ±51 mV at ``tt`` and ``ff_hot``, so the fault is predicted caught in 19 %, 97 % and 1 % of seed sets. The trim absorbs it at two corners, and the fault will stand as a listed miss unless the offset bench shows otherwise.
+     - *Sizing the comparator*, section "Predicted offset and faults"
+       (``make size``). The fault entry is not built yet
+       (``ilmat:fault:halved_input_width``); it lands with the offset bench
    * - 3
      - The doubled-LSB fault is marginal for small LSBs
      - serious
-     - The LSB will be at least 1.2 mV where it is largest.
-     - not built yet (``ilmat:fault:doubled_trim_lsb``)
+     - Replaced by finding 18: the LSB floor comes from the search model.
+     - see finding 18; the fault entry is not built yet
+       (``ilmat:fault:doubled_trim_lsb``)
    * - 4
      - The offset bench cannot measure saturated samples
      - serious
@@ -63,9 +73,13 @@ not exist yet is marked *not built yet*. Its pending row in
    * - 8
      - LSB and range move with the input pair's gm/ID
      - serious
-     - The LSB will be sized where it is largest and the range where it is
-       smallest, and both offset rows run at all three corners.
-     - not built yet (``ilmat:cell:trim_dac``)
+     - The LSB is sized where it is largest and the range where it is
+       smallest. The sizing step simulates each trim kind's LSB at every
+       corner and both ends of the common mode beside the model's
+       prediction; the chosen width trim's LSB spreads by 2.2 (0.37 mV at ``ss_cold`` to 0.80 mV at ``ff_hot``, ``make size`` run of 2026-12-22) over the
+       corners. Both offset rows will run at all three corners.
+     - *Sizing the comparator*, section "Trim DAC"; the offset rows are not
+       built yet
    * - 9
      - Decision time at ``ss_cold`` does not close
      - serious
@@ -145,11 +159,17 @@ and 3.
    * - 15
      - Rows closed before the parts that load them exist
      - serious
-     - The trim DAC and the power-down gating are drawn before the
-       decision and energy rows are closed. The sizing step does not close
-       them: it sizes the core without the trim DAC, and both rows stay
-       pending.
-     - not built yet (``ilmat:cell:trim_dac``); both rows stay pending
+     - The trim DAC and the power-down gate are sized, drawn and signed off
+       with the block before the decision and energy rows are closed. Every
+       point of the sizing search carries its trim DAC, and the power-down
+       gate sits in the clock path of every decision. The decision bench
+       finds the trip point and times the decision at the lowest, middle and
+       highest trim code and prints the worst; the energy bench does the same.
+       On the schematic with the allowance the chosen block decides in
+       2.34, 2.31 and 2.34 ns (``make size`` run of 2026-12-22) at ``ss_cold`` and 0.65 V at the three codes.
+     - ``decision`` and ``energy`` rows at three codes after extraction in
+       every ``signoff run``; ``tests/test_benches.tcl`` (the worst of the
+       three codes, in both orders); both rows stay pending
    * - 16
      - Long L on clocked devices raises energy
      - serious
@@ -170,8 +190,16 @@ and 3.
    * - 18
      - The 1.2 mV LSB floor does not give 2.4 mV when doubled
      - moderate
-     - The LSB bound will come from the search model.
-     - not built yet (``ilmat:fault:doubled_trim_lsb``)
+     - The search model gives both bounds where the LSB is largest: the
+       floor at which a doubled LSB raises the pooled 3 sigma of the residual
+       to 2.5 mV, and the ceiling at which the undoubled residual keeps a
+       3 sigma of 1.6 mV and meets the worst-sample row in 90 % of 400 sets.
+       The sizing step tries 5, 6 and 7 bits against them. No number of bits puts the largest LSB between them in the ``make size`` run of 2026-12-22: at ``ff_hot`` 6 bits would give 1.92 mV against a floor of 1.17 mV and a ceiling of 1.28 mV, and 7 bits give 0.96 mV against 1.10 and 1.18 mV. The step takes 7 bits, and the doubled-LSB fault is predicted caught in 34 % of seed sets at ``ff_hot`` and in none at ``tt`` and ``ss_cold``.
+     - *Sizing the comparator*, section "DAC size and bits";
+       ``tests/test_search.tcl`` (an LSB 2 % under the floor refused, 2 % over
+       kept, and the same at the ceiling; the floor without noise against
+       the hand figure of 1.443 mV). The fault entry is not built yet
+       (``ilmat:fault:doubled_trim_lsb``)
    * - —
      - The expected Pelgrom figure of the pfet was wrong
      - found while preparing the characterisation step
@@ -217,10 +245,77 @@ These findings bear on that choice.
        ``ilmat:stretch:kickback``)
    * - The trim's loading of the integration nodes slows integration at the
        extreme code.
-     - Not sized yet. The chosen point's integration node carries the
-       allowance and its devices only; the trim DAC issue adds its units and
-       closes the rows at three codes.
-     - not built yet (``ilmat:cell:trim_dac``)
+     - The sizing step compares the capacitance, width and reference trims
+       with each one's own decision time at its extreme codes. The
+       capacitance trim's varactors load the very nodes whose fall sets its
+       LSB, so sizing it for its range would take each integration node beyond the 20 fF of the integration table (22.4 fF in the ``make size`` run of 2026-12-22), and the step puts it out. The width trim loads
+       the integration nodes with drains only: the chosen block decides in 2.34 ns at both extreme codes and 2.31 ns at the middle code, at ``ss_cold`` and 0.65 V on the schematic with the allowance.
+     - *Sizing the comparator*, section "Trim DAC"; the ``decision`` row at
+       three codes in ``signoff run``
+
+Findings from the trim DAC
+--------------------------
+
+These were found while sizing and drawing the trim DAC and the power-down
+gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Fix, or reason for none
+     - Test or run
+   * - A switch in the source of a width-trim device leaves that source
+       floating while the bit is off, and its voltage follows the last
+       inputs. The trimmed block of the ``make size`` run of 2026-12-22
+       moves by 0.15 mV on the schematic with the allowance, ten times the
+       untrimmed core, and the first choice of that run (with the feedback
+       helper) moved by 0.21 mV and was rejected. Its extraction (capacitance
+       only, ``signoff extract`` on the drawn block) moves by 0.66 mV at
+       ``ss_cold`` and 0.75 V, 0.43 mV at ``ff_hot`` and 0.32 mV at ``tt``,
+       and in ``signoff run`` the decision bench at ``ss_cold`` and 0.75 V
+       sees a repeated input decided against at all three codes, so that
+       run gives no decision time. Trials on a provisional
+       sizing (the earlier core with a 6-bit width trim) showed the wiring of
+       the integration nodes to be the lever: with the 10.6 fF that its
+       first layout put on each integration node the schematic moved by
+       1.54 mV at ``ss_cold`` and 0.75 V, and its extracted block by
+       1.81 mV, so its decision bench saw a repeated input decided against.
+     - Not fixed in this step. The layout must hold the integration nodes to
+       the allowance, which the next layout issue takes on. A switch on the
+       drain side moved the memory more in a schematic trial (0.76 mV with
+       10.6 fF), so that trial was not kept.
+     - ``memory`` bench of the sizing step; ``decision`` row at ``ss_cold``
+       and 0.75 V in ``signoff run``
+   * - The devices of different widths in a binary DAC fall in different
+       model bins, and a narrow nfet carries up to 28 % more current per um
+       than a 1 um one at the input pair's bias (device table, ``tt``). A
+       bit drawn as the difference of two devices amplifies that. With each
+       bit in its own width the middle code sat 1.4 LSB from its place and
+       the step into it was 3.9 LSB.
+     - Every single bit is drawn in equal fingers, which took the step into
+       the middle code from 3.9 to 2.8 LSB on a 6-bit trial sizing. The bits
+       drawn as differences still carry the error of two bins, and the
+       7-bit DAC of the ``make size`` run of 2026-12-22, with three such
+       bits, steps by 4.4 LSB into its middle code. The search model assumes
+       even steps, so its offset predictions are optimistic near that code.
+     - ``tests/test_trim.tcl`` (the middle code within one LSB of its place,
+       and the step into it under 2 LSB), a listed miss in ``tests/misses``
+   * - The capacitance trim's varactors load the integration nodes whose
+       fall sets its LSB, so every unit added to reach the range takes some
+       of the range away.
+     - The sizing step sizes each kind from its simulated LSB and reports a
+       kind that cannot be sized as out. The capacitance trim is out in the ``make size`` run of 2026-12-22 on this ground.
+     - *Sizing the comparator*, section "Trim DAC"
+   * - With ``pd`` high the block still leaks through the lvt pMOS at
+       ``ff_hot``: 3.4 uA against the 200 nA of the stretch row
+       ``powerdown_leakage``.
+     - Not fixed; the leakage bench is not built yet. Longer pMOS in the
+       output stage and the clock buffer would trade against their speed.
+     - ``tests/test_trim.tcl`` (``pd`` high holds the internal clock low, the
+       latch in reset, and draws no more than the leakage bound);
+       ``ilmat:stretch:powerdown_leakage`` pending
 
 Findings from the first extracted layout
 ----------------------------------------
@@ -262,9 +357,9 @@ they shape later work.
 Cases from the second review of the plan
 ----------------------------------------
 
-Both cases hold for the plan. Neither part exists yet, so each rule below is
-written into the description of the part that must carry it, and the case
-stays open under the pending rows of that part.
+Both cases hold for the plan. Each rule below is written into the
+description of the part that must carry it, and the case stays open under
+the pending rows of that part until the offset bench and the search exist.
 
 .. list-table::
    :header-rows: 1
@@ -282,9 +377,12 @@ stays open under the pending rows of that part.
      - The offset bench measures the frozen code at 0.65 V and 0.75 V as
        well and prints the worst. The same-seed samples are repeated with
        that code at the other temperature and supply ends. The trim kind is
-       chosen on these figures.
-     - not built yet; pending under both offset rows and
-       ``ilmat:cell:trim_dac``
+       chosen on these figures: the sizing step simulates each kind's code
+       shift across the common mode and to the other temperature end.
+       In the ``make size`` run of 2026-12-22 the width trim's code moved by 11 % across the common mode and by 71 % to the other temperature end, and the reference trim's by 122 % and 31 %; a die at 3 sigma keeps 14.5 mV and 24.9 mV of offset there. The capacitance trim could not be sized. No kind holds the case.
+     - trim kind chosen (*Sizing the comparator*, section "Trim DAC",
+       ``make size``); the case holds for every kind and stays open under
+       both offset rows
    * - 4.2
      - With ``pd`` high at power-up the search reads one held decision about
        16 times, drives the code to an end of its range and sets done. A

@@ -8,17 +8,37 @@ package require ilmat
 
 set passed 0
 set failed 0
+set missed 0
 set failures {}
 
-# Run one test body; an error or a false result is a failure
+# Listed misses: known failing cases, one a line as "test name | reason"
+set listed_misses {}
+foreach line [split [read [set in [open [file join $tests_dir misses]]]][close $in] \n] {
+    if {[regexp {^(.+?)\s+\|\s+(.+)$} $line -> name reason]} {
+        dict set listed_misses [string trim $name] $reason
+    }
+}
+
+# Run one test body; an error or a false result is a failure, unless the
+# test is a listed miss, and a listed miss that passes is a failure too
 proc test {name body} {
-    global passed failed failures
+    global passed failed missed failures listed_misses
     puts -nonewline "  $name ... "
     flush stdout
+    set listed [dict exists $listed_misses $name]
     if {[catch {uplevel 1 $body} message]} {
+        if {$listed} {
+            incr missed
+            puts "listed miss: [lindex [split $message \n] 0]"
+        } else {
+            incr failed
+            lappend failures $name
+            puts "FAIL: [lindex [split $message \n] 0]"
+        }
+    } elseif {$listed} {
         incr failed
         lappend failures $name
-        puts "FAIL: [lindex [split $message \n] 0]"
+        puts "FAIL: passes, so it must leave tests/misses"
     } else {
         incr passed
         puts ok
@@ -65,6 +85,26 @@ proc scratch {name} {
     return $dir
 }
 
+# Run the sizing step against a copy of the tables and expect a one-line refusal
+proc size_refused {name change pattern} {
+    global root
+    set dir [scratch size_$name]
+    set tables [file join $dir tables]
+    file mkdir $tables
+    foreach path [glob -directory [file join $root tables] *.tsv] {
+        file copy $path $tables
+    }
+    uplevel 1 [list set tables $tables]
+    uplevel 1 $change
+    set out [file join $dir sizing.tcl]
+    lassign [ilmat_cli size comparator -tables $tables -out $out \
+        -report [file join $dir sizing.rst] -front [file join $dir front.tsv] -work [file join $dir work]] status output
+    check {$status != 0} "accepted: $output"
+    check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
+    check {[string match $pattern $output]} "unexpected message: $output"
+    check {![file exists $out]} "wrote a sizing file"
+}
+
 set selected [lrange $argv 0 end]
 foreach file [lsort [glob -directory $tests_dir test_*.tcl]] {
     set suite [file rootname [file tail $file]]
@@ -76,5 +116,6 @@ foreach file [lsort [glob -directory $tests_dir test_*.tcl]] {
 }
 
 puts ""
+puts "$missed listed misses failed, as tests/misses lists them"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -2,13 +2,14 @@
 
 set stub_file [file join $tests_dir cases stub_comparator.spice]
 set bench_dir [scratch benches]
-lassign [ilmat_cli benches comparator -out $bench_dir] status output
+lassign [ilmat_cli benches comparator -sizing [file join $tests_dir cases sizing_six_bits.tcl] -out $bench_dir] status output
 if {$status} {
     error "ilmat benches failed: $output"
 }
 
 set stub_defaults {
-    stub_trip 0 stub_sense 1 stub_memory 0
+    stub_trip 0 stub_sense 1 stub_memory 0 stub_lsb 0 stub_slow_high 0 stub_slow_low 0
+    stub_power_high 0 stub_power_low 0
     stub_rp_rise 50k stub_rp_fall 50k stub_rn_rise 50k stub_rn_fall 50k
     stub_r_supply 1e12 stub_r_clock 1e12
 }
@@ -66,13 +67,15 @@ test "decision time, falling edge slowest" {
 
 test "trip point away from zero" {
     set figures [run_bench decision trip {stub_trip 3.1e-3}]
-    check {[near [dict get $figures trip_mv] 3.1 0.01]} "trip_mv [dict get $figures trip_mv]"
+    foreach code {low mid high} {
+        check {[near [dict get $figures trip_${code}_mv] 3.1 0.01]} "trip_${code}_mv [dict get $figures trip_${code}_mv]"
+    }
     check {[near [dict get $figures time_ns] [crossing_ns 50e3] 0.02]} "time_ns [dict get $figures time_ns]"
 }
 
 test "trip point below zero" {
     set figures [run_bench decision trip_low {stub_trip -7.3e-3}]
-    check {[near [dict get $figures trip_mv] -7.3 0.01]} "trip_mv [dict get $figures trip_mv]"
+    check {[near [dict get $figures trip_mid_mv] -7.3 0.01]} "trip_mid_mv [dict get $figures trip_mid_mv]"
 }
 
 test "inverted outputs give no figure that passes" {
@@ -129,4 +132,40 @@ test "decision time split into parts" {
     check {[near [dict get $figures buffer_ns] $buffer 0.05]} "buffer_ns [dict get $figures buffer_ns], hand $buffer"
     check {[near [dict get $figures core_ns] $core 0.05]} "core_ns [dict get $figures core_ns], hand $core"
     check {[near [dict get $figures latch_ns] $latch 0.05]} "latch_ns [dict get $figures latch_ns], hand $latch"
+}
+
+test "trip point found at the lowest, middle and highest code" {
+    set figures [run_bench decision codes {stub_lsb 0.5e-3 stub_trip 1e-3}]
+    foreach {code expected} {low -15.0 mid 1.0 high 16.5} {
+        check {[near [dict get $figures trip_${code}_mv] $expected 0.01]} "trip_${code}_mv [dict get $figures trip_${code}_mv], hand $expected"
+    }
+    check {[near [dict get $figures time_ns] [crossing_ns 50e3] 0.02]} "time_ns [dict get $figures time_ns]"
+}
+
+test "decision time is the worst of the three codes, slowest at the highest" {
+    set figures [run_bench decision slow_high {stub_lsb 0.5e-3 stub_slow_high 0.5}]
+    set expected [crossing_ns 75e3]
+    check {[near [dict get $figures time_ns] $expected 0.02]} "time_ns [dict get $figures time_ns], hand $expected"
+    check {[near [dict get $figures time_high_ns] $expected 0.02]} "time_high_ns [dict get $figures time_high_ns]"
+    check {[near [dict get $figures time_low_ns] [crossing_ns 50e3] 0.02]} "time_low_ns [dict get $figures time_low_ns]"
+}
+
+test "decision time is the worst of the three codes, slowest at the lowest" {
+    set figures [run_bench decision slow_low {stub_lsb -0.5e-3 stub_slow_low 0.3}]
+    set expected [crossing_ns 65e3]
+    check {[near [dict get $figures time_ns] $expected 0.02]} "time_ns [dict get $figures time_ns], hand $expected"
+    check {[near [dict get $figures time_low_ns] $expected 0.02]} "time_low_ns [dict get $figures time_low_ns]"
+}
+
+test "energy is the worst of the three codes, either end" {
+    foreach {name settings end} {
+        power_high {stub_power_high 0.4} high
+        power_low {stub_power_low 0.2} low
+    } {
+        set figures [run_bench energy $name [dict merge {stub_r_supply 100k stub_r_clock 1e12} $settings]]
+        set scale [expr {1 + [lindex $settings 1]}]
+        set expected [expr {1.2 * 1.2 / 100e3 * 10e-9 * 1e15 * $scale}]
+        check {[near [dict get $figures per_decision_fj] $expected 0.01]} "$name: per_decision_fj [dict get $figures per_decision_fj], hand $expected"
+        check {[near [dict get $figures energy_${end}_fj] $expected 0.01]} "$name: energy_${end}_fj"
+    }
 }

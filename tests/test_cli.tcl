@@ -62,6 +62,154 @@ test "layout of every variant case writes a GDS" {
     }
 }
 
+# Read the records of a GDS file as a list of record type and body
+proc gds_records {path} {
+    set in [open $path rb]
+    set data [read $in]
+    close $in
+    set records {}
+    set offset 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            break
+        }
+        lappend records $type [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        incr offset $length
+    }
+    return $records
+}
+
+# List the label texts of one cell in a GDS file
+proc gds_labels {path cell} {
+    set labels {}
+    set current ""
+    foreach {type body} [gds_records $path] {
+        switch -- $type {
+            6 {
+                set current [string trimright $body \0]
+            }
+            25 {
+                if {$current eq $cell} {
+                    lappend labels [string trimright $body \0]
+                }
+            }
+        }
+    }
+    return $labels
+}
+
+# Map the instance names of one cell in a GDS file to their x and y, which
+# Magic writes as a property of each reference after its place
+proc gds_instances {path cell} {
+    set instances {}
+    set current ""
+    set place {}
+    foreach {type body} [gds_records $path] {
+        switch -- $type {
+            6 {
+                set current [string trimright $body \0]
+            }
+            16 {
+                binary scan $body I2 place
+            }
+            44 {
+                if {$current eq $cell} {
+                    dict set instances [string trimright $body \0] $place
+                }
+            }
+        }
+    }
+    return $instances
+}
+
+# Draw a sizing and return the labels of the top cell
+proc layout_labels {name sizing} {
+    set out [file join [scratch cli_$name] out]
+    lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
+    check {$status == 0} $output
+    return [gds_labels [file join $out gds comparator.gds] comparator]
+}
+
+# Draw a sizing and return the instances of the top cell
+proc layout_instances {name sizing} {
+    set out [file join [scratch cli_$name] out]
+    lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
+    check {$status == 0} $output
+    return [gds_instances [file join $out gds comparator.gds] comparator]
+}
+
+# Write a copy of a sizing with another trim line
+proc retrimmed {name sizing line} {
+    set path [file join [scratch cli_$name] sizing.tcl]
+    ilmat::write_file $path [regsub -line {^trim .*$} [ilmat::read_file $sizing] $line]
+    return $path
+}
+
+test "layout labels a trim port for each bit of the sizing" {
+    set labels [layout_labels ports $good_sizing]
+    foreach port {vdd vss clk inp inn outp outn pd trim0 trim1 trim2} {
+        check {$port in $labels} "no label for port $port"
+    }
+    check {"trim3" ni $labels} "a label for trim3, past the 3 bits of the sizing"
+}
+
+test "layout without a trim line draws no trim port" {
+    set path [retrimmed untrimmed $good_sizing ""]
+    set labels [layout_labels untrimmed_out $path]
+    check {"pd" in $labels} "no label for port pd"
+    check {[llength [lsearch -all -glob $labels trim*]] == 0} "trim labels: $labels"
+}
+
+# Map each width trim switch of a drawn sizing to its trim device
+proc width_stacks {instances} {
+    set stacks {}
+    foreach name [dict keys $instances] {
+        if {[regsub {^ts([ab]?\d+_[pn])$} $name {tw\1} device]} {
+            dict set stacks $name $device
+        }
+    }
+    return $stacks
+}
+
+test "layout stands each width trim switch straight over its device" {
+    foreach name {small pulldown} {
+        set instances [layout_instances width_$name [file join $tests_dir cases sizing_$name.tcl]]
+        set stacks [width_stacks $instances]
+        check {[dict size $stacks] > 0} "$name: no width trim switches among [dict keys $instances]"
+        dict for {switch device} $stacks {
+            lassign [dict get $instances $switch] switch_x switch_y
+            lassign [dict get $instances $device] device_x device_y
+            check {$switch_x == $device_x && $switch_y > $device_y} \
+                "$name: $switch at $switch_x $switch_y, $device at $device_x $device_y"
+        }
+    }
+}
+
+test "layout mirrors the width trim where the twins are equal" {
+    set instances [layout_instances width_mirror [file join $tests_dir cases sizing_pulldown.tcl]]
+    dict for {switch device} [width_stacks $instances] {
+        foreach left [list $switch $device] {
+            if {![regsub {_p$} $left _n right]} {
+                continue
+            }
+            lassign [dict get $instances $left] left_x left_y
+            lassign [dict get $instances $right] right_x right_y
+            check {$left_x == -$right_x && $left_y == $right_y} \
+                "$left at $left_x $left_y, $right at $right_x $right_y"
+        }
+    }
+}
+
+test "layout draws the small case with a capacitance trim too" {
+    set path [retrimmed capacitance $good_sizing "trim capacitance bits 3 unit 0.3"]
+    set instances [layout_instances capacitance_out $path]
+    foreach name {tva0_p tvb0_n tv1_p tv2_n bi2_p bo2_n} {
+        check {[dict exists $instances $name]} "no instance $name"
+    }
+    check {[llength [lsearch -all -glob [dict keys $instances] tw*]] == 0} "width trim devices in a capacitance trim"
+}
+
 test "layout without Magic leaves no GDS" {
     set out [file join [scratch cli_nomagic] out]
     set saved $::env(PATH)

@@ -68,9 +68,11 @@ test "leakage energy is the off current times the supply and the off time" {
     set sizing [ilmat::sizing::load [file join $tests_dir cases sizing_pulldown_reset.tcl] comparator]
     set energy [ilmat::model::energy $model_context ff_hot $sizing {* 1.5} 0.75]
     set hand 0.0
-    foreach name {ck1_n ck1_p ck2_n ck2_p} {
+    # Half the cycle for the clocked devices and pg_p, the whole cycle for
+    # pi_n, whose gate pd stays low; pi_p and pg_n stay on
+    foreach {name time} {ck1_n 5e-9 ck1_p 5e-9 ck2_n 5e-9 ck2_p 5e-9 pg_p 5e-9 pi_n 10e-9} {
         set off [ilmat::model::current $model_context ff_hot [dict get $sizing devices $name] 0 1.26]
-        set hand [expr {$hand + $off * 1.26 * 5e-9 * 1e15}]
+        set hand [expr {$hand + $off * 1.26 * $time * 1e15}]
     }
     set model [dict get $energy buffer_leakage_fj]
     check {abs($model - $hand) / $hand < 1e-6} "model $model fJ, by hand $hand fJ"

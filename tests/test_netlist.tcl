@@ -34,13 +34,27 @@ test "small case netlist" {
     set text [ilmat::read_file [file join $out netlist comparator.spice]]
 
     check {[string match "\**" $text]} "no title line"
-    check {[regexp -line {^\.subckt comparator vdd vss clk inp inn outp outn$} $text]} "top port order"
+    check {[regexp -line {^\.subckt comparator vdd vss clk inp inn outp outn pd( trim\d+)*$} $text]} "top port order"
     check {![regexp -nocase {\ym\s*=} $text]} "m= in the netlist"
 
     set sizing [ilmat::sizing::load $case_file comparator]
+    set copies {}
+    dict for {part rows} [ilmat::topology::comparator_devices [dict get $sizing variant] [dict get $sizing trim]] {
+        foreach row $rows {
+            if {[lindex $row 5] ne ""} {
+                dict lappend copies [lindex $row 5] [lindex $row 0]
+            }
+        }
+    }
     dict for {name size} [dict get $sizing devices] {
         set nf [dict get $size nf]
         set pattern [expr {$nf == 1 ? "^X$name .*$" : "^X${name}_\\d+ .*$"}]
+        if {[dict exists $copies $name]} {
+            # A bit buffer's size serves one instance a bit
+            set pattern "^X(?:[join [dict get $copies $name] |]) .*$"
+            set nf [llength [dict get $copies $name]]
+            dict set size w [expr {[dict get $size w] * $nf}]
+        }
         set lines [regexp -all -inline -line $pattern $text]
         check {[llength $lines] == $nf} "device $name appears [llength $lines] times, not $nf"
         set total 0.0
@@ -67,13 +81,18 @@ test "every variant case places exactly its variant's devices" {
         set sizing [ilmat::sizing::load $path comparator]
         set text [ilmat::netlist::text comparator $sizing]
         set expected {}
-        dict for {part rows} [ilmat::topology::comparator_devices [dict get $sizing variant]] {
+        set placed {}
+        dict for {part rows} [ilmat::topology::comparator_devices [dict get $sizing variant] [dict get $sizing trim]] {
             foreach row $rows {
-                lappend expected [lindex $row 0]
+                lappend placed [lindex $row 0]
+                set sized [expr {[lindex $row 5] eq "" ? [lindex $row 0] : [lindex $row 5]}]
+                if {$sized ni $expected} {
+                    lappend expected $sized
+                }
             }
         }
         check {[lsort $expected] eq [lsort [dict keys [dict get $sizing devices]]]} "$name: sized devices differ from the variant's"
-        foreach device $expected {
+        foreach device $placed {
             check {[regexp -line "^X${device}(_\\d+)? " $text]} "$name: $device not in the netlist"
         }
     }

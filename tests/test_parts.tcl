@@ -4,7 +4,7 @@ set flat [ilmat::read_file [file join $tests_dir cases parts_flat.spice]]
 
 test "flat netlist: each vdd device moves to its part" {
     set text [ilmat::parts::split_supply $flat]
-    check {[regexp -line {^\.subckt comparator .* vdd_buffer vdd_core vdd_latch$} $text]} "ports"
+    check {[regexp -line {^\.subckt comparator .* vdd_buffer vdd_core vdd_latch vdd_trim$} $text]} "ports"
     check {[regexp -line {^X0 xbuffer_clkb clk vdd_buffer vdd_buffer } $text]} "buffer device"
     check {[regexp -line {^X1 vdd_core clki xcore_di_p vdd_core } $text]} "reset device, gate on clki"
     check {[regexp -line {^X2 x_n x_p vdd_core vdd_core } $text]} "latch pMOS"
@@ -12,6 +12,8 @@ test "flat netlist: each vdd device moves to its part" {
     check {[regexp -line {^X4 xcore_di_p inp xcore_tail vss .* l=0.35$} $text]} "continued line joined"
     check {[regexp -line {^X5 vdd vdd vdd vdd } $text]} "device with both sides on vdd stays"
     check {[regexp -line {^C0 x_p vdd 1f$} $text]} "capacitor stays on vdd"
+    check {[regexp -line {^X6 t3n trim3 vdd_trim vdd_trim } $text]} "trim bit buffer"
+    check {[regexp -line {^X7 vdd_buffer xbuffer_pdb xbuffer_clkb vdd_buffer } $text]} "power-down gate"
 }
 
 test "schematic netlist: each part instance gets its own supply" {
@@ -19,9 +21,10 @@ test "schematic netlist: each part instance gets its own supply" {
     lassign [ilmat_cli netlist comparator -sizing [file join $tests_dir cases sizing_small.tcl] -out $out] status output
     check {$status == 0} $output
     set text [ilmat::parts::split_supply [ilmat::read_file [file join $out netlist comparator.spice]]]
-    check {[regexp -line {^xbuffer vdd_buffer vss clk clki comparator_clock_buffer$} $text]} "buffer"
+    check {[regexp -line {^xbuffer vdd_buffer vss clk pd clki comparator_clock_buffer$} $text]} "buffer"
     check {[regexp -line {^xcore vdd_core vss } $text]} "core"
     check {[regexp -line {^xlatch vdd_latch vss } $text]} "latch"
+    check {[regexp -line {^xtrim vdd_trim vss trim0 } $text]} "trim buffers"
 }
 
 test "net of no part is refused" {

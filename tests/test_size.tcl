@@ -68,26 +68,6 @@ test "a variant's candidate is its point at the least noise bound that it meets"
     }
 }
 
-# Run the sizing step against a copy of the tables and expect a one-line refusal
-proc size_refused {name change pattern} {
-    global root
-    set dir [scratch size_$name]
-    set tables [file join $dir tables]
-    file mkdir $tables
-    foreach path [glob -directory [file join $root tables] *.tsv] {
-        file copy $path $tables
-    }
-    uplevel 1 [list set tables $tables]
-    uplevel 1 $change
-    set out [file join $dir sizing.tcl]
-    lassign [ilmat_cli size comparator -tables $tables -out $out \
-        -report [file join $dir sizing.rst] -front [file join $dir front.tsv] -work [file join $dir work]] status output
-    check {$status != 0} "accepted: $output"
-    check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
-    check {[string match $pattern $output]} "unexpected message: $output"
-    check {![file exists $out]} "wrote a sizing file"
-}
-
 test "a missing table stops the step" {
     size_refused missing {file delete [file join $tables integration_ss_cold.tsv]} "*integration_ss_cold.tsv*no integration table*"
 }
@@ -174,8 +154,11 @@ test "the sizing text reads back as a sizing" {
     dict set point in {6 0.35}
     set dir [scratch size_text]
     set path [file join $dir sizing.tcl]
-    ilmat::write_file $path [ilmat::size::sizing_text [dict create variant $variant point $point] {}]
+    set sizing [ilmat::trim::with_trim [ilmat::size::sizing $variant $point] {kind width bits 5 unit 0.07 l 0.35}]
+    ilmat::write_file $path [ilmat::size::sizing_text $sizing]
     set sizing [ilmat::sizing::load $path comparator]
+    check {[dict get $sizing trim] eq {kind width l 0.35 bits 5 unit 0.07}} "trim [dict get $sizing trim]"
+    check {[dict get $sizing devices tw4_n w] == 1.12 && [dict get $sizing devices twa2_p w] == 1.96 && [dict get $sizing devices twa2_p nf] == 4} "derived widths"
     check {[dict get $sizing variant output] eq "pulldown"} "variant [dict get $sizing variant]"
     check {[dict get $sizing devices in_p nf] == 2} "in_p fingers [dict get $sizing devices in_p nf]"
     check {[string match "*written by `ilmat size comparator`*" [ilmat::read_file $path]]} "no generator line"
@@ -194,4 +177,25 @@ test "the front table marks the chosen point alone" {
         set expected [expr {$chosen eq $first ? {1 0} : {0 1}}]
         check {$marks eq $expected} "marks $marks"
     }
+}
+
+test "saved fronts: a missing or garbled front file stops the step" {
+    set dir [scratch saved_fronts]
+    set index 0
+    foreach variant [ilmat::size::variants] {
+        incr index
+        file mkdir [file join $dir front_$index]
+        set front [lmap bound $ilmat::size::bounds {dict create variant $variant bound $bound}]
+        ilmat::write_file [file join $dir front_$index front.tcl] "$front\n"
+    }
+    set fronts [ilmat::size::saved_fronts $dir]
+    check {[llength $fronts] == [llength [ilmat::size::variants]] * [llength $ilmat::size::bounds]} "[llength $fronts] front points"
+    set kept [ilmat::read_file [file join $dir front_3 front.tcl]]
+    ilmat::write_file [file join $dir front_3 front.tcl] [ilmat::read_file [file join $dir front_4 front.tcl]]
+    fails_with {ilmat::size::saved_fronts $dir} "*front_3*not the front of variant*"
+    ilmat::write_file [file join $dir front_3 front.tcl] "\{variant"
+    fails_with {ilmat::size::saved_fronts $dir} "*front_3*not the front of variant*"
+    ilmat::write_file [file join $dir front_3 front.tcl] $kept
+    file delete [file join $dir front_5 front.tcl]
+    fails_with {ilmat::size::saved_fronts $dir} "*front_5*no saved front*"
 }

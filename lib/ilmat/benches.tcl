@@ -10,8 +10,8 @@ namespace eval ilmat::benches {
         EDGE 50e-12
         LOAD 10e-15
         OVERDRIVE 1e-3
-        SEARCH_RANGE 20e-3
-        SEARCH_STEPS 12
+        SEARCH_RANGE 120e-3
+        SEARCH_STEPS 16
         EVALUATION 4.8e-9
         MAX_STEP 19e-12
     }
@@ -80,9 +80,41 @@ proc ilmat::benches::fill {template values} {
     return $text
 }
 
-# Timing of one bench with the shared trip search and cycle check filled in
-proc ilmat::benches::values {bench} {
-    set values [timing $bench]
+# Trim codes that the benches run: the lowest, middle and highest
+proc ilmat::benches::codes {bits} {
+    if {$bits == 0} {
+        return {mid 0}
+    }
+    return [list low 0 mid [expr {1 << ($bits - 1)}] high [expr {(1 << $bits) - 1}]]
+}
+
+# Trim ports, their sources and the lines that set one code
+proc ilmat::benches::trim_values {bits} {
+    set ports {}
+    set sources {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend ports trim$bit
+        lappend sources "Vtrim$bit trim$bit 0 dc 0"
+    }
+    return [dict create TRIM_PORTS [join $ports] TRIM_SOURCES [join $sources \n]]
+}
+
+proc ilmat::benches::set_code {bits code} {
+    set lines {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? {$&supply} : 0}]
+        lappend lines "alter @vtrim$bit\[dc\] = $level"
+    }
+    return [join $lines \n]
+}
+
+# Timing of one bench with the shared trip search and cycle check filled
+# in, at the middle code
+proc ilmat::benches::values {bench {bits 0}} {
+    set values [dict merge [timing $bench] [trim_values $bits]]
+    dict set values CODE_NAME mid
+    dict set values CODE [dict get [codes $bits] mid]
+    dict set values SET_CODE [set_code $bits [dict get $values CODE]]
     foreach {key file} {TRIP_SEARCH trip_search.inc CYCLE_CHECK cycle_check.inc} {
         set path [ilmat::project_path templates benches $file]
         if {[catch {fill [ilmat::read_file $path] $values} text]} {
@@ -93,20 +125,52 @@ proc ilmat::benches::values {bench} {
     return $values
 }
 
+# Values of a bench that repeats its code block at the lowest, middle and
+# highest code
+proc ilmat::benches::code_values {bench bits} {
+    set values [dict merge [timing $bench] [trim_values $bits]]
+    set block_path [ilmat::project_path templates benches ${bench}_code.inc]
+    set block [ilmat::read_file $block_path]
+    set runs ""
+    foreach {name code} [codes $bits] {
+        set here [dict merge $values [dict create CODE_NAME $name CODE $code SET_CODE [set_code $bits $code]]]
+        foreach {key file} {TRIP_SEARCH trip_search.inc CYCLE_CHECK cycle_check.inc} {
+            set path [ilmat::project_path templates benches $file]
+            if {[catch {fill [ilmat::read_file $path] $here} text]} {
+                ilmat::fail $path $text
+            }
+            dict set here $key $text
+        }
+        if {[catch {fill $block $here} text]} {
+            ilmat::fail $block_path $text
+        }
+        append runs $text
+    }
+    dict set values CODE_RUNS $runs
+    return $values
+}
+
 # Write the benches of one design into build/DESIGN/benches
 proc ilmat::benches::write {design sizing_path out_dir} {
     set sizing [ilmat::sizing::load $sizing_path $design]
+    set trim [dict get $sizing trim]
+    set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
     set written {}
     set texts {}
     foreach bench {decision energy} {
         set template_path [ilmat::project_path templates benches $bench.sp]
         if {[catch {
-            set text [fill [ilmat::read_file $template_path] [values $bench]]
+            set text [fill [ilmat::read_file $template_path] [code_values $bench $bits]]
         } message]} {
             ilmat::fail $template_path $message
         }
         dict set texts $bench $text
     }
+
+    # The cycle-cost deck keeps the library, netlist and length for make
+    set template_path [ilmat::project_path templates benches cycle_cost.sp]
+    dict set texts cycle_cost [string map [list @TRIM_PORTS@ [dict get [trim_values $bits] TRIM_PORTS] \
+        @TRIM_SOURCES@ [dict get [trim_values $bits] TRIM_SOURCES]] [ilmat::read_file $template_path]]
 
     # Write only once every bench has been filled
     dict for {bench text} $texts {

@@ -20,7 +20,7 @@ namespace eval ilmat::model {
 proc ilmat::model::table {context name corner} {
     variable cache
     set dir [dict get $context tables]
-    set key [list $dir $name $corner]
+    set key [list $dir $name $corner [dict get $context kit]]
     if {![dict exists $cache $key]} {
         set path [ilmat::tables::path $dir $name $corner]
         if {![file exists $path]} {
@@ -148,21 +148,29 @@ proc ilmat::model::add {name key value} {
     dict set values $key $value
 }
 
-# Capacitance of every net in fF: terminals, switching gates and the allowance
+# Capacitance of every net in fF: terminals, switching gates and the allowance.
+# A trim varactor counts at the mean of its on and off capacitance over the
+# integration nodes' fall, since the two sides together carry the same at
+# every code.
 proc ilmat::model::net_caps {context corner sizing allowance} {
-    set devices [ilmat::topology::comparator_devices [dict get $sizing variant]]
+    set vdd [corner $context $corner vdd]
     set caps {}
-    dict for {part rows} $devices {
+    dict for {part rows} [devices $sizing] {
         foreach row $rows {
             lassign $row name drain gate source
-            set size [ilmat::sizing::device $sizing $name]
+            set size [row_size $sizing $row]
             add caps $drain [terminal_cap $context $corner $size drain]
             add caps $source [terminal_cap $context $corner $size source]
-            add caps $gate [gate_cap $context $corner $size]
+            if {[string match tv* $name]} {
+                add caps $gate [varactor_mean $context $corner [dict get $size w]]
+            } else {
+                add caps $gate [gate_cap $context $corner $size]
+            }
         }
     }
+    set ports [concat {vdd vss clk inp inn pd} [lindex [ilmat::topology::trim_ports [trim $sizing]] 0]]
     dict for {net value} $caps {
-        if {$net in {vdd vss clk inp inn}} {
+        if {$net in $ports} {
             continue
         }
         if {[dict exists $allowance $net]} {
@@ -175,6 +183,39 @@ proc ilmat::model::net_caps {context corner sizing allowance} {
         dict set caps $net [expr {$value + $extra}]
     }
     return $caps
+}
+
+# Mean of a varactor's on and off capacitance in fF over the fall of its node
+proc ilmat::model::varactor_mean {context corner w} {
+    variable memo
+    set key [list varactor [dict get $context tables] $corner $w]
+    if {![dict exists $memo $key]} {
+        set vdd [corner $context $corner vdd]
+        set bottom [expr {$vdd - 0.6}]
+        set on [varactor_cap $context $corner $w on $vdd $bottom]
+        set off [varactor_cap $context $corner $w off $vdd $bottom]
+        dict set memo $key [expr {($on + $off) / 2}]
+    }
+    return [dict get $memo $key]
+}
+
+# Trim of a sizing, empty where it has none
+proc ilmat::model::trim {sizing} {
+    if {[dict exists $sizing trim]} {
+        return [dict get $sizing trim]
+    }
+    return {}
+}
+
+# Devices of a sizing's variant and trim, by part
+proc ilmat::model::devices {sizing} {
+    return [ilmat::topology::comparator_devices [dict get $sizing variant] [trim $sizing]]
+}
+
+# Size of one topology row, which may copy another device's size
+proc ilmat::model::row_size {sizing row} {
+    set sized_as [lindex $row 5]
+    return [size $sizing [expr {$sized_as eq "" ? [lindex $row 0] : $sized_as}]]
 }
 
 proc ilmat::model::size {sizing name} {
@@ -363,7 +404,7 @@ proc ilmat::model::decision {context corner sizing allowance vcm} {
     foreach net {outp outn} {
         dict set caps $net [expr {[dict get $caps $net] + $output_load_ff}]
     }
-    set t_clkb [slew [dict get $caps clkb] $vdd [drive_fast $context $corner [size $sizing ck1_n]]]
+    set t_clkb [slew [dict get $caps clkb] $vdd [stack_drive $context $corner $sizing]]
     set t_clki [slew [dict get $caps clki] $vdd [drive $context $corner [size $sizing ck2_p]]]
     set buffer [expr {$t_clkb + $t_clki}]
     set integration [integration $context $corner $sizing $caps $vcm]
@@ -384,6 +425,17 @@ proc ilmat::model::decision {context corner sizing allowance vcm} {
         regeneration_ns [dict get $regeneration time] tau_ns [dict get $regeneration tau]]
 }
 
+# Pull-down of the buffer's first stage: the clock device in series with
+# the power-down gate, taken as two conductances in series
+proc ilmat::model::stack_drive {context corner sizing} {
+    set clock [drive_fast $context $corner [size $sizing ck1_n]]
+    if {![dict exists $sizing devices pg_n]} {
+        return $clock
+    }
+    set gate [drive_fast $context $corner [size $sizing pg_n]]
+    return [expr {1.0 / (1.0 / $clock + 1.0 / $gate)}]
+}
+
 # Share of the cycle, in ns, that each device stands off with the supply
 # across it, when the inputs alternate and the outputs toggle every cycle
 proc ilmat::model::off_time {name} {
@@ -396,6 +448,8 @@ proc ilmat::model::off_time {name} {
         s1p_* {return [expr {$half * 1.5}]}
         s1n_* {return [expr {$half * 0.5}]}
         pd_* - hx_* {return 0.0}
+        pi_n {return $period_ns}
+        pi_p - pg_n - tv* - tw* - ts* {return 0.0}
         default {return $half}
     }
 }
@@ -407,7 +461,7 @@ proc ilmat::model::energy {context corner sizing allowance vcm} {
     set caps [net_caps $context $corner $sizing $allowance]
     set square [expr {$vdd * $vdd}]
     set variant [dict get $sizing variant]
-    set devices [ilmat::topology::comparator_devices $variant]
+    set devices [devices $sizing]
 
     # An ideal clock edge takes back on its fall what it gave on its rise,
     # except the charge that crosses the first inverter's gate-drain
@@ -427,7 +481,7 @@ proc ilmat::model::energy {context corner sizing allowance vcm} {
     set half [expr {$vdd / 2}]
     set crowbar [expr {min([current $context $corner [size $sizing ck2_n] $half $half], \
         [current $context $corner [size $sizing ck2_p] $half $half])}]
-    set clkb_fall [slew [dict get $caps clkb] $vdd [drive_fast $context $corner [size $sizing ck1_n]]]
+    set clkb_fall [slew [dict get $caps clkb] $vdd [stack_drive $context $corner $sizing]]
     set clkb_rise [slew [dict get $caps clkb] $vdd [drive_fast $context $corner [size $sizing ck1_p]]]
     set buffer [expr {$buffer + $crowbar * 2 * ($clkb_fall + $clkb_rise) * 1e-9 * $vdd * 1e15}]
 
@@ -493,7 +547,7 @@ proc ilmat::model::energy {context corner sizing allowance vcm} {
             set name [lindex $row 0]
             set time [off_time $name]
             if {$time > 0} {
-                set off [leakage $context $corner [size $sizing $name]]
+                set off [leakage $context $corner [row_size $sizing $row]]
                 set sum [expr {$sum + $off * $vdd * $time * 1e-9 * 1e15}]
             }
         }
@@ -502,11 +556,13 @@ proc ilmat::model::energy {context corner sizing allowance vcm} {
     set buffer [expr {$buffer + [dict get $leakage buffer]}]
     set core [expr {$core + [dict get $leakage core]}]
     set latch [expr {$latch + [dict get $leakage latch]}]
-    set total [expr {$clock + $buffer + $core + $latch}]
-    return [dict create clock_fj $clock buffer_fj $buffer core_fj $core latch_fj $latch \
+    set trim [dict get $leakage trim]
+    set total [expr {$clock + $buffer + $core + $latch + $trim}]
+    return [dict create clock_fj $clock buffer_fj $buffer core_fj $core latch_fj $latch trim_fj $trim \
         total_fj $total leakage_fj [expr {[dict get $leakage buffer] + [dict get $leakage core] \
-        + [dict get $leakage latch]}] buffer_leakage_fj [dict get $leakage buffer] \
-        core_leakage_fj [dict get $leakage core] latch_leakage_fj [dict get $leakage latch]]
+        + [dict get $leakage latch] + $trim}] buffer_leakage_fj [dict get $leakage buffer] \
+        core_leakage_fj [dict get $leakage core] latch_leakage_fj [dict get $leakage latch] \
+        trim_leakage_fj $trim]
 }
 
 # Input-referred noise sigma in mV at one corner and common mode. The input
@@ -536,10 +592,9 @@ proc ilmat::model::noise {context corner sizing allowance vcm} {
         gamma $gamma gm_id [expr {$gm / $id}]]
 }
 
-# Untrimmed offset sigma in mV from the Pelgrom fits at the typical corner,
-# the latch pairs divided by the integration gain (equations 18 to 20)
-proc ilmat::model::offset {context sizing allowance vcm} {
-    set corner tt
+# Untrimmed offset sigma in mV from the Pelgrom fits of the typical corner,
+# the latch pairs divided by the corner's integration gain (equations 18 to 20)
+proc ilmat::model::offset {context sizing allowance vcm {corner tt}} {
     set caps [net_caps $context $corner $sizing $allowance]
     set phase [integration $context $corner $sizing $caps $vcm]
     set fit {}

@@ -17,8 +17,8 @@ proc ilmat::netlist::junctions {w nf} {
 
 # One instance a finger, since the kit picks its model bin from the instance's W.
 # The fingers share the drawn junctions equally.
-proc ilmat::netlist::device_lines {sizing name nodes} {
-    set size [ilmat::sizing::device $sizing $name]
+proc ilmat::netlist::device_lines {sizing name nodes {sized_as ""}} {
+    set size [ilmat::sizing::device $sizing [expr {$sized_as eq "" ? $name : $sized_as}]]
     dict with size {}
     set finger [expr {double($w) / $nf}]
     set shares [lmap value [junctions $w $nf] {format %.4g [expr {$value / $nf}]}]
@@ -37,12 +37,12 @@ proc ilmat::netlist::device_lines {sizing name nodes} {
 # netlist that LVS compares has none.
 proc ilmat::netlist::text {design sizing {allowance {}}} {
     set name [dict get $sizing file]
-    if {[catch {ilmat::topology::$design [dict get $sizing variant]} cells]} {
+    if {[catch {ilmat::topology::$design [dict get $sizing variant] [dict get $sizing trim]} cells]} {
         ilmat::fail $name $cells
     }
 
     set used {}
-    set counted {vdd vss clk inp inn}
+    set counted [concat {vdd vss clk inp inn pd} [lindex [ilmat::topology::trim_ports [dict get $sizing trim]] 0]]
     set text "* $design schematic, written by ilmat netlist from [file tail $name]\n"
     if {[dict size $allowance]} {
         append text "* with a wiring allowance on every net, for simulation only\n"
@@ -56,9 +56,9 @@ proc ilmat::netlist::text {design sizing {allowance {}}} {
                 append text "$instance [join $nodes] $master\n"
                 continue
             }
-            set device [lindex $row 0]
-            append text [device_lines $sizing $device [lrange $row 1 end]] \n
-            lappend used $device
+            lassign $row device drain gate source bulk sized_as
+            append text [device_lines $sizing $device [list $drain $gate $source $bulk] $sized_as] \n
+            lappend used [expr {$sized_as eq "" ? $device : $sized_as}]
             foreach net [lrange $row 1 3] {
                 if {$net ni $counted} {
                     lappend nets $net

@@ -5,6 +5,7 @@ namespace eval ilmat::parts {
         comparator_clock_buffer buffer
         comparator_strongarm core
         comparator_output_latch latch
+        comparator_trim_buffer trim
     }
 }
 
@@ -12,6 +13,7 @@ namespace eval ilmat::parts {
 proc ilmat::parts::net_part {net} {
     switch -glob -- $net {
         clki - xbuffer_* {return buffer}
+        t\[0-9\]*\[nb\] - xtrim_* {return trim}
         x_p - x_n - xcore_* {return core}
         outp - outn - xlatch_* {return latch}
     }
@@ -48,7 +50,7 @@ proc ilmat::parts::split_supply {text} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
-            lappend out "$line vdd_buffer vdd_core vdd_latch"
+            lappend out "$line vdd_buffer vdd_core vdd_latch vdd_trim"
             continue
         }
         if {![string match x* $first]} {
@@ -92,9 +94,9 @@ proc ilmat::parts::split_supply {text} {
 }
 
 # Energy split deck on a netlist whose parts have their own supplies
-proc ilmat::parts::deck {header netlist} {
+proc ilmat::parts::deck {header netlist bits} {
     set template_path [ilmat::project_path templates benches energy_parts.sp]
-    set values [ilmat::benches::values energy]
+    set values [ilmat::benches::values energy $bits]
     dict set values HEADER $header
     dict set values NETLIST $netlist
     set hold 40e-9
@@ -123,7 +125,10 @@ proc ilmat::parts::run {design sizing_path} {
     }
     ilmat::write_file [file join $dir parts_netlist.spice] $text
 
-    set deck [deck [file normalize $::env(SIGNOFF_HEADER)] parts_netlist.spice]
+    set sizing [ilmat::sizing::load $sizing_path $design]
+    set trim [dict get $sizing trim]
+    set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+    set deck [deck [file normalize $::env(SIGNOFF_HEADER)] parts_netlist.spice $bits]
     ilmat::write_file [file join $dir parts.sp] $deck
 
     # Run ngspice in the bench folder and pass its figures on

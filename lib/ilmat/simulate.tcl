@@ -11,18 +11,18 @@ namespace eval ilmat::simulate {
 }
 
 # Filled bench text without its title line
-proc ilmat::simulate::body {bench} {
+proc ilmat::simulate::body {bench {bits 0}} {
     variable memory
     switch -- $bench {
         decision {
-            set values [ilmat::benches::values decision]
+            set values [ilmat::benches::code_values decision $bits]
             set template decision.sp
         }
         energy {
-            return [lrange [split [ilmat::parts::deck %HEADER% %NETLIST%] \n] 1 end]
+            return [lrange [split [ilmat::parts::deck %HEADER% %NETLIST% $bits] \n] 1 end]
         }
         memory {
-            set values [dict merge [ilmat::benches::timing decision] $memory]
+            set values [dict merge [ilmat::benches::values decision $bits] $memory]
             dict with values {}
             set change [expr {$CLOCK_DELAY + 1.75 * $PERIOD}]
             dict set values CHANGE $change
@@ -45,8 +45,8 @@ proc ilmat::simulate::body {bench} {
 }
 
 # One deck: title, kit header at the corner, the netlist and the bench
-proc ilmat::simulate::deck {kit corner vcm bench netlist} {
-    set lines [body $bench]
+proc ilmat::simulate::deck {kit corner vcm bench netlist {bits 0}} {
+    set lines [body $bench $bits]
     set text "* comparator $bench at [dict get $corner name], vcm $vcm V\n"
     if {$bench eq "energy"} {
         # The energy split names its own header and netlist
@@ -79,6 +79,21 @@ proc ilmat::simulate::figures {log} {
     return $figures
 }
 
+# A corner by name from CORNERS; one written name@temperature runs at that
+# temperature
+proc ilmat::simulate::corner_at {corners name limits} {
+    set temperature ""
+    regexp {^(.*)@(-?[0-9.]+)$} $name -> name temperature
+    if {![dict exists $corners $name]} {
+        error "no corner '$name' in $limits"
+    }
+    set corner [dict get $corners $name]
+    if {$temperature ne ""} {
+        dict set corner temp $temperature
+    }
+    return $corner
+}
+
 # Runs for REQUESTS, each {bench corner-name vcm}, on one sizing with the
 # allowance, in folders under WORK
 proc ilmat::simulate::plan {design sizing allowance requests work limits} {
@@ -103,12 +118,11 @@ proc ilmat::simulate::plan {design sizing allowance requests work limits} {
         if {$bench ni $benches} {
             error "no bench '$bench'; the benches are [join $benches {, }]"
         }
-        if {![dict exists $corners $name]} {
-            error "no corner '$name' in $limits"
-        }
-        set corner [dict get $corners $name]
+        set corner [corner_at $corners $name $limits]
         set id ${bench}_${name}_$vcm
-        set deck [deck $kit $corner $vcm $bench [expr {$bench eq "energy" ? $split : $netlist}]]
+        set trim [dict get $sizing trim]
+        set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+        set deck [deck $kit $corner $vcm $bench [expr {$bench eq "energy" ? $split : $netlist}] $bits]
         lappend runs [dict create id [file tail $work]/$id dir [file join $work $id] deck $deck \
             request $request]
     }
@@ -125,9 +139,11 @@ proc ilmat::simulate::collect {runs logs} {
         if {[dict exists $logs $id]} {
             set log [dict get $logs $id log]
             set found [figures $log]
-            if {[dict size $found] == 0} {
-                set complaint [lindex [regexp -inline -line {^(.* failed in \d+ checks|a decision .*|the trip point .*|cycle \d+ decided .*)$} $log] 0]
-                dict set found problem [expr {$complaint eq "" ? "no figure printed" : $complaint}]
+            set complaint [lindex [regexp -inline -line {^(.* failed in \d+ checks|a decision .*|the trip point .*|cycle \d+ decided .*)$} $log] 0]
+            if {$complaint ne ""} {
+                dict set found problem $complaint
+            } elseif {[dict size $found] == 0} {
+                dict set found problem "no figure printed"
             }
         } else {
             set path [file join [dict get $run dir] run.log]

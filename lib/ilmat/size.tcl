@@ -40,20 +40,30 @@ namespace eval ilmat::size {
 
     # Largest shift of the trip point with the last decision, in mV
     variable memory_limit_mv 0.2
+
+    # Trim that the search loads every point with. The step then compares
+    # the kinds on the chosen point and chooses the bits from the search
+    # model; the width kind won that comparison in the last run.
+    variable trim_kind width
+    variable bits 6
 }
 
 # Device type of a device or of its group
 proc ilmat::size::type {name} {
-    set pmos {ck1_p ck2_p xp rx rd eq s1p s2p gip gfp pu kp}
+    set pmos {ck1_p ck2_p pi_p pg_p bi_p bo_p xp rx rd eq s1p s2p gip gfp pu kp}
     if {[group $name] in $pmos} {
         return sky130_fd_pr__pfet_01v8_lvt
     }
     return sky130_fd_pr__nfet_01v8_lvt
 }
 
-# The twin devices of the two sides are sized as one group
+# The twin devices of the two sides are sized as one group, and the
+# power-down gate as the clock device in series with it
 proc ilmat::size::group {name} {
-    if {[regexp {^(.*)_[pn]$} $name -> base] && $base ni {ck1 ck2}} {
+    if {$name eq "pg_n"} {
+        return ck1_n
+    }
+    if {[regexp {^(.*)_[pn]$} $name -> base] && $base ni {ck1 ck2 pi pg bi bo}} {
         return $base
     }
     return $name
@@ -66,6 +76,10 @@ proc ilmat::size::choices {group} {
     variable lengths
     if {[dict exists $special $group]} {
         return [dict get $special $group]
+    }
+    if {[dict exists $ilmat::trim::fixed $group]} {
+        lassign [dict get $ilmat::trim::fixed $group] type w l
+        return [dict create w [list $w] l [list $l]]
     }
     if {[string match *pfet* [type $group]]} {
         return [dict create w $widths l $lengths]
@@ -127,7 +141,10 @@ proc ilmat::size::predict_sizing {context sizing} {
 # energy at ff_hot over both ends of the common mode, noise at tt and ff_hot
 proc ilmat::size::predict {context variant point} {
     variable allowance
+    variable bits
+    variable trim_kind
     set sizing [sizing $variant $point]
+    set sizing [ilmat::trim::with_trim $sizing [ilmat::trim::design $context $sizing $allowance $trim_kind $bits]]
     set figures [predict_sizing $context $sizing]
     foreach corner {tt ff_hot} {
         dict set figures noise $corner [ilmat::model::noise $context $corner $sizing $allowance 0.75]

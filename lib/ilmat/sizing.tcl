@@ -14,14 +14,15 @@ namespace eval ilmat::sizing {
 proc ilmat::sizing::load {path design} {
     variable state
     set text [ilmat::read_file $path]
-    set state [dict create file $path design "" kit "" vdd "" variant "" devices {} order {}]
+    set state [dict create file $path design "" kit "" vdd "" variant "" devices {} order {} trim {}]
 
+    set commands {design kit vdd variant trim device}
     set slave [interp create -safe]
-    foreach command {design kit vdd variant device} {
+    foreach command $commands {
         $slave alias $command ilmat::sizing::cmd_$command
     }
     foreach command [$slave eval {info commands}] {
-        if {$command ni {design kit vdd variant device}} {
+        if {$command ni $commands} {
             $slave hide $command
         }
     }
@@ -64,7 +65,106 @@ proc ilmat::sizing::load {path design} {
         ilmat::fail $path $variant
     }
     dict set state variant $variant
+    if {[catch {varactors [dict get $state trim]} devices]} {
+        ilmat::fail $path $devices
+    }
+    dict for {name size} $devices {
+        if {[dict exists $state devices $name]} {
+            ilmat::fail $path "device $name is sized by its own line and by the trim line"
+        }
+        dict set state devices $name $size
+    }
     return $state
+}
+
+# Sizes of the trim devices that follow from the trim line. Devices are
+# made of equal fingers, so that the kit simulates the single bits in one
+# model bin: a step of at least 0.42 um is fingers as wide as the first such
+# step, and a step below it the difference of fingers of 0.42 um plus the
+# unit and of 0.42 um, as many as the bit's weight.
+proc ilmat::sizing::varactors {trim} {
+    variable min_finger_w
+    set devices {}
+    if {![dict size $trim]} {
+        return $devices
+    }
+    set type sky130_fd_pr__nfet_01v8_lvt
+    set unit [dict get $trim unit]
+    set first [dict get $trim bits]
+    for {set bit 0} {$bit < [dict get $trim bits]} {incr bit} {
+        if {$unit * (1 << $bit) >= $min_finger_w - 1e-9} {
+            set first $bit
+            break
+        }
+    }
+    foreach {name drain gate source} [ilmat::topology::trim_devices $trim] {
+        regexp {^t[vws](a|b)?(\d+)_[pn]$} $name -> pair bit
+        set l [dict get $trim l]
+        switch -- $pair {
+            "" {
+                set finger [expr {$unit * (1 << $first)}]
+                set nf [expr {1 << ($bit - $first)}]
+            }
+            a {
+                set finger [expr {$min_finger_w + $unit}]
+                set nf [expr {1 << $bit}]
+            }
+            b {
+                set finger $min_finger_w
+                set nf [expr {1 << $bit}]
+            }
+        }
+        set finger [expr {round($finger * 100) / 100.0}]
+        dict set devices $name [dict create type $type w [expr {round($finger * $nf * 100) / 100.0}] l $l nf $nf]
+    }
+    return $devices
+}
+
+# Trim DAC: its kind, bits and the width step of its least significant bit in um
+proc ilmat::sizing::cmd_trim {kind args} {
+    variable state
+    variable min_l
+    if {[dict size [dict get $state trim]]} {
+        error "a second trim line"
+    }
+    if {$kind ni {capacitance width reference}} {
+        error "trim kind '$kind' is not capacitance, width or reference"
+    }
+    if {[llength $args] % 2} {
+        error "trim: values must come as name value pairs"
+    }
+    set trim [dict create kind $kind l $min_l]
+    foreach {key value} $args {
+        if {$key ni {bits unit l}} {
+            error "trim: unknown value '$key'"
+        }
+        dict set trim $key $value
+    }
+    foreach key {bits unit} {
+        if {![dict exists $trim $key]} {
+            error "trim: no $key"
+        }
+    }
+    set bits [dict get $trim bits]
+    if {![string is integer -strict $bits] || $bits < 2 || $bits > 10} {
+        error "trim: bits '$bits' is not a whole number from 2 to 10"
+    }
+    number "trim unit" [dict get $trim unit]
+    number "trim l" [dict get $trim l]
+    if {[dict get $trim l] < $min_l - 1e-9} {
+        error "trim: l [dict get $trim l] um is below the $min_l um that Ilmat allows"
+    }
+    on_grid trim [list unit [dict get $trim unit] l [dict get $trim l]]
+    dict set state trim $trim
+}
+
+# The PDK's Magic device generators draw W and L on a 10 nm grid
+proc ilmat::sizing::on_grid {owner sizes} {
+    foreach {what value} $sizes {
+        if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+            error "$owner: $what $value um is off the 10 nm grid that the layout draws"
+        }
+    }
 }
 
 proc ilmat::sizing::number {what value} {
@@ -155,12 +255,7 @@ proc ilmat::sizing::cmd_device {name type args} {
     if {$finger < $min_finger_w - 1e-9} {
         error "device $name: finger width [format %.3f $finger] um is below $min_finger_w um"
     }
-    # The PDK's Magic device generators draw W and L on a 10 nm grid
-    foreach {what value} [list "finger width" $finger l $l] {
-        if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
-            error "device $name: $what $value um is off the 10 nm grid that the layout draws"
-        }
-    }
+    on_grid "device $name" [list "finger width" $finger l $l]
     dict set state devices $name [dict create type $type w $w l $l nf $nf]
 }
 

@@ -4,7 +4,7 @@ namespace eval ilmat::size {
     variable corners_needed {tt ss_cold ff_hot}
     variable tables_needed {
         device_nfet device_pfet junction_nfet junction_pfet noise_nfet
-        integration regeneration_strongarm
+        integration regeneration_strongarm varactor
     }
     # Hand sizings simulated beside the chosen point, as earlier attempts
     variable attempts {
@@ -14,7 +14,7 @@ namespace eval ilmat::size {
 }
 
 proc ilmat::size::usage {} {
-    return "usage: ilmat size DESIGN \[-tables DIR\] \[-limits FILE\] \[-out FILE\] \[-report FILE\] \[-front FILE\] \[-jobs N\] \[-work DIR\]"
+    return "usage: ilmat size DESIGN \[-tables DIR\] \[-limits FILE\] \[-out FILE\] \[-report FILE\] \[-front FILE\] \[-jobs N\] \[-work DIR\] \[-fronts DIR\]"
 }
 
 proc ilmat::size::options {argv} {
@@ -30,7 +30,7 @@ proc ilmat::size::options {argv} {
         -out [ilmat::project_path designs comparator sizing.tcl] \
         -report [ilmat::project_path doc sizing.rst] \
         -front [ilmat::project_path doc sizing_front.tsv] \
-        -jobs [ilmat::characterise::cores] -work [ilmat::project_path build size]]
+        -jobs [ilmat::characterise::cores] -work [ilmat::project_path build size] -fronts none]
     return [ilmat::options $defaults [lrange $argv 1 end] [usage]]
 }
 
@@ -105,6 +105,28 @@ proc ilmat::size::fronts {options} {
     return $fronts
 }
 
+# Fronts that an earlier run of the step left in its work folder DIR, one
+# file a variant, read before that folder is emptied
+proc ilmat::size::saved_fronts {dir} {
+    set fronts {}
+    set index 0
+    foreach variant [variants] {
+        incr index
+        set path [file join $dir front_$index front.tcl]
+        if {![file exists $path]} {
+            ilmat::fail $path "no saved front of variant [join $variant]"
+        }
+        set front [ilmat::read_file $path]
+        if {[catch {llength $front}] || [llength $front] != [llength $ilmat::size::bounds]
+                || [dict get [lindex $front 0] variant] ne $variant} {
+            ilmat::fail $path "not the front of variant [join $variant] under every bound"
+        }
+        lappend fronts {*}$front
+    }
+    puts "size: read the fronts of [llength [variants]] variants from $dir"
+    return $fronts
+}
+
 # Each variant's candidate: its point under the time target at the least
 # noise bound that it meets, or its least excess there if it meets none
 proc ilmat::size::candidates {fronts} {
@@ -126,15 +148,7 @@ proc ilmat::size::candidates {fronts} {
 }
 
 proc ilmat::size::ranks_before {first second} {
-    foreach a $first b $second {
-        if {$a < $b - 1e-9} {
-            return 1
-        }
-        if {$a > $b + 1e-9} {
-            return 0
-        }
-    }
-    return 0
+    return [ilmat::ranks_before $first $second]
 }
 
 # The chosen point: among the candidates of the variants that the memory
@@ -158,18 +172,23 @@ proc ilmat::size::choose {candidates rejected} {
     return $best
 }
 
-# Sizing file text of one point
-proc ilmat::size::sizing_text {point context} {
+# Sizing file text of a sizing dict; the trim devices follow from the trim line
+proc ilmat::size::sizing_text {sizing} {
     variable allowance
-    set sizing [sizing [dict get $point variant] [dict get $point point]]
     set identity [ilmat::kit::identity [dict get $sizing kit]]
     set text "# Comparator sizes, written by `ilmat size comparator` from the tables in tables/\n"
     append text "# ($identity) and the corners of signoff/comparator.limits.toml.\n"
     append text "# Wiring allowance assumed on every net in fF: [join $allowance { }] (\"*\" is every other net).\n"
     append text "# Rerun `make size` rather than editing this file.\n"
     append text "design comparator\nkit [dict get $sizing kit]\nvdd [dict get $sizing vdd]\n"
-    append text "variant [dict get $sizing variant]\n\n"
+    append text "variant [dict get $sizing variant]\n"
+    set trim [dict get $sizing trim]
+    append text "trim [dict get $trim kind] bits [dict get $trim bits] unit [dict get $trim unit] l [dict get $trim l]\n\n"
+    set derived [ilmat::sizing::varactors $trim]
     dict for {name size} [dict get $sizing devices] {
+        if {[dict exists $derived $name]} {
+            continue
+        }
         append text [format "device %-5s %s w %s l %s nf %d\n" $name [dict get $size type] \
             [dict get $size w] [dict get $size l] [dict get $size nf]]
     }
@@ -198,16 +217,9 @@ proc ilmat::size::simulate {points options} {
         lassign $item sizing kind
         set wiring [expr {$kind eq "bare" ? {} : $allowance}]
         set work [file join ${-work} sim $name]
-        set these [ilmat::simulate::plan comparator $sizing $wiring [requests $kind] $work ${-limits}]
-        dict set planned $name $these
-        lappend runs {*}$these
+        dict set planned $name [ilmat::simulate::plan comparator $sizing $wiring [requests $kind] $work ${-limits}]
     }
-    set logs [ilmat::characterise::execute $runs ${-jobs} size 0]
-    set results {}
-    dict for {name these} $planned {
-        dict set results $name [ilmat::simulate::collect $these $logs]
-    }
-    return $results
+    return [run_batch $planned $options]
 }
 
 # Memory of one simulated point: the largest magnitude over its corners,
@@ -253,66 +265,91 @@ proc ilmat::size::run {argv} {
     foreach attempt [dict keys $attempts] {
         attempt_sizing $attempt
     }
+    if {${-fronts} ne "none"} {
+        set fronts [saved_fronts ${-fronts}]
+    }
     file delete -force ${-work}
-    puts "size: searching [llength [variants]] variants on ${-jobs} jobs"
-    set fronts [fronts $options]
+    if {${-fronts} eq "none"} {
+        puts "size: searching [llength [variants]] variants on ${-jobs} jobs"
+        set fronts [fronts $options]
+    }
 
-    # Simulate each variant's candidate for memory, the best candidate for
-    # everything with two looser points of its front, and the hand attempts
+    # Simulate each variant's candidate, with its model-sized trim, for
+    # memory; reject variants that remember their last decision
     set candidates [candidates $fronts]
     set rejected {}
-    set chosen ""
-    while {$chosen eq ""} {
-        set best [choose $candidates $rejected]
-        set points {}
-        set index 0
-        foreach point $candidates {
-            incr index
-            dict set points variant_$index [list [sizing [dict get $point variant] [dict get $point point]] \
-                [expr {[same_point $point $best] ? "chosen" : "memory"}] $point]
-        }
-        dict set points bare [list [sizing [dict get $best variant] [dict get $best point]] bare $best]
-        set noise [lindex [dict get $best bound] 1]
-        set index 0
-        foreach point $fronts {
-            incr index
-            lassign [dict get $point bound] time level
-            if {[dict get $point variant] eq [dict get $best variant] && $level == $noise
-                    && $time in {2.8 3.2}} {
-                dict set points front_$index [list [sizing [dict get $point variant] [dict get $point point]] \
-                    front $point]
-            }
-        }
-        dict for {attempt about} $attempts {
-            dict set points attempt_$attempt [list [attempt_sizing $attempt] attempt ""]
-        }
-        set results [simulate $points $options]
-
-        # Reject variants that remember their last decision or do not decide
-        set memories {}
-        dict for {name item} $points {
-            lassign $item sizing kind point
-            if {$kind ni {chosen memory}} {
-                continue
-            }
-            set worst [memory [dict get $results $name]]
-            dict set memories [dict get $point variant] $worst
-            if {$worst eq "" || $worst > $memory_limit_mv} {
-                lappend rejected [dict get $point variant]
-            } elseif {$kind eq "chosen" && [simulated [dict get $results $name]] eq ""} {
-                lappend rejected [dict get $point variant]
-            }
-        }
-        if {[dict get $best variant] ni $rejected} {
-            set chosen $best
+    set points {}
+    set index 0
+    foreach point $candidates {
+        incr index
+        dict set points variant_$index [list [trimmed $context [sizing [dict get $point variant] [dict get $point point]]] \
+            memory $point]
+    }
+    set results [simulate $points $options]
+    set trim_rejected {}
+    set memories {}
+    dict for {name item} $points {
+        lassign $item sizing kind point
+        set worst [memory [dict get $results $name]]
+        dict set memories [dict get $point variant] $worst
+        if {$worst eq "" || $worst > $memory_limit_mv} {
+            lappend rejected [dict get $point variant]
         }
     }
-    puts "size: chose [join [dict get $chosen variant]] at [format %.2f [dict get $chosen figures time_ns]] ns, [format %.0f [dict get $chosen figures energy_fj]] fJ predicted"
+
+    # Choose the best variant left, compare the trim kinds and size the
+    # chosen one's DAC on its core, check the DAC by simulation, and simulate
+    # the trimmed block; a block that remembers its last decision beyond the
+    # limit, or does not decide, rejects its variant and the next one is tried
+    while 1 {
+        set chosen [choose $candidates $rejected]
+        puts "size: chose [join [dict get $chosen variant]] at [format %.2f [dict get $chosen figures time_ns]] ns, [format %.0f [dict get $chosen figures energy_fj]] fJ predicted"
+        set trim [trim_stage $context [sizing [dict get $chosen variant] [dict get $chosen point]] $options]
+        set trim [hold_range $trim $options]
+        dict set trim model [predict_faults $context $trim]
+        set final [dict get $trim sizing]
+        set trimmed_results [simulate [dict create chosen [list $final chosen $chosen]] $options]
+        set worst [memory [dict get $trimmed_results chosen]]
+        dict set trim memory $worst
+        if {[simulated [dict get $trimmed_results chosen]] ne "" && $worst ne "" && $worst <= $memory_limit_mv} {
+            break
+        }
+        puts "size: the trimmed block of [join [dict get $chosen variant]] moves by [expr {$worst eq "" ? "an unknown amount" : [format "%.3f mV" $worst]}] or does not decide; rejected"
+        lappend rejected [dict get $chosen variant]
+        dict set trim_rejected [dict get $chosen variant] $worst
+    }
+    set results [dict merge $results $trimmed_results]
+
+    # Simulate the block without the allowance, two looser points of its
+    # front and the hand attempts, each with a model-sized trim
+    set more {}
+    dict set more bare [list $final bare $chosen]
+    set noise [lindex [dict get $chosen bound] 1]
+    set index 0
+    foreach point $fronts {
+        incr index
+        lassign [dict get $point bound] time level
+        if {[dict get $point variant] eq [dict get $chosen variant] && $level == $noise
+                && $time in {2.8 3.2}} {
+            dict set more front_$index [list [trimmed $context [sizing [dict get $point variant] [dict get $point point]]] \
+                front $point]
+        }
+    }
+    dict for {attempt about} $attempts {
+        dict set more attempt_$attempt [list [trimmed $context [attempt_sizing $attempt]] attempt ""]
+    }
+    set results [dict merge $results [simulate $more $options]]
+    set points [dict merge $points [dict create chosen [list $final chosen $chosen]] $more]
+    dict set trim rejected_blocks $trim_rejected
+
+    # Keep what the report is made from beside the runs
+    ilmat::write_file [file join ${-work} state.tcl] [list fronts $fronts chosen $chosen results $results \
+        points $points memories $memories rejected $rejected trim $trim]\n
 
     # Write the sizing, the front and the report only once all is known
-    set report [report_text $context $fronts $chosen $results $points $memories $rejected $options]
+    set report [report_text $context $fronts $chosen $results $points $memories $rejected $options $trim]
     set front_text [front_table $fronts $chosen]
-    ilmat::write_file ${-out} [sizing_text $chosen $context]
+    ilmat::write_file ${-out} [sizing_text $final]
     ilmat::write_file ${-front} $front_text
     ilmat::write_file ${-report} $report
     puts "size: wrote ${-out}, ${-front} and ${-report}"

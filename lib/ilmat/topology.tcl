@@ -39,16 +39,24 @@ proc ilmat::topology::variant {design variant} {
     return $full
 }
 
-# Devices of one variant's parts; a device is {sizing-name drain gate source bulk}
-proc ilmat::topology::comparator_devices {variant} {
+# Devices of one variant's parts; a device is {name drain gate source bulk
+# ?sized-as?}, where a device repeated once a trim bit names the sizing
+# device that it copies
+proc ilmat::topology::comparator_devices {variant {trim {}}} {
     set variant [variant comparator $variant]
     dict with variant {}
 
+    # The first stage is a NAND of clk and the inverted pd, so that pd holds
+    # clki low and the latch in reset
     set buffer {
-        {ck1_n clkb clk  vss vss}
-        {ck1_p clkb clk  vdd vdd}
-        {ck2_n clki clkb vss vss}
-        {ck2_p clki clkb vdd vdd}
+        {pi_n  pdb  pd   vss  vss}
+        {pi_p  pdb  pd   vdd  vdd}
+        {ck1_n clkb clk  cks  vss}
+        {pg_n  cks  pdb  vss  vss}
+        {ck1_p clkb clk  vdd  vdd}
+        {pg_p  clkb pdb  vdd  vdd}
+        {ck2_n clki clkb vss  vss}
+        {ck2_p clki clkb vdd  vdd}
     }
 
     set core {
@@ -111,20 +119,102 @@ proc ilmat::topology::comparator_devices {variant} {
     if {$helper eq "feedback"} {
         lappend latch {hx_p x_p s_p vss vss} {hx_n x_n s_n vss vss}
     }
-    return [dict create buffer $buffer core $core latch $latch]
+    foreach {name drain gate source} [trim_devices $trim] {
+        lappend core [list $name $drain $gate $source vss]
+    }
+    set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+    set buffers {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend buffers \
+            [list bi${bit}_n t${bit}n trim$bit vss vss bi_n] \
+            [list bi${bit}_p t${bit}n trim$bit vdd vdd bi_p] \
+            [list bo${bit}_n t${bit}b t${bit}n vss vss bo_n] \
+            [list bo${bit}_p t${bit}b t${bit}n vdd vdd bo_p]
+    }
+    return [dict create buffer $buffer core $core latch $latch trim $buffers]
+}
+
+# Trim ports and the two lines of each bit: t<k>n is the inverted bit and
+# t<k>b the bit again, both driven inside the block
+proc ilmat::topology::trim_ports {trim} {
+    set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+    set ports {}
+    set lines {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend ports trim$bit
+        lappend lines t${bit}n t${bit}b
+    }
+    return [list $ports $lines]
+}
+
+# Trim devices as {name drain gate source}. Bit k moves unit * 2^k um from
+# one side to the other, and a set bit raises the trip point. A step
+# narrower than the narrowest device is the difference of two devices on
+# each side driven in opposite senses.
+#
+# capacitance: nMOS varactors with the gate on an integration node and the
+# drain and source on a bit line, inverted while the line is at 0 V; a set
+# bit adds to di_p, which then falls more slowly.
+# width: devices beside the input pair, each switched to the tail by a bit
+# line at vdd; a set bit adds to the n side.
+proc ilmat::topology::trim_devices {trim} {
+    if {![dict size $trim]} {
+        return {}
+    }
+    set kind [dict get $trim kind]
+    if {$kind ni {capacitance width}} {
+        error "Ilmat draws the capacitance and width trims, not $kind"
+    }
+    set devices {}
+    for {set bit 0} {$bit < [dict get $trim bits]} {incr bit} {
+        set step [expr {[dict get $trim unit] * (1 << $bit)}]
+        set single [expr {$step >= $ilmat::sizing::min_finger_w - 1e-9}]
+        # Each member is {suffix side line}, the line that turns it on
+        if {$single} {
+            set members [list "" p t${bit}n "" n t${bit}b]
+        } else {
+            set members [list a p t${bit}n b p t${bit}b a n t${bit}b b n t${bit}n]
+        }
+        foreach {suffix side line} $members {
+            set input [expr {$side eq "p" ? "inp" : "inn"}]
+            if {$kind eq "capacitance"} {
+                lappend devices tv$suffix${bit}_$side $line di_$side $line
+            } else {
+                set source ws$suffix${bit}_$side
+                lappend devices tw$suffix${bit}_$side di_$side $input $source \
+                    ts$suffix${bit}_$side $source $line tail
+            }
+        }
+    }
+    return $devices
 }
 
 # Each part is {name ports devices}; the top cell's rows are {instance master nodes}
-proc ilmat::topology::comparator {variant} {
-    set devices [comparator_devices $variant]
-    set core_ports {vdd vss clki inp inn x_p x_n}
+proc ilmat::topology::comparator {variant {trim {}}} {
+    set devices [comparator_devices $variant $trim]
+    lassign [trim_ports $trim] trim_ports lines
+    set buffer_ports {vdd vss clk pd clki}
+    set core_ports [concat {vdd vss clki inp inn x_p x_n} $lines]
     set latch_ports {vdd vss x_p x_n outp outn}
-    return [list \
-        comparator_clock_buffer {vdd vss clk clki} [dict get $devices buffer] \
+    set cells [list \
+        comparator_clock_buffer $buffer_ports [dict get $devices buffer] \
         comparator_strongarm $core_ports [dict get $devices core] \
-        comparator_output_latch $latch_ports [dict get $devices latch] \
-        comparator {vdd vss clk inp inn outp outn} [list \
-            [list xbuffer comparator_clock_buffer {vdd vss clk clki}] \
-            [list xcore comparator_strongarm $core_ports] \
-            [list xlatch comparator_output_latch $latch_ports]]]
+        comparator_output_latch $latch_ports [dict get $devices latch]]
+    set rows [list \
+        [list xbuffer comparator_clock_buffer $buffer_ports] \
+        [list xcore comparator_strongarm $core_ports] \
+        [list xlatch comparator_output_latch $latch_ports]]
+    if {[llength $trim_ports]} {
+        set ports [concat {vdd vss} $trim_ports $lines]
+        lappend cells comparator_trim_buffer $ports [dict get $devices trim]
+        lappend rows [list xtrim comparator_trim_buffer $ports]
+    }
+    lappend cells comparator [ports $trim] $rows
+    return $cells
+}
+
+# Ports of the top cell in order
+proc ilmat::topology::ports {trim} {
+    lassign [trim_ports $trim] trim_ports
+    return [concat {vdd vss clk inp inn outp outn pd} $trim_ports]
 }

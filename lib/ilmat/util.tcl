@@ -59,3 +59,16 @@ proc ilmat::options {defaults argv usage} {
     }
     return $options
 }
+
+# Whether key list FIRST orders before SECOND, element by element
+proc ilmat::ranks_before {first second} {
+    foreach a $first b $second {
+        if {$a < $b - 1e-9} {
+            return 1
+        }
+        if {$a > $b + 1e-9} {
+            return 0
+        }
+    }
+    return 0
+}

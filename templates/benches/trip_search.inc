@@ -21,7 +21,7 @@ while count < @SEARCH_STEPS@
 end
 let trip = (low + high) / 2
 let trip_mv = trip * 1e3
-echo "trip_mv = $&trip_mv"
+echo "trip_@CODE_NAME@_mv = $&trip_mv"
 
 * step 1 mV beyond the trip point, cycle by cycle in the order of signs
 let up_pos = (trip + @OVERDRIVE@) / 2

@@ -23,10 +23,40 @@ foreach key {output integration_reset helper} {
 }
 dict with variant {}
 
-# List the devices as drain, gate and source
+# Tell the trim kind and count its bits from the devices that ilmat derived:
+# varactors tv* for the capacitance kind, trim devices tw* and their
+# switches ts* for the width kind
+set trim ""
+set bits 0
+foreach name [dict keys $sizes] {
+    if {![regexp {^t([vws])[ab]?(\d+)_[pn]$} $name -> letter bit]} {
+        continue
+    }
+    set kind [expr {$letter eq "v" ? "capacitance" : "width"}]
+    if {$trim ne "" && $trim ne $kind} {
+        layout_error "the sizing mixes $trim and $kind trim devices"
+    }
+    set trim $kind
+    set bits [expr {max($bits, $bit + 1)}]
+}
+set buffer_sizes {bi_n bi_p bo_n bo_p}
+if {$bits > 0} {
+    foreach name $buffer_sizes {
+        if {![dict exists $sizes $name]} {
+            layout_error "the sizing has a $trim trim but no size for the bit buffer $name"
+        }
+    }
+}
+
+# List the devices as drain, gate and source. The first buffer stage is a
+# NAND of clk and the inverted pd.
 set devices {
-    ck1_n {clkb clk vss}
+    pi_n  {pdb pd vss}
+    pi_p  {pdb pd vdd}
+    ck1_n {clkb clk cks}
+    pg_n  {cks pdb vss}
     ck1_p {clkb clk vdd}
+    pg_p  {clkb pdb vdd}
     ck2_n {clki clkb vss}
     ck2_p {clki clkb vdd}
     tail  {tail clki vss}
@@ -98,16 +128,101 @@ switch -- $helper {
     }
 }
 
-# Stack rows from the bottom, each as its well (n, p, or mixed with ptap and
-# ntap as its taps), gate side, member on the axis and left half from the
-# axis out (the right half is its mirror image). The clock buffer stands on
-# the axis below the latch core.
-set floorplan {
-    {n down ck1_n {tap}}
-    {p up   ck1_p {tap}}
-    {p down ck2_p {tap}}
-    {n down ck2_n {tap}}
+# Add the trim DAC: each bit drives an inverted line t<k>n and a buffered
+# line t<k>b. A step under the narrowest device is the difference of two
+# devices a side, driven in opposite senses. A width step is a trim device
+# beside the input pair in series with a switch to the tail.
+set prefixes [dict create capacitance tv width tw]
+set trims {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    set prefix [dict get $prefixes $trim]
+    set stacks {}
+    if {[dict exists $sizes $prefix${bit}_p]} {
+        set members [list "" p t${bit}n "" n t${bit}b]
+    } elseif {[dict exists $sizes ${prefix}a${bit}_p]} {
+        set members [list a p t${bit}n b p t${bit}b a n t${bit}b b n t${bit}n]
+    } else {
+        layout_error "the sizing has no $trim trim device for bit $bit"
+    }
+    foreach {suffix side line} $members {
+        set stem $suffix${bit}_$side
+        if {$trim eq "capacitance"} {
+            lappend devices tv$stem [list $line di_$side $line]
+            set stack [list tv$stem]
+        } else {
+            set input [expr {$side eq "p" ? "inp" : "inn"}]
+            lappend devices \
+                tw$stem [list di_$side $input ws$stem] \
+                ts$stem [list ws$stem $line tail]
+            set stack [list tw$stem ts$stem]
+        }
+        if {$side eq "p"} {
+            lappend stacks $stack
+        }
+    }
+    set trims [concat $stacks $trims]
+    lappend devices \
+        bi${bit}_n [list t${bit}n trim$bit vss] \
+        bi${bit}_p [list t${bit}n trim$bit vdd] \
+        bo${bit}_n [list t${bit}b t${bit}n vss] \
+        bo${bit}_p [list t${bit}b t${bit}n vdd]
+    foreach stage {bi bo} {
+        foreach type {n p} {
+            dict set sizes $stage${bit}_$type [dict get $sizes ${stage}_$type]
+        }
+    }
 }
+
+# Mirror each bit's first inverter on the left into its second inverter on
+# the right, so that t<k>n lies left and t<k>b right wherever the drains
+# land, as the trim devices have them
+set mirror {inp inn inn inp outp outn outn outp}
+set lines {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend mirror t${bit}n t${bit}b t${bit}b t${bit}n
+    lappend lines t${bit}n t${bit}b
+    foreach type {n p} {
+        lappend mirror bi${bit}_$type bo${bit}_$type bo${bit}_$type bi${bit}_$type
+    }
+}
+
+# Give the bits with two trim devices a side, both of whose lines cross the
+# axis, to the lower buffer row. Walk out from the axis in runs of two
+# devices of one type around a tap, each bit's pMOS and nMOS side by side
+# or a tap apart.
+proc buffer_members {bits type} {
+    set other [dict create p n n p]
+    set taps [dict create p ntap n ptap]
+    set members {}
+    foreach bit $bits {
+        lappend members bi${bit}_$type [dict get $taps $type] bi${bit}_[dict get $other $type]
+        set type [dict get $other $type]
+    }
+    return [lappend members [dict get $taps $type]]
+}
+set ordered {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend ordered [list [dict exists $sizes [dict get $prefixes $trim]${bit}_p] $bit]
+}
+set ordered [lmap entry [lsort -integer -index 0 $ordered] {lindex $entry 1}]
+set half_bits [expr {($bits + 1) / 2}]
+set buffer_bits [list [lrange $ordered 0 $half_bits-1] [lrange $ordered $half_bits end]]
+
+# Stack rows from the bottom, each as its well (n, p, or mixed with ptap and
+# ntap as its taps), gate side, member on the axis ("-" for none) and left
+# half from the axis out (the right half is its mirror image, with twins
+# named in the mirror list or by their _p and _n ends). The bit buffers
+# take the two lowest rows, away from the clock, and their lines climb to
+# the trim devices in columns. The first buffer stage and the pd inverter
+# share one row, each split across the axis, and the second stage stands
+# on the axis of the two rows above.
+set floorplan {}
+if {$bits > 0} {
+    foreach row_bits $buffer_bits {
+        lappend floorplan [list mixed down - [buffer_members $row_bits n]]
+    }
+}
+lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {p down ck2_p {tap}} {n down ck2_n {tap}}
 
 # Face the input pair and the reset devices across one channel from the
 # cross-coupled pair, so that di_p and di_n stay in that channel, with the
@@ -122,6 +237,36 @@ switch -- $integration_reset {
         lappend floorplan {n down tail {tap}} {mixed down eq {rx_p ntap in_p ptap}}
     }
 }
+set input_row [expr {[llength $floorplan] - 1}]
+
+# Stand the varactors beyond the input pair and the latch, flipped so that
+# their gates also reach that channel. Each goes to whichever of the two
+# rows is narrower without growing taller, the widest first.
+set varactors {}
+set shared {}
+set swap_drains {}
+if {$trim eq "capacitance"} {
+    set varactors [concat {*}$trims]
+    set ranked [lsort -real -decreasing -index 1 [lmap name $varactors {list $name [dict get $sizes $name w]}]]
+    set shared [list [list $input_row [expr {$input_row + 1}]] [lmap entry $ranked {lindex $entry 0}]]
+}
+
+# Add the width trim devices to the input row as further fingers of the
+# pair, the largest step nearest, so that their gates share the input track
+# and their drains the di_p track. Each switch stands straight above its
+# device in the latch row, its source on the tail track of the same
+# channel. Two rows of half the length keep di_p and tail much shorter than
+# one row of devices and switches side by side would.
+set switches {}
+set aligned {}
+if {$trim eq "width"} {
+    foreach stack $trims {
+        lassign $stack device switch
+        lappend switches $switch
+        lappend aligned $switch $device
+    }
+    lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] [lmap stack $trims {lindex $stack 0}]]
+}
 
 # Put the helper between the latch pair, where its drain adds no length to
 # x_p, and the Nikolic pull-up beside the latch pMOS, so that its gate sits
@@ -134,8 +279,16 @@ lappend latch xp_p
 if {$output eq "nikolic"} {
     lappend latch pu_p
 }
-lappend latch ntap s1p_p s1n_p ptap
+lappend latch ntap s1p_p s1n_p ptap {*}$switches
 lappend floorplan [list mixed up ptap $latch]
+
+# Swap source and drain of each width trim device, so that its ws contacts
+# stand under those of its switch and ws crosses the channel straight. With
+# an even finger count, di_p and tail then take the fewer, inner contacts.
+foreach name $switches {
+    regsub {^ts} $name tw device
+    lappend swap_drains $device
+}
 
 # Stack the output stage above the latch core, its pMOS row first
 switch -- $output {
@@ -151,8 +304,6 @@ switch -- $output {
     }
 }
 
-# Keep every drain on the even contacts
-set swap_drains {}
 
 # Group nets so that the router keeps a supply track between the latch core
 # and the output stage where they share a channel
@@ -161,20 +312,33 @@ set zones [list \
     latch $output_nets]
 set fast {x_p x_n di_p di_n clki clkb tail}
 
-set ports {vdd vss clk inp inn outp outn}
+set ports {vdd vss clk inp inn outp outn pd}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend ports trim$bit
+}
 
 # Check that the sizing, the device list and the floorplan agree
 foreach name [dict keys $sizes] {
-    if {![dict exists $devices $name]} {
+    if {![dict exists $devices $name] && $name ni $buffer_sizes} {
         layout_error "the sizing has device $name, which the layout does not place"
     }
 }
 set placed {}
+set halves [lindex $shared 1]
 foreach row $floorplan {
     lassign $row kind gates center left
-    foreach name [concat $center $left] {
-        lappend placed $name [regsub {_p$} $name _n]
+    if {$center ne "-"} {
+        lappend placed $center
     }
+    lappend halves {*}$left
+}
+foreach name $halves {
+    if {[dict exists $mirror $name]} {
+        set twin [dict get $mirror $name]
+    } elseif {![regsub {_p$} $name _n twin]} {
+        regsub {_n$} $name _p twin
+    }
+    lappend placed $name $twin
 }
 foreach name [dict keys $devices] {
     if {$name ni $placed} {
@@ -186,8 +350,8 @@ foreach name [dict keys $devices] {
 snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
-    tap_nets {n vss p vdd} mirror {inp inn inn inp outp outn outn outp} \
-    fast $fast swap_drains $swap_drains zones $zones]
+    tap_nets {n vss p vdd} mirror $mirror fast $fast swap_drains $swap_drains zones $zones \
+    flipped $varactors shared $shared aligned $aligned sided $lines quiet {di_p di_n}]
 if {[catch {rows::build comparator $spec} message]} {
     layout_error $message
 }

@@ -56,9 +56,11 @@ namespace eval rows {
     variable reserved {}
     variable reach 0
     variable splits {}
+    variable whole {}
     variable channels {}
     variable turns {}
     variable pads {}
+    variable anchors {}
 }
 
 proc rows::error_out {message} {
@@ -239,6 +241,17 @@ proc rows::mirror_name {name} {
     return $name
 }
 
+# Tell whether a device faces its gate to the source and drain channel of
+# its row, as the design's flipped list names it or its twin
+proc rows::flipped {name} {
+    variable design
+    if {![dict exists $design flipped]} {
+        return 0
+    }
+    set listed [dict get $design flipped]
+    return [expr {$name in $listed || [mirror_name $name] in $listed}]
+}
+
 # Give the device type that a tap serves: n for a substrate tap, p for a
 # well tap, or nothing for a device
 proc rows::tap_type {name kind} {
@@ -308,14 +321,23 @@ proc rows::row_members {index kind gates center left} {
             error_out "device $name joins twins $drain and $source on the axis, so it must have one finger, not $nf"
         }
         set turned [expr {$side eq "c" && $nf == 1 && !$bridging}]
-        set geometry [device_cell $model [dict get $size w] [dict get $size l] [dict get $size nf] $gates $turned]
+        set facing $gates
+        set flipped [flipped $name]
+        if {$flipped} {
+            if {$side eq "c"} {
+                error_out "device $name stands on the axis, where it cannot face the source and drain channel"
+            }
+            set turned 0
+            set facing [expr {$gates eq "up" ? "down" : "up"}]
+        }
+        set geometry [device_cell $model [dict get $size w] [dict get $size l] [dict get $size nf] $facing $turned]
         lassign [dict get $geometry body] bx0 by0 bx1 by1
         if {$turned} {
             set bx0 [lindex [dict get $geometry bbox] 0]
             set bx1 [lindex [dict get $geometry bbox] 2]
         }
         lappend members [dict create kind device name $name type $type side $side position $position \
-            half [expr {max(-$bx0, $bx1)}] finger [expr {$by1 - $by0}] \
+            half [expr {max(-$bx0, $bx1)}] finger [expr {$by1 - $by0}] flipped $flipped \
             geometry $geometry nf [dict get $size nf] nets [dict get $table $name]]
     }
 
@@ -324,7 +346,14 @@ proc rows::row_members {index kind gates center left} {
     # where they meet on the axis.
     set edges [dict create l 0 r 0]
     set types [dict create l "" r ""]
+    set first {}
+    foreach member $members {
+        if {[dict get $member position] == 1} {
+            dict set first [dict get $member type] 1
+        }
+    }
     set placed {}
+    set last {}
     foreach member $members {
         set side [dict get $member side]
         set half [dict get $member half]
@@ -337,7 +366,9 @@ proc rows::row_members {index kind gates center left} {
             dict set types r $type
         } else {
             set previous [dict get $types $side]
-            if {$previous eq ""} {
+            if {$previous eq "" && [dict size $first] > 1} {
+                set gap [expr {$::rows::well_space / 2}]
+            } elseif {$previous eq ""} {
                 set gap [expr {$::rows::element_gap / 2}]
             } elseif {$previous eq $type} {
                 set gap $::rows::element_gap
@@ -345,9 +376,25 @@ proc rows::row_members {index kind gates center left} {
                 set gap $::rows::well_space
             }
             set x [expr {[dict get $edges $side] - $gap - $half}]
+
+            # Push an aligned member out to its partner, taking a tap just
+            # before it along, so that the tap still serves it
+            set anchor [anchor_of [dict get $member name]]
+            if {$anchor ne "" && -$x < $anchor} {
+                set shift [expr {-$anchor - $x}]
+                set x [expr {-$anchor}]
+                if {[dict exists $last $side]} {
+                    set before [lindex $placed [dict get $last $side]]
+                    if {[dict get $before kind] eq "tap"} {
+                        dict set before x [expr {[dict get $before x] + ($side eq "l" ? $shift : -$shift)}]
+                        lset placed [dict get $last $side] $before
+                    }
+                }
+            }
             dict set edges $side [expr {$x - $half}]
             dict set types $side $type
             dict set member x [expr {$side eq "l" ? $x : -$x}]
+            dict set last $side [llength $placed]
         }
         dict set member row $index
         lappend placed $member
@@ -459,30 +506,70 @@ proc rows::missing_tap {members kind} {
     return {}
 }
 
-# Place every row along x, symmetric about x = 0
+# Give the distance from the axis that a member must reach to stand over
+# or under its partner in the design's aligned list, or nothing
+proc rows::anchor_of {name} {
+    variable anchors
+    if {[dict exists $anchors $name]} {
+        return [dict get $anchors $name]
+    }
+    return ""
+}
+
+# Place every row along x, symmetric about x = 0. Aligned partners push
+# each other out to the larger of their distances from the axis, so place
+# the rows again until no partner moves. Each half keeps its own anchors,
+# since twins of unequal size leave the halves unequal.
 proc rows::place_x {} {
     variable design
+    variable rows
+    variable anchors
+    set anchors {}
+    if {![dict exists $design aligned]} {
+        place_rows
+        return
+    }
+    for {set tries 0} {$tries < 20} {incr tries} {
+        place_rows
+        set reached {}
+        foreach row $rows {
+            foreach member [dict get $row members] {
+                if {[dict get $member side] ne "c"} {
+                    dict set reached [dict get $member name] [expr {abs([dict get $member x])}]
+                }
+            }
+        }
+        set wanted {}
+        foreach {member partner} [dict get $design aligned] {
+            foreach pair [list [list $member $partner] [list [mirror_name $member] [mirror_name $partner]]] {
+                foreach name $pair {
+                    if {![dict exists $reached $name]} {
+                        error_out "aligned member $name stands in no row, or on the axis"
+                    }
+                }
+                set x [expr {max([dict get $reached [lindex $pair 0]], [dict get $reached [lindex $pair 1]])}]
+                dict set wanted [lindex $pair 0] $x
+                dict set wanted [lindex $pair 1] $x
+            }
+        }
+        if {$wanted eq $anchors} {
+            return
+        }
+        set anchors $wanted
+    }
+    error_out "aligned members keep pushing each other out"
+}
+
+# Place each row once, with the anchors found so far
+proc rows::place_rows {} {
     variable rows
     variable tap_min_height
 
     set rows {}
     set index 0
-    foreach spec [dict get $design floorplan] {
+    foreach spec [share_members] {
         lassign $spec kind gates center left
-
-        # Add taps until every device is near one
-        for {set tries 0} {$tries < 20} {incr tries} {
-            set members [row_members $index $kind $gates $center $left]
-            set missing [missing_tap $members $kind]
-            if {[llength $missing] == 0} {
-                break
-            }
-            lassign $missing position tap
-            set left [linsert $left $position $tap]
-        }
-        if {[llength $missing]} {
-            error_out "row $index: taps cannot be placed close enough to every device"
-        }
+        set members [tapped_members $index $kind $gates $center $left]
 
         # Make each tap as tall as the devices that it serves, a well tap
         # only as tall as those in its own well
@@ -511,6 +598,65 @@ proc rows::place_x {} {
     }
 }
 
+# Measure and place the members of one row, adding taps until every device
+# is near one
+proc rows::tapped_members {index kind gates center left} {
+    for {set tries 0} {$tries < 20} {incr tries} {
+        set members [row_members $index $kind $gates $center $left]
+        set missing [missing_tap $members $kind]
+        if {[llength $missing] == 0} {
+            return $members
+        }
+        lassign $missing position tap
+        set left [linsert $left $position $tap]
+    }
+    error_out "row $index: taps cannot be placed close enough to every device"
+}
+
+# Measure the half width and the height of a row's members
+proc rows::row_size {members gates} {
+    set width 0
+    set near 0
+    set far 0
+    foreach member $members {
+        set width [expr {max($width, abs([dict get $member x]) + [dict get $member half])}]
+        if {[dict get $member kind] eq "tap"} {
+            continue
+        }
+        lassign [member_depths $member $gates] n f
+        set near [expr {max($near, $n)}]
+        set far [expr {max($far, $f)}]
+    }
+    return [list $width [expr {$near + $far}]]
+}
+
+# Hand each shared member, in the order given, to the outer end of the row
+# that it leaves narrowest, among the rows that it makes no taller where
+# there are such. Return the floorplan with the shared members in place.
+proc rows::share_members {} {
+    variable design
+    set floorplan [dict get $design floorplan]
+    if {![dict exists $design shared]} {
+        return $floorplan
+    }
+    foreach {indices names} [dict get $design shared] {
+        foreach name $names {
+            set best {}
+            foreach index $indices {
+                lassign [lindex $floorplan $index] kind gates center left
+                lassign [row_size [tapped_members $index $kind $gates $center $left] $gates] width height
+                set trial [concat $left [list $name]]
+                lassign [row_size [tapped_members $index $kind $gates $center $trial] $gates] wider taller
+                lappend best [list [expr {$taller > $height}] $wider $index $trial]
+            }
+            set best [lsort -integer -index 0 [lsort -integer -index 1 $best]]
+            lassign [lindex $best 0] - - index trial
+            lset floorplan $index 3 $trial
+        }
+    }
+    return $floorplan
+}
+
 # Measure how far a member reaches out of the row's source and drain edge, and into the row
 proc rows::member_depths {member gates} {
     if {[dict get $member kind] eq "tap"} {
@@ -519,6 +665,12 @@ proc rows::member_depths {member gates} {
     set geometry [dict get $member geometry]
     lassign [dict get $geometry body] bx0 by0 bx1 by1
     lassign [dict get $geometry bbox] x0 y0 x1 y1
+
+    # Sink a flipped member into its row until its gate contact stops at the
+    # source and drain edge, so that the channel there does not move out
+    if {[dict get $member flipped]} {
+        return [list 0 [expr {$y1 - $y0}]]
+    }
     if {$gates eq "up"} {
         return [list [expr {$by0 - $y0}] [expr {$y1 - $by0}]]
     }
@@ -563,6 +715,10 @@ proc rows::collect_pins {} {
             }
             if {[dict get $geometry turned]} {
                 lappend pins {*}[turned_pins $member $index $gates $sd_channel $gate_channel $drain $gate $source]
+                continue
+            }
+            if {[dict get $member flipped]} {
+                lappend pins {*}[flipped_pins $member $index $gates $sd_channel $gate_channel $drain $gate $source]
                 continue
             }
             set k 0
@@ -627,6 +783,37 @@ proc rows::turned_pins {member index gates sd_channel gate_channel drain gate so
     set middle [expr {($by1 - $by0) / 2}]
     foreach gx [dict get $geometry gates] {
         lappend pins [dict create net $gate x [expr {$x + $gx}] channel $gate_channel row $index depth $middle]
+    }
+    return $pins
+}
+
+# List the pins of a flipped member: its gate contacts go to the source and
+# drain channel of the row, its diffusion contacts to the gate channel. Each
+# depth runs from the row's source and drain edge to where the stub starts.
+proc rows::flipped_pins {member index gates sd_channel gate_channel drain gate source} {
+    variable stub_overlap
+    set geometry [dict get $member geometry]
+    set x [dict get $member x]
+    lassign [dict get $geometry body] bx0 by0 bx1 by1
+    lassign [dict get $geometry bbox] x0 y0 x1 y1
+    set gy [dict get $geometry gate_y]
+    if {$gates eq "down"} {
+        set sd_depth [expr {$y1 - $by0 - $stub_overlap}]
+        set gate_depth [expr {$y1 - $gy}]
+    } else {
+        set sd_depth [expr {$by1 - $y0 - $stub_overlap}]
+        set gate_depth [expr {$gy - $y0}]
+    }
+    set pins {}
+    set k 0
+    foreach cx [dict get $geometry sd] {
+        lappend pins [dict create net [expr {$k % 2 ? $source : $drain}] x [expr {$x + $cx}] \
+            channel $gate_channel row $index depth $sd_depth]
+        incr k
+    }
+    foreach gx [dict get $geometry gates] {
+        lappend pins [dict create net $gate x [expr {$x + $gx}] channel $sd_channel \
+            row $index depth $gate_depth]
     }
     return $pins
 }
@@ -718,6 +905,7 @@ proc rows::choose_columns {} {
     variable taken
     variable reach
     variable design
+    variable whole
 
     set channels_of {}
     set xs_of {}
@@ -749,16 +937,88 @@ proc rows::choose_columns {} {
     set taken {}
     foreach entry $order {
         lassign $entry weight length net span
+        if {[dict exists $whole $net]} {
+            add_side_columns $net $span
+            continue
+        }
         if {[dict exists $columns $net]} {
             continue
         }
         set xs [lsort -integer [dict get $xs_of $net]]
         if {$net in $power} {
-            set preferred [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+            set preferred [supply_reach $net $xs]
         } else {
             set preferred [lindex $xs [expr {[llength $xs] / 2}]]
         }
         add_column $net $span $preferred
+    }
+}
+
+# Place a supply's columns just beyond its outermost pin, or, where the
+# design names quiet nets, beyond its outermost pin in the channels of those
+# nets, so that no supply track there runs alongside them further out
+proc rows::supply_reach {net xs} {
+    variable design
+    variable pins
+    if {[dict exists $design quiet]} {
+        set quiet {}
+        foreach pin $pins {
+            if {[dict get $pin net] in [dict get $design quiet]} {
+                dict set quiet [dict get $pin channel] 1
+            }
+        }
+        set reach {}
+        foreach pin $pins {
+            if {[dict get $pin net] eq $net && [dict exists $quiet [dict get $pin channel]]} {
+                lappend reach [expr {abs([dict get $pin x])}]
+            }
+        }
+        if {[llength $reach]} {
+            return [tcl::mathfunc::max {*}$reach]
+        }
+    }
+    return [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+}
+
+# Give a sided net a column on each side where it has a part, unless one
+# of the net's columns already stands there. The column stands by the
+# part's pins in the channel farthest from the whole track, so that the
+# part reaching furthest from the net's own channel stays short there.
+proc rows::add_side_columns {net span} {
+    variable pins
+    variable whole
+    variable columns
+    set home [dict get $whole $net]
+    set sides {}
+    set farthest {}
+    foreach pin $pins {
+        set channel [dict get $pin channel]
+        if {[dict get $pin net] ne $net || $channel == $home} {
+            continue
+        }
+        set side [expr {[dict get $pin x] < 0 ? "left" : "right"}]
+        set distance [expr {abs($channel - $home)}]
+        if {![dict exists $farthest $side] || $distance > [dict get $farthest $side]} {
+            dict set farthest $side $distance
+            dict set sides $side {}
+        }
+        if {$distance == [dict get $farthest $side]} {
+            dict lappend sides $side [dict get $pin x]
+        }
+    }
+    dict for {side xs} $sides {
+        set covered 0
+        if {[dict exists $columns $net]} {
+            foreach column [dict get $columns $net] {
+                if {([lindex $column 0] < 0) == ($side eq "left")} {
+                    set covered 1
+                }
+            }
+        }
+        if {!$covered} {
+            set xs [lsort -integer $xs]
+            add_column $net $span [lindex $xs [expr {[llength $xs] / 2}]]
+        }
     }
 }
 
@@ -769,18 +1029,47 @@ proc rows::base_net {part} {
 # Name the track part that a pin lands on
 proc rows::pin_part {pin} {
     variable splits
+    variable whole
     set net [dict get $pin net]
     set channel [dict get $pin channel]
-    if {[dict exists $splits $channel] && $net in [dict get $splits $channel]} {
-        return $net/[expr {[dict get $pin row] < $channel ? "lower" : "upper"}]
+    set part $net
+    if {[dict exists $whole $net] && $channel != [dict get $whole $net]} {
+        append part [expr {[dict get $pin x] < 0 ? "/left" : "/right"}]
     }
-    return $net
+    if {[dict exists $splits $channel] && $net in [dict get $splits $channel]} {
+        append part [expr {[dict get $pin row] < $channel ? "/lower" : "/upper"}]
+    }
+    return $part
 }
 
 proc rows::mirror_part {part} {
     set pieces [split $part /]
     lset pieces 0 [mirror_name [lindex $pieces 0]]
+    set pieces [lmap piece $pieces {string map {left right right left} $piece}]
     return [join $pieces /]
+}
+
+# Keep each sided net whole only in the lowest channel where it has pins.
+# Above that it splits into a left and a right part, each joined to the
+# whole track by a column on its own side, so that no track of the net
+# crosses the axis in those channels.
+proc rows::find_whole {} {
+    variable design
+    variable pins
+    variable whole
+    set whole {}
+    if {![dict exists $design sided]} {
+        return
+    }
+    foreach pin $pins {
+        set net [dict get $pin net]
+        if {$net in [dict get $design sided]} {
+            set channel [dict get $pin channel]
+            if {![dict exists $whole $net] || $channel < [dict get $whole $net]} {
+                dict set whole $net $channel
+            }
+        }
+    }
 }
 
 # List the columns of a net that pass a channel
@@ -909,7 +1198,13 @@ proc rows::channel_ends {channel} {
         lappend ends [list $part [dict get $pin x] [expr {[dict get $pin row] < $channel}]]
     }
     dict for {part xs} $xs_of {
-        dict set xs_of $part [concat $xs [column_xs [base_net $part] $channel]]
+        set pieces [split $part /]
+        foreach x [column_xs [base_net $part] $channel] {
+            if {("left" ni $pieces || $x < 0) && ("right" ni $pieces || $x > 0)} {
+                lappend xs $x
+            }
+        }
+        dict set xs_of $part $xs
     }
     return [list $xs_of $ends]
 }
@@ -1691,6 +1986,10 @@ proc rows::draw {top} {
             set geometry [dict get $member geometry]
             lassign [dict get $geometry body] bx0 by0 bx1 by1
             set y [expr {$gates eq "up" ? $sd_y - $by0 : $sd_y - $by1}]
+            if {[dict get $member flipped]} {
+                lassign [dict get $geometry bbox] x0 y0 x1 y1
+                set y [expr {$gates eq "up" ? $sd_y - $y0 : $sd_y - $y1}]
+            }
             box values $x $y $x $y
             if {[dict get $geometry turned]} {
                 getcell [dict get $geometry cell] child 0 0 parent $x $y [dict get $geometry turned]
@@ -1898,6 +2197,7 @@ proc rows::build {top spec} {
     place_x
     collect_pins
     move_taps
+    find_whole
 
     # Route again when crossings appear, keeping quiet slots free for their bridges
     set reserved {}
@@ -1935,6 +2235,17 @@ proc rows::build {top spec} {
 proc rows::report {} {
     variable channels
     variable columns
+    variable rows
+    set index 0
+    foreach row $rows {
+        set members [dict get $row members]
+        lassign [row_size $members [dict get $row gates]] width
+        set names [lmap member [lsort -integer -index 1 [lmap member $members {list $member [dict get $member x]}]] {
+            dict get [lindex $member 0] name
+        }]
+        puts [format "row %d: %.2f um wide: %s" $index [expr {2 * $width / 200.0}] [join $names " "]]
+        incr index
+    }
     set channel 0
     foreach entry $channels {
         set names [lmap track [dict get $entry tracks] {join [lmap segment $track {lindex $segment 0}] +}]

@@ -1,6 +1,6 @@
 * Stand-in comparator whose trip point moves by SHIFT volts times the sign of its last decision
 .param shift=0
-.subckt comparator vdd vss clk inp inn outp outn
+.subckt comparator vdd vss clk inp inn outp outn pd
 * decide on the input less the shift left by the last decision
 Bdecide decide vss V = tanh((V(inp) - V(inn) - shift * V(last)) * 1e6)
 Bhold hold vss V = V(vdd) - V(clk)

@@ -8,4 +8,6 @@ X4 xcore_di_p inp xcore_tail vss sky130_fd_pr__nfet_01v8_lvt w=1
 + l=0.35
 X5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 C0 x_p vdd 1f
+X6 t3n trim3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+X7 vdd xbuffer_pdb xbuffer_clkb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 .ends comparator

@@ -30,3 +30,12 @@ device kn_p  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
 device kp_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.5 nf 1
 device kn_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
 device kp_n  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.5 nf 1
+trim capacitance bits 5 unit 0.5
+device pi_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device pi_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1 nf 1
+device pg_n  sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1
+device pg_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.5 nf 1
+device bi_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device bi_p  sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.5 nf 1
+device bo_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device bo_p  sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.5 nf 1

@@ -30,3 +30,12 @@ device kn_n  sky130_fd_pr__nfet_01v8_lvt w 0.6 l 0.35 nf 1
 device kp_n  sky130_fd_pr__pfet_01v8_lvt w 1.2 l 0.4 nf 1
 device hx_p  sky130_fd_pr__nfet_01v8_lvt w 0.6 l 0.35 nf 1
 device hx_n  sky130_fd_pr__nfet_01v8_lvt w 0.6 l 0.35 nf 1
+trim width bits 4 unit 0.1
+device pi_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device pi_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1 nf 1
+device pg_n  sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.35 nf 1
+device pg_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 0.5 nf 1
+device bi_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device bi_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1 nf 1
+device bo_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device bo_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1 nf 1

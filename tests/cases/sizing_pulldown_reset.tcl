@@ -29,3 +29,7 @@ device kn_p  sky130_fd_pr__nfet_01v8_lvt w 0.6 l 0.35 nf 1
 device kp_p  sky130_fd_pr__pfet_01v8_lvt w 1.2 l 0.4 nf 1
 device kn_n  sky130_fd_pr__nfet_01v8_lvt w 0.6 l 0.35 nf 1
 device kp_n  sky130_fd_pr__pfet_01v8_lvt w 1.2 l 0.4 nf 1
+device pi_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
+device pi_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1 nf 1
+device pg_n  sky130_fd_pr__nfet_01v8_lvt w 1 l 0.35 nf 1
+device pg_p  sky130_fd_pr__pfet_01v8_lvt w 0.42 l 1 nf 1

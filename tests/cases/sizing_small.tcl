@@ -35,3 +35,12 @@ device gin_n sky130_fd_pr__nfet_01v8_lvt w 1.25 l 0.35 nf 1
 device gfn_n sky130_fd_pr__nfet_01v8_lvt w 1.26 l 0.35 nf 1
 device gip_n sky130_fd_pr__pfet_01v8_lvt w 1.27 l 0.45 nf 1
 device gfp_n sky130_fd_pr__pfet_01v8_lvt w 1.28 l 0.45 nf 1
+trim width bits 3 unit 0.3
+device pi_n  sky130_fd_pr__nfet_01v8_lvt w 0.52 l 0.35 nf 1
+device pi_p  sky130_fd_pr__pfet_01v8_lvt w 0.53 l 0.9  nf 1
+device pg_n  sky130_fd_pr__nfet_01v8_lvt w 0.54 l 0.35 nf 1
+device pg_p  sky130_fd_pr__pfet_01v8_lvt w 0.55 l 0.6  nf 1
+device bi_n  sky130_fd_pr__nfet_01v8_lvt w 0.56 l 0.35 nf 1
+device bi_p  sky130_fd_pr__pfet_01v8_lvt w 0.57 l 1.0  nf 1
+device bo_n  sky130_fd_pr__nfet_01v8_lvt w 0.58 l 0.35 nf 1
+device bo_p  sky130_fd_pr__pfet_01v8_lvt w 0.59 l 1.0  nf 1

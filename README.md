@@ -8,10 +8,11 @@ a digital search, after the dissertation *Development of Robust Analog and
 Mixed-Signal Circuits in the Presence of Process-Voltage-Temperature
 Variations* (Sections IV.2 and VI.2).
 
-The first block is `comparator`: a clock buffer, a StrongARM latch and a
-set-reset output stage whose kind the sizing step chooses. The trim DAC, the
-trim search and power-down come later. The specification is
-`signoff/comparator.limits.toml`.
+The first block is `comparator`: a clock buffer with a power-down gate, a
+StrongARM latch with a binary trim DAC, and a set-reset output stage whose
+kind the sizing step chooses. The sizing step also chooses the kind of trim
+and sizes its DAC; the trim search that sets the code comes later. The
+specification is `signoff/comparator.limits.toml`.
 
 Ilmat characterises both devices with its own ngspice sweeps and keeps the
 results in `tables/`. The user guide *Characterisation tables* in `doc/`
@@ -21,8 +22,8 @@ user guide *Sizing the comparator* (`doc/sizing.rst`, written by the step)
 gives the model, the front of every variant and the predictions beside
 schematic simulations.
 
-The block is drawn and passes DRC, LVS and extraction. Its decision-time and
-energy rows are not met yet. The report *First StrongARM core* (in `doc/`)
+The block is drawn with its trim DAC and power-down gate and passes DRC, LVS
+and extraction. Its decision-time and energy rows are not met yet. The report *First StrongARM core* (in `doc/`)
 gives the first hand-sized core's figures after extraction, split by part,
 and the CI budget. The design review table is in `doc/design_review.rst`.
 
@@ -77,9 +78,12 @@ and commit the tables that it writes. `bin/ilmat characterise` takes `-jobs N`
 SWEEPS`; each ngspice run uses one thread and its own folder under
 `build/characterise/`. Run `make size` after a change to the tables, the
 model or the variants, and commit the three files that it writes (it takes
-about 15 minutes on eight cores, and also redraws the plots). `bin/ilmat size
+about 90 minutes on eight cores, and also redraws the plots). `bin/ilmat size
 comparator` takes `-jobs N`, `-tables DIR`, `-limits FILE` and `-out`,
-`-report` and `-front` for its three files. The design steps take `-sizing FILE` and
+`-report` and `-front` for its three files. With `-fronts DIR` it reads the
+fronts that an earlier run left in its work folder DIR (copy the folder
+first, since the step empties its own work folder) and goes straight to the
+simulations and the trim, which takes about 15 minutes. The design steps take `-sizing FILE` and
 `-out DIR` to work on another sizing file or into another folder. Bad input
 gives a one-line error that names the file and the problem, a non-zero exit
 status and no output file.
@@ -91,14 +95,30 @@ signoff sim signoff/comparator.toml decision --schematic --corner ss_cold
 signoff extract signoff/comparator.toml comparator
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V nominal, 1.14 V to 1.26 V |
+| `clk` | input | 100 MHz; the latch evaluates while `clk` is high |
+| `inp`, `inn` | analog input | common mode 0.65 V to 0.75 V |
+| `outp`, `outn` | output | decision of the last evaluation; `outp` high means `inp` > `inn` |
+| `pd` | input | power-down, active high: holds the internal clock low and the latch in reset |
+| `trim0` ... `trimN-1` | input | trim code, `trim0` the least significant bit; a higher code raises the trip point |
+
+The trim code is offset binary: bit k moves the trim's unit times 2^k from
+one side of the block to the other, so the middle code 2^(N-1) leaves half
+an LSB of trim. Change the code only while `clk` is low.
+
 ## Sizing file
 
 `designs/comparator/sizing.tcl` is written by the sizing step. It names the
-design, the PDK, the nominal supply and the circuit variant, and holds one
-line for each transistor:
+design, the PDK, the nominal supply, the circuit variant and the trim, and
+holds one line for each transistor that is not part of the trim DAC:
 
 ```
 variant output pulldown integration_reset reset helper none
+trim width bits 7 unit 0.1 l 0.35
 device in_p sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 nf 2
 ```
 
@@ -108,15 +128,33 @@ device in_p sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 nf 2
 | `integration_reset` | `reset` (a pMOS reset switch on each integration node), `equaliser` (one pMOS joins the two integration nodes during reset) |
 | `helper` | `none`, `feedback` (an nMOS from each latch node to ground, driven by the inverter on that node) |
 
+The `trim` line gives the kind, the number of bits and the unit, the width
+in um that the least significant bit moves, and the length of the DAC's
+devices. Ilmat derives the DAC's devices from it, so the netlist writer and
+the layout generator draw the same DAC. A step of 0.42 um or more is one
+device on each side; a smaller step is the difference of two devices on each
+side, driven in opposite senses.
+
+| Trim kind | DAC devices |
+|---|---|
+| `width` | nMOS devices beside the input pair, gates on `inp` and `inn`, each switched to the tail by its bit line |
+| `capacitance` | nMOS varactors on the integration nodes, their drains and sources on the bit lines |
+
+Each bit has two inverters (`bi_n`, `bi_p`, `bo_n`, `bo_p`, one size for every
+bit) that drive its two lines. The power-down gate is `pi_n`, `pi_p` (the
+inverter of `pd`) and `pg_n`, `pg_p` (the second input of the first clock
+stage, a NAND).
+
 `w` is the total width of all `nf` fingers in um. The netlist writer and the
-layout generator both follow the variant. The netlist writer writes each
-finger as its own instance of W = `w`/`nf`, since the PDK picks a model bin
-from the instance's width. The file is read in a safe Tcl interpreter, so it
-can contain comments but no other commands. Ilmat refuses a length below 0.35
-um, a finger narrower than 0.42 um, a size off the 10 nm grid that the PDK's
-device generators draw, an unknown variant and a device or PDK that it does
-not place. `designs/comparator/attempts/` keeps two hand sizings that the
-sizing report simulates beside its own points.
+layout generator both follow the variant and the trim. The netlist writer
+writes each finger as its own instance of W = `w`/`nf`, since the PDK picks
+a model bin from the instance's width. The file is read in a safe Tcl
+interpreter, so it can contain comments but no other commands. Ilmat refuses
+a length below 0.35 um, a finger narrower than 0.42 um, a size off the 10 nm
+grid that the PDK's device generators draw, an unknown variant or trim kind
+and a device or PDK that it does not place. `designs/comparator/attempts/`
+keeps two hand sizings that the sizing report simulates beside its own
+points.
 
 ## Benches
 
@@ -126,9 +164,9 @@ common mode `vcm`.
 
 | Bench | Prints | Method |
 |---|---|---|
-| `decision` | `time_ns`, with its parts `buffer_ns`, `core_ns`, `latch_ns` | finds the trip point by bisection in the same run, then applies 1 mV beyond it with alternating sign, 10 fF on each output; time from `clk` rising through `vdd`/2 until both outputs have crossed `vdd`/2, worst of four alternating cycles; then repeats each sign once, and every cycle must decide with its input |
-| `energy` | `per_decision_fj`, with `supply_fj` and `clock_fj` | the same input at 100 MHz, energy from `vdd` and from the clock source over 10 cycles after 2 warm-up cycles |
-| `energy_parts` | `buffer_fj`, `core_fj`, `latch_fj`, `clock_fj`, `wiring_fj`, `total_fj` and the leakage of each part | the energy bench with a supply of its own for each part, made by `bin/ilmat parts` from the netlist under test; leakage from the supply currents averaged over the last 10 ns of 40 ns with the clock held high, then low |
+| `decision` | `time_ns`, with its parts `buffer_ns`, `core_ns`, `latch_ns`; `time_low_ns`, `time_mid_ns`, `time_high_ns` and `trip_low_mv`, `trip_mid_mv`, `trip_high_mv` for each code | at the lowest, middle and highest trim code in turn: finds the trip point by bisection over ±120 mV in the same run, then applies 1 mV beyond it with alternating sign, 10 fF on each output; time from `clk` rising through `vdd`/2 until both outputs have crossed `vdd`/2, worst of four alternating cycles; then repeats each sign once, and every cycle must decide with its input. `time_ns` is the worst of the three codes |
+| `energy` | `per_decision_fj`, with `supply_fj` and `clock_fj`; `energy_low_fj`, `energy_mid_fj`, `energy_high_fj` | at each of the three codes, the same input at 100 MHz, energy from `vdd` and from the clock source over 10 cycles after 2 warm-up cycles; `per_decision_fj` is the worst code |
+| `energy_parts` | `buffer_fj`, `core_fj`, `latch_fj`, `trim_fj`, `clock_fj`, `wiring_fj`, `total_fj` and the leakage of each part | the energy bench at the middle code with a supply of its own for each part, made by `bin/ilmat parts` from the netlist under test; leakage from the supply currents averaged over the last 10 ns of 40 ns with the clock held high, then low |
 
 A bench that sees a decision against its input or a missing crossing prints
 no figure, so the row fails. The sizing step also runs a `memory` bench on
@@ -143,8 +181,10 @@ time of each.
 ## Tests
 
 `make test` runs the tests in `tests/` and ends with a line `N passed, N
-failed`. It then prints `tests/misses`, the listed cases that fail and are
-known. The bench tests run the generated benches on a stand-in comparator
+failed`. A test named in `tests/misses` (one a line, as `test name | reason`)
+is a known failing case: its failure is counted on the line before as a
+listed miss and does not fail the run, and it fails the run once it passes,
+so that it leaves the list. `make test` then prints `tests/misses`. The bench tests run the generated benches on a stand-in comparator
 (`tests/cases/stub_comparator.spice`) whose delays and power are known by hand
 calculation. `tests/noise_check.tcl` is run by hand: it compares the sizing
 model's noise prediction with a transient simulation of the input pair's

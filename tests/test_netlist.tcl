@@ -99,8 +99,8 @@ test "every variant case places exactly its variant's devices" {
 }
 
 test "an unknown variant choice is refused" {
-    refused [variant bad_variant "variant output nand" "variant output nor"] "*output 'nor' is not one of*"
-    refused [variant short_variant "variant output nand integration_reset reset helper none" "variant output nand"] "*no value for 'integration_reset'*"
+    refused [variant bad_variant "variant output nand" "variant output nox"] "*output 'nox' is not one of*"
+    refused [variant short_variant "variant output nand integration_reset reset helper none tail clocked" "variant output nand"] "*no value for 'integration_reset'*"
 }
 
 test "allowance puts one wiring capacitor on each net" {

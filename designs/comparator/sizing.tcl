@@ -5,7 +5,7 @@
 design comparator
 kit sky130A
 vdd 1.2
-variant output pulldown integration_reset reset helper none
+variant output pulldown integration_reset reset helper none tail clocked
 trim width bits 7 unit 0.1 l 0.35
 
 device pi_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1

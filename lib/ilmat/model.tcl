@@ -449,7 +449,7 @@ proc ilmat::model::off_time {name} {
         s1n_* {return [expr {$half * 0.5}]}
         pd_* - hx_* {return 0.0}
         pi_n {return $period_ns}
-        pi_p - pg_n - tv* - tw* - ts* {return 0.0}
+        pi_p - pg_n - tv* - tw* - ts* - tk* - tc - gn_* {return 0.0}
         default {return $half}
     }
 }

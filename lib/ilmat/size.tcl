@@ -50,7 +50,7 @@ namespace eval ilmat::size {
 
 # Device type of a device or of its group
 proc ilmat::size::type {name} {
-    set pmos {ck1_p ck2_p pi_p pg_p bi_p bo_p xp rx rd eq s1p s2p gip gfp pu kp}
+    set pmos {ck1_p ck2_p pi_p pg_p bi_p bo_p xp rx rd eq s1p s2p gip gfp pu kp nsp nfp gp}
     if {[group $name] in $pmos} {
         return sky130_fd_pr__pfet_01v8_lvt
     }

@@ -98,8 +98,13 @@ proc ilmat::sizing::varactors {trim} {
         }
     }
     foreach {name drain gate source} [ilmat::topology::trim_devices $trim] {
-        regexp {^t[vws](a|b)?(\d+)_[pn]$} $name -> pair bit
+        regexp {^t[vwsk](a|b)?(\d+)_[pn]$} $name -> pair bit
         set l [dict get $trim l]
+        # A tie carries no current, so it is as narrow as the kit allows
+        if {[string match tk* $name]} {
+            dict set devices $name [dict create type $type w $min_finger_w l $l nf 1]
+            continue
+        }
         switch -- $pair {
             "" {
                 set finger [expr {$unit * (1 << $first)}]

@@ -4,9 +4,10 @@ namespace eval ilmat::topology {
     # Circuit choices of each design, the first value of each being the first core's
     variable choices {
         comparator {
-            output {nand nikolic pulldown}
+            output {nand nikolic pulldown nor}
             integration_reset {reset equaliser}
             helper {none feedback}
+            tail {clocked cut}
         }
     }
 }
@@ -59,17 +60,33 @@ proc ilmat::topology::comparator_devices {variant {trim {}}} {
         {ck2_p clki clkb vdd  vdd}
     }
 
-    set core {
-        {tail  tail clki vss  vss}
-        {in_p  di_p inp  tail vss}
-        {in_n  di_n inn  tail vss}
-        {xn_p  x_p  x_n  di_p vss}
-        {xn_n  x_n  x_p  di_n vss}
-        {xp_p  x_p  x_n  vdd  vdd}
-        {xp_n  x_n  x_p  vdd  vdd}
-        {rx_p  x_p  clki vdd  vdd}
-        {rx_n  x_n  clki vdd  vdd}
+    # A cut tail stops the integration nodes' discharge once either
+    # inverter on the latch nodes has switched: go, the NOR of s_p and s_n,
+    # turns off a device in series with the clocked tail
+    switch -- $tail {
+        clocked {
+            set core {{tail tail clki vss vss}}
+        }
+        cut {
+            set core {
+                {tail tail clki tl   vss}
+                {tc   tl   go   vss  vss}
+                {gn_p go   s_p  vss  vss}
+                {gn_n go   s_n  vss  vss}
+                {gp_p gm   s_p  vdd  vdd}
+                {gp_n go   s_n  gm   vdd}
+            }
+        }
     }
+    lappend core \
+        {in_p  di_p inp  tail vss} \
+        {in_n  di_n inn  tail vss} \
+        {xn_p  x_p  x_n  di_p vss} \
+        {xn_n  x_n  x_p  di_n vss} \
+        {xp_p  x_p  x_n  vdd  vdd} \
+        {xp_n  x_n  x_p  vdd  vdd} \
+        {rx_p  x_p  clki vdd  vdd} \
+        {rx_n  x_n  clki vdd  vdd}
     # Without their own reset the integration nodes charge through the latch
     # to about vdd - Vth; the equaliser starts them level
     switch -- $integration_reset {
@@ -114,6 +131,14 @@ proc ilmat::topology::comparator_devices {variant {trim {}}} {
                 {kn_p outp outn vss vss} {kp_p outp outn vdd vdd} \
                 {kn_n outn outp vss vss} {kp_n outn outp vdd vdd}
         }
+        nor {
+            # The inverters set a NOR latch; no device fights another
+            lappend latch \
+                {nsn_p outp s_n  vss  vss} {nfn_p outp outn vss  vss} \
+                {nsp_p nm_p s_n  vdd  vdd} {nfp_p outp outn nm_p vdd} \
+                {nsn_n outn s_p  vss  vss} {nfn_n outn outp vss  vss} \
+                {nsp_n nm_n s_p  vdd  vdd} {nfp_n outn outp nm_n vdd}
+        }
     }
     # The helper finishes the losing latch node's fall once its inverter has switched
     if {$helper eq "feedback"} {
@@ -156,7 +181,8 @@ proc ilmat::topology::trim_ports {trim} {
 # drain and source on a bit line, inverted while the line is at 0 V; a set
 # bit adds to di_p, which then falls more slowly.
 # width: devices beside the input pair, each switched to the tail by a bit
-# line at vdd; a set bit adds to the n side.
+# line at vdd; a set bit adds to the n side. While its switch is off, a tie
+# holds the source of each device at its drain, so that no node floats.
 proc ilmat::topology::trim_devices {trim} {
     if {![dict size $trim]} {
         return {}
@@ -175,6 +201,7 @@ proc ilmat::topology::trim_devices {trim} {
         } else {
             set members [list a p t${bit}n b p t${bit}b a n t${bit}b b n t${bit}n]
         }
+        set other [dict create t${bit}n t${bit}b t${bit}b t${bit}n]
         foreach {suffix side line} $members {
             set input [expr {$side eq "p" ? "inp" : "inn"}]
             if {$kind eq "capacitance"} {
@@ -182,7 +209,8 @@ proc ilmat::topology::trim_devices {trim} {
             } else {
                 set source ws$suffix${bit}_$side
                 lappend devices tw$suffix${bit}_$side di_$side $input $source \
-                    ts$suffix${bit}_$side $source $line tail
+                    ts$suffix${bit}_$side $source $line tail \
+                    tk$suffix${bit}_$side di_$side [dict get $other $line] $source
             }
         }
     }
@@ -195,7 +223,13 @@ proc ilmat::topology::comparator {variant {trim {}}} {
     lassign [trim_ports $trim] trim_ports lines
     set buffer_ports {vdd vss clk pd clki}
     set core_ports [concat {vdd vss clki inp inn x_p x_n} $lines]
+    if {[dict get [variant comparator $variant] tail] eq "cut"} {
+        set core_ports [linsert $core_ports 7 s_p s_n]
+    }
     set latch_ports {vdd vss x_p x_n outp outn}
+    if {"s_p" in $core_ports} {
+        lappend latch_ports s_p s_n
+    }
     set cells [list \
         comparator_clock_buffer $buffer_ports [dict get $devices buffer] \
         comparator_strongarm $core_ports [dict get $devices core] \

@@ -47,7 +47,7 @@ proc ilmat::trim::with_trim {sizing trim} {
     }
     # Drop the old trim devices, and the bit buffers of a sizing with no trim
     foreach name [dict keys [dict get $sizing devices]] {
-        if {[regexp {^t[vws][ab]?\d+_[pn]$} $name] || (![dict size $trim] && [regexp {^b[io]_[np]$} $name])} {
+        if {[regexp {^t[vwsk][ab]?\d+_[pn]$} $name] || (![dict size $trim] && [regexp {^b[io]_[np]$} $name])} {
             dict unset sizing devices $name
         }
     }

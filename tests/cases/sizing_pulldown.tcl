@@ -2,7 +2,7 @@
 design comparator
 kit sky130A
 vdd 1.2
-variant output pulldown integration_reset equaliser helper feedback
+variant output pulldown integration_reset equaliser helper feedback tail clocked
 
 device ck1_n sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1
 device ck1_p sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1

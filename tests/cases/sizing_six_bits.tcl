@@ -3,7 +3,7 @@
 design comparator
 kit sky130A
 vdd 1.2
-variant output pulldown integration_reset reset helper none
+variant output pulldown integration_reset reset helper none tail clocked
 trim width bits 6 unit 0.16 l 0.35
 
 device pi_n  sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.35 nf 1

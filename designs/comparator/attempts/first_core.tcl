@@ -3,7 +3,7 @@
 design comparator
 kit sky130A
 vdd 1.2
-variant output nand integration_reset reset helper none
+variant output nand integration_reset reset helper none tail clocked
 
 # clock buffer
 device ck1_n sky130_fd_pr__nfet_01v8_lvt w 2.90 l 0.35 nf 2

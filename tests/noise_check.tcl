@@ -6,6 +6,7 @@ set root [file dirname $tests_dir]
 lappend auto_path [file join $root lib]
 package require ilmat
 package require math::statistics
+source [file join $tests_dir noise_agreement.tcl]
 
 # Cases, corners and run settings
 set cases [list \
@@ -29,6 +30,7 @@ set noise_step 20e-12
 # trnoise source works in volts rather than microvolts
 set transconductance 1e-6
 set work [file join $root build noise_check]
+set results [file join $root doc noise_check.tsv]
 
 # Read the options
 foreach {option value} $argv {
@@ -222,6 +224,7 @@ proc probit {counts} {
 }
 
 # Run every case, corner and noise mode
+set table ""
 set failures 0
 set compared 0
 set report {}
@@ -286,12 +289,14 @@ dict for {case path} $cases {
             puts "noise check: $line"
             flush stdout
             lappend report $line
-            # The pair-only run must agree with the pair share within a factor of 2
+            # Judge the pair-only run against the pair share
             if {$mode eq "pair"} {
                 incr compared
-                if {$ratio < 0.5 || $ratio > 2.0} {
+                if {![noise_agrees $ratio]} {
                     incr failures
                 }
+                append table [format "%s\t%s\t%.3f\t%.3f\t%.3f\t%.3f\n" \
+                    $case $name $reference $simulated $error $ratio]
             }
         }
     }
@@ -301,12 +306,20 @@ puts "noise check results:"
 foreach line $report {
     puts "  $line"
 }
+
+# Keep the pair comparisons for the sizing report
+if {$table ne ""} {
+    set header "# Written by tclsh tests/noise_check.tcl on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $cycles cycles a level; rerun it rather than editing this file\n"
+    append header "case\tcorner\tpredicted_mv\tsimulated_mv\terror_mv\tratio\n"
+    ilmat::write_file $results $header$table
+    puts "noise check: wrote $results"
+}
 if {$failures} {
-    puts "noise check: $failures comparisons off by more than a factor of 2"
+    puts "noise check: $failures comparisons outside a factor of $noise_agreement"
     exit 1
 }
 if {$compared} {
-    puts "noise check: every pair share agrees within a factor of 2"
+    puts "noise check: every pair share agrees within a factor of $noise_agreement"
 } else {
     puts "noise check: no pair-only run, so no comparison was judged"
 }

@@ -33,7 +33,19 @@ proc run_bench {bench name settings} {
         dict set figures $key $value
     }
     dict set figures errors [regexp -all -line {^Error|failed!|Timestep too small} $log]
+    dict set figures aborted [regexp -all -line {(?i)^Error(?!: measure)|timestep too small|aborted} $log]
+    dict set figures log $log
     return $figures
+}
+
+# A bench that must reject its comparator has to run to its end and say
+# why, so that an aborted or missing ngspice is not taken for a rejection
+proc rejected {figures bench reason} {
+    set log [dict get $figures log]
+    check {[dict get $figures aborted] == 0} "ngspice stopped with an error"
+    check {[regexp -line "^$bench bench failed in (\\d+) checks\$" $log -> count] && $count > 0} \
+        "no closing failure line of the $bench bench"
+    check {[regexp -line $reason $log]} "no line matching '$reason'"
 }
 
 proc near {value expected tolerance} {
@@ -61,6 +73,7 @@ test "decision time, outn rising slowest" {
 
 test "decision time, falling edge slowest" {
     set figures [run_bench decision outp_fall {stub_rp_fall 80k stub_rn_fall 70k}]
+    check {[dict get $figures errors] == 0} "ngspice errors"
     set expected [crossing_ns 80e3]
     check {[near [dict get $figures time_ns] $expected 0.02]} "time_ns [dict get $figures time_ns], hand $expected"
 }
@@ -81,6 +94,7 @@ test "trip point below zero" {
 test "inverted outputs give no figure that passes" {
     set figures [run_bench decision inverted {stub_sense 0}]
     check {![dict exists $figures time_ns]} "a time was printed"
+    rejected $figures decision {^cycle \d+ decided against its input$}
 }
 
 test "energy from vdd and from the clock source" {
@@ -96,16 +110,19 @@ test "energy from vdd and from the clock source" {
 test "energy with inverted outputs gives no figure that passes" {
     set figures [run_bench energy inverted {stub_sense 0}]
     check {![dict exists $figures per_decision_fj]} "an energy was printed"
+    rejected $figures energy {^cycle \d+ decided against its input$}
 }
 
 test "memory that favours a flip gives no figure" {
     set figures [run_bench decision memory {stub_memory 3e-3}]
     check {![dict exists $figures time_ns]} "a time was printed"
+    rejected $figures decision {^cycle \d+ decided against its input$}
 }
 
 test "memory that favours a repeat gives no figure" {
     set figures [run_bench decision hysteresis {stub_memory -3e-3}]
     check {![dict exists $figures time_ns]} "a time was printed"
+    rejected $figures decision {^cycle \d+ decided against its input$}
 }
 
 test "memory under the 1 mV overdrive passes" {
@@ -116,6 +133,7 @@ test "memory under the 1 mV overdrive passes" {
 test "outputs that never move give no figure" {
     set figures [run_bench decision stuck {stub_rp_rise 1e15 stub_rp_fall 1e15 stub_rn_rise 1e15 stub_rn_fall 1e15}]
     check {![dict exists $figures time_ns]} "a time was printed"
+    rejected $figures decision {^cycle \d+ has a crossing missing$}
 }
 
 test "unfilled template placeholder" {
@@ -168,4 +186,15 @@ test "energy is the worst of the three codes, either end" {
         check {[near [dict get $figures per_decision_fj] $expected 0.01]} "$name: per_decision_fj [dict get $figures per_decision_fj], hand $expected"
         check {[near [dict get $figures energy_${end}_fj] $expected 0.01]} "$name: energy_${end}_fj"
     }
+}
+
+test "a bench that ngspice cannot finish is not taken for a rejection" {
+    global stub_file
+    set saved $stub_file
+    set stub_file [file join [scratch broken_stub] stub.spice]
+    ilmat::write_file $stub_file "* stand-in that ngspice cannot read\nXbroken a b nosuchmodel\n"
+    set figures [run_bench decision broken {stub_sense 0}]
+    set stub_file $saved
+    check {![dict exists $figures time_ns]} "a time was printed"
+    check {[catch {rejected $figures decision {^cycle \d+ decided against its input$}}]} "an aborted run passed as a rejection"
 }

@@ -8,6 +8,9 @@
 * stub_lsb a step from the middle code 32, and stub_slow_high (stub_slow_low)
 * stretches every output resistance by that fraction at the highest (lowest)
 * code, in proportion to the code's distance from the other end. pd is unused.
+* The decision turns over smoothly within about 10 uV of the trip point; a
+* hard step in it stopped ngspice with 'timestep too small' once the memory
+* fed back on it.
 .subckt comparator vdd vss clk inp inn outp outn pd trim0 trim1 trim2 trim3 trim4 trim5
 Bcode code vss V = (v(trim0) > v(vdd) / 2 ? 1 : 0) + (v(trim1) > v(vdd) / 2 ? 2 : 0)
 + + (v(trim2) > v(vdd) / 2 ? 4 : 0) + (v(trim3) > v(vdd) / 2 ? 8 : 0)
@@ -16,7 +19,8 @@ Bslow slow vss V = 1 + {stub_slow_high} * v(code) / 63 + {stub_slow_low} * (63 -
 Bopen open vss V = v(clk) > v(vdd) / 2 ? 1 : 0
 Bheld vss held I = (1 - v(open)) * ((v(outp) - v(outn)) / v(vdd) - v(held)) * 1e-3
 Cheld held vss 1p
-Bdecide decide vss V = (v(inp) - v(inn) > {stub_trip} + {stub_lsb} * (v(code) - 32) + {stub_memory} * v(held)) ? {stub_sense} : 1 - {stub_sense}
+Bdecide decide vss V = 0.5 + ({stub_sense} - 0.5) * tanh((v(inp) - v(inn) - {stub_trip} - {stub_lsb} * (v(code) - 32)
++ - {stub_memory} * v(held)) / 10e-6)
 Bp vss outp I = v(open) * (v(decide) * v(vdd) - v(outp)) / (v(slow) * (v(decide) > 0.5 ? {stub_rp_rise} : {stub_rp_fall}))
 Bn vss outn I = v(open) * ((1 - v(decide)) * v(vdd) - v(outn)) / (v(slow) * (v(decide) > 0.5 ? {stub_rn_fall} : {stub_rn_rise}))
 Bclki clki_drive vss V = v(open) * v(vdd)

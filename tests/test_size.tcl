@@ -2,70 +2,131 @@
 
 set limits_file [file join $root signoff comparator.limits.toml]
 
-# A front point with the figures that the choice reads
-proc front_point {output bound excess energy} {
-    return [dict create variant [list output $output integration_reset reset helper none] \
-        bound $bound excess $excess figures [dict create energy_fj $energy]]
+# Figures of one point for the score, every rule inside its bound
+proc point_figures {time energy {noise {tt 0.3 ss_cold 0.3 ff_hot 0.4}}} {
+    set figures [dict create time_ns $time energy_fj $energy rules {reset_clock 0.5 keeper 0.9}]
+    dict for {corner sigma} $noise {
+        dict set figures noise $corner sigma_mv $sigma
+    }
+    return $figures
 }
 
-test "choice takes the lower noise bound, in both orders" {
-    set quiet [front_point nand {2.3 0.5} 0 300.0]
-    set cheap [front_point pulldown {2.3 0.6} 0 200.0]
-    foreach order [list [list $quiet $cheap] [list $cheap $quiet]] {
+# A scored candidate of one output stage
+proc candidate {output figures} {
+    return [dict create variant [list output $output integration_reset reset helper none tail clocked] \
+        score [ilmat::size::score $figures]]
+}
+
+test "a row just past its target carries excess, one just inside none" {
+    set time [dict get $ilmat::size::targets time_ns]
+    set energy [dict get $ilmat::size::targets energy_fj]
+    set scatter $ilmat::size::noise_scatter
+    set cases [list \
+        [point_figures [expr {$time * 0.999}] [expr {$energy * 0.999}]] 1 \
+        [point_figures [expr {$time * 1.001}] [expr {$energy * 0.999}]] 0 \
+        [point_figures [expr {$time * 0.999}] [expr {$energy * 1.001}]] 0]
+    dict for {corner target} [dict get $ilmat::size::targets noise_mv] {
+        foreach {share inside} {0.999 1 1.001 0} {
+            set noise {tt 0.3 ss_cold 0.3 ff_hot 0.4}
+            dict set noise $corner [expr {$target * (1 - $scatter) * $share}]
+            lappend cases [point_figures 1.0 50.0 $noise] $inside
+        }
+    }
+    foreach {figures inside} $cases {
+        lassign [ilmat::size::score $figures] excess least
+        if {$inside} {
+            check {$excess == 0 && $least > 0 && [ilmat::size::cost $figures] < 0} "inside: excess $excess, least $least"
+        } else {
+            check {$excess > 0 && $least < 0 && [ilmat::size::cost $figures] > 0} "past: excess $excess, least $least"
+        }
+    }
+    set figures [dict replace [point_figures 1.0 50.0] rules {keeper 1.01}]
+    check {[lindex [ilmat::size::score $figures] 0] > 0} "a broken rule carries no excess"
+}
+
+test "the noise margin is reduced by the scatter of its measurement" {
+    set target [dict get $ilmat::size::targets noise_mv ff_hot]
+    set margins [ilmat::size::margins [point_figures 1.0 50.0 [list tt 0.3 ss_cold 0.3 ff_hot [expr {0.8 * $target}]]]]
+    set expected [expr {0.2 - $ilmat::size::noise_scatter}]
+    check {abs([dict get $margins noise_ff_hot] - $expected) < 1e-9} "margin [dict get $margins noise_ff_hot], not $expected"
+}
+
+test "choice takes the larger least relative margin, in both orders" {
+    set time [dict get $ilmat::size::targets time_ns]
+    set energy [dict get $ilmat::size::targets energy_fj]
+    # 10 % margin on time and energy against 2 % on time with a large energy margin
+    set even [candidate nor [point_figures [expr {0.9 * $time}] [expr {0.9 * $energy}]]]
+    set tight [candidate nand [point_figures [expr {0.98 * $time}] [expr {0.5 * $energy}]]]
+    foreach order [list [list $even $tight] [list $tight $even]] {
+        set chosen [ilmat::size::choose $order {}]
+        check {[dict get $chosen variant output] eq "nor"} "chose [dict get $chosen variant output]"
+    }
+}
+
+test "choice weighs a noise margin inside its scatter below a real one, in both orders" {
+    set time [dict get $ilmat::size::targets time_ns]
+    set energy [dict get $ilmat::size::targets energy_fj]
+    set target [dict get $ilmat::size::targets noise_mv ff_hot]
+    # 5 % noise margin, which the scatter turns negative, against 1.7 % on time
+    set noisy [candidate nor [point_figures [expr {0.5 * $time}] [expr {0.5 * $energy}] [list tt 0.3 ss_cold 0.3 ff_hot [expr {0.95 * $target}]]]]
+    set quiet [candidate nand [point_figures [expr {0.983 * $time}] [expr {0.5 * $energy}]]]
+    foreach order [list [list $noisy $quiet] [list $quiet $noisy]] {
         set chosen [ilmat::size::choose $order {}]
         check {[dict get $chosen variant output] eq "nand"} "chose [dict get $chosen variant output]"
     }
 }
 
-test "choice takes the lower energy at one bound, in both orders" {
-    set first [front_point nand {2.3 0.6} 0 250.0]
-    set second [front_point pulldown {2.3 0.6} 0 240.0]
-    foreach order [list [list $first $second] [list $second $first]] {
+test "with no point meeting every target the least total excess is chosen and said unmet" {
+    set time [dict get $ilmat::size::targets time_ns]
+    set energy [dict get $ilmat::size::targets energy_fj]
+    # 10 % over on time against 0.7 % over on energy and 2 % over on time
+    set slow [candidate nor [point_figures [expr {1.10 * $time}] [expr {0.5 * $energy}]]]
+    set near [candidate nand [point_figures [expr {1.02 * $time}] [expr {1.007 * $energy}]]]
+    foreach order [list [list $slow $near] [list $near $slow]] {
         set chosen [ilmat::size::choose $order {}]
-        check {[dict get $chosen variant output] eq "pulldown"} "chose [dict get $chosen variant output]"
+        check {[dict get $chosen variant output] eq "nand"} "chose [dict get $chosen variant output]"
+        lassign [dict get $chosen score] excess least limiting
+        check {$excess > 0 && $limiting eq "time"} "excess $excess, limiting $limiting"
     }
 }
 
 test "choice passes over a rejected variant" {
-    set kept [front_point nand {2.3 0.7} 0 250.0]
-    set rejected [front_point nikolic {2.3 0.5} 0 200.0]
+    set kept [candidate nand [point_figures 2.0 120.0]]
+    set rejected [candidate nikolic [point_figures 1.0 60.0]]
     set chosen [ilmat::size::choose [list $rejected $kept] [list [dict get $rejected variant]]]
     check {[dict get $chosen variant output] eq "nand"} "chose [dict get $chosen variant output]"
     fails_with {ilmat::size::choose [list $rejected] [list [dict get $rejected variant]]} "*memory check*"
 }
 
-# Figures of one point for the cost, every rule inside its bound
-proc cost_figures {time noise} {
-    return [dict create time_ns $time noise_mv $noise energy_fj 100.0 \
-        rules {reset_clock 0.5 keeper 0.9}]
+test "a point with no time or energy figure cannot be scored" {
+    fails_with {ilmat::size::score [dict remove [point_figures 2.0 100.0] energy_fj]} "*energy_fj*"
+    fails_with {ilmat::size::score [dict replace [point_figures 2.0 100.0] time_ns abc]} "no time_ns figure to judge ('abc')"
+    fails_with {ilmat::size::score [dict remove [point_figures 2.0 100.0] noise]} "no noise figure at tt to judge"
 }
 
-test "a point just past a bound carries excess, one just inside none" {
-    foreach {time noise inside} {2.299 0.499 1  2.301 0.499 0  2.299 0.501 0} {
-        lassign [ilmat::size::cost [cost_figures $time $noise] {2.3 0.5}] total excess
-        if {$inside} {
-            check {$excess == 0 && $total == 100.0} "$time ns, $noise mV: excess $excess"
-        } else {
-            check {$excess > 0 && $total > 100.0} "$time ns, $noise mV: excess $excess"
-        }
-    }
-    set figures [dict replace [cost_figures 2.0 0.4] rules {keeper 1.01}]
-    lassign [ilmat::size::cost $figures {2.3 0.5}] total excess
-    check {$excess > 0} "a broken rule carries no excess"
+# A simulated energy split with every part
+proc energy_split {} {
+    return [dict create clock_fj 5.0 buffer_fj 20.0 core_fj 70.0 latch_fj 30.0 trim_fj 1.0 \
+        buffer_leakage_fj 2.0 core_leakage_fj 3.0 latch_leakage_fj 4.0 trim_leakage_fj 0.5]
 }
 
-test "a variant's candidate is its point at the least noise bound that it meets" {
-    set points [list \
-        [front_point pulldown {2.3 0.7} 0 200.0] \
-        [front_point pulldown {2.3 0.6} 0 230.0] \
-        [front_point pulldown {2.3 0.5} 0.002 260.0] \
-        [front_point pulldown {2.8 0.5} 0 210.0]]
-    foreach order [list $points [lreverse $points]] {
-        set candidates [ilmat::size::candidates $order]
-        check {[llength $candidates] == 1} "[llength $candidates] candidates"
-        set bound [dict get [lindex $candidates 0] bound]
-        check {$bound eq {2.3 0.6}} "candidate at $bound"
+test "the energy split maps onto the budget's parts and names the one most over it" {
+    set parts [ilmat::size::budget_parts [energy_split] 10.0]
+    foreach {part expected} {clock_buffer 23.0 core 57.0 trim 10.5 output 26.0 leakage 9.5} {
+        check {abs([dict get $parts $part] - $expected) < 1e-9} "$part [dict get $parts $part], not $expected"
     }
+    set budget $ilmat::size::budget
+    foreach {over under} {core output output core} {
+        set parts [dict map {part value} $budget {expr {0.5 * $value}}]
+        dict set parts $over [expr {1.3 * [dict get $budget $over]}]
+        dict set parts $under [expr {1.2 * [dict get $budget $under]}]
+        check {[lindex [ilmat::size::limiting_part $parts] 0] eq $over} "named [ilmat::size::limiting_part $parts], not $over"
+    }
+}
+
+test "a missing or garbled energy part stops the step" {
+    fails_with {ilmat::size::budget_parts [dict remove [energy_split] latch_fj] 0.0} "the energy split has no latch_fj figure"
+    fails_with {ilmat::size::budget_parts [dict replace [energy_split] core_leakage_fj nan] 0.0} "the energy split has no core_leakage_fj figure"
 }
 
 test "a missing table stops the step" {
@@ -124,8 +185,8 @@ proc stand_in_memory {name shift corner_name} {
 
 test "memory bench measures a trip point that follows the last decision" {
     set figures [stand_in_memory follows 0.5e-3 ss_cold]
-    check {abs([dict get $figures after_positive_mv] - 0.5) < 0.01} "after +20 mV: [dict get $figures after_positive_mv]"
-    check {abs([dict get $figures after_negative_mv] + 0.5) < 0.01} "after -20 mV: [dict get $figures after_negative_mv]"
+    check {abs([dict get $figures after_positive_mid_mv] - 0.5) < 0.01} "after +20 mV: [dict get $figures after_positive_mid_mv]"
+    check {abs([dict get $figures after_negative_mid_mv] + 0.5) < 0.01} "after -20 mV: [dict get $figures after_negative_mid_mv]"
     check {abs([dict get $figures memory_mv] - 1.0) < 0.02} "memory [dict get $figures memory_mv]"
 }
 
@@ -137,16 +198,16 @@ test "memory bench measures a trip point that moves against the last decision" {
 test "memory just past its limit rejects, just inside keeps" {
     foreach {name shift kept} {past 0.105e-3 0 inside 0.095e-3 1} {
         set figures [stand_in_memory $name $shift ss_cold]
-        set results [dict create {memory ss_cold 0.7} $figures {memory ff_hot 0.7} {memory_mv 0.0}]
+        set results [dict create {memory ss_cold 0.75 {low high}} $figures {memory ff_hot 0.75 {low high}} {memory_mv 0.0}]
         set worst [ilmat::size::memory $results]
         check {($worst <= $ilmat::size::memory_limit_mv) == $kept} "$name: memory $worst mV"
     }
-    set results [dict create {memory ss_cold 0.7} {} {memory ff_hot 0.7} {memory_mv 0.0}]
+    set results [dict create {memory ss_cold 0.75 {low high}} {} {memory ff_hot 0.75 {low high}} {memory_mv 0.0}]
     check {[ilmat::size::memory $results] eq ""} "a run without a figure reads as a memory"
 }
 
 test "the sizing text reads back as a sizing" {
-    set variant {output pulldown integration_reset reset helper none}
+    set variant {output pulldown integration_reset reset helper none tail clocked}
     set point {}
     foreach group [ilmat::size::groups $variant] {
         dict set point $group [list 1 [lindex [dict get [ilmat::size::choices $group] l] 0]]
@@ -164,38 +225,23 @@ test "the sizing text reads back as a sizing" {
     check {[string match "*written by `ilmat size comparator`*" [ilmat::read_file $path]]} "no generator line"
 }
 
-test "the front table marks the chosen point alone" {
-    set figures [dict create time_ns 2.3 energy_fj 200.0 offset {sigma_mv 5.0} \
-        noise {tt {sigma_mv 0.6} ff_hot {sigma_mv 1.0}}]
-    set first [dict create variant {output nand integration_reset reset helper none} \
-        bound {2.3 0.7} excess 0 figures $figures point {}]
-    set second [dict replace $first variant {output pulldown integration_reset reset helper none}]
-    foreach chosen [list $first $second] other [list $second $first] {
-        set text [ilmat::size::front_table [list $first $second] $chosen]
-        set rows [lrange [split [string trim $text] \n] 2 end]
-        set marks [lmap row $rows {lindex [split $row \t] end}]
-        set expected [expr {$chosen eq $first ? {1 0} : {0 1}}]
-        check {$marks eq $expected} "marks $marks"
-    }
-}
-
 test "saved fronts: a missing or garbled front file stops the step" {
     set dir [scratch saved_fronts]
     set index 0
     foreach variant [ilmat::size::variants] {
         incr index
         file mkdir [file join $dir front_$index]
-        set front [lmap bound $ilmat::size::bounds {dict create variant $variant bound $bound}]
-        ilmat::write_file [file join $dir front_$index front.tcl] "$front\n"
+        set front [dict create variant $variant point {} figures {} score {0.0 0.1 time}]
+        ilmat::write_file [file join $dir front_$index front.tcl] "[list $front]\n"
     }
     set fronts [ilmat::size::saved_fronts $dir]
-    check {[llength $fronts] == [llength [ilmat::size::variants]] * [llength $ilmat::size::bounds]} "[llength $fronts] front points"
+    check {[llength $fronts] == [llength [ilmat::size::variants]]} "[llength $fronts] saved points"
     set kept [ilmat::read_file [file join $dir front_3 front.tcl]]
     ilmat::write_file [file join $dir front_3 front.tcl] [ilmat::read_file [file join $dir front_4 front.tcl]]
-    fails_with {ilmat::size::saved_fronts $dir} "*front_3*not the front of variant*"
+    fails_with {ilmat::size::saved_fronts $dir} "*front_3*not the searched point of variant*"
     ilmat::write_file [file join $dir front_3 front.tcl] "\{variant"
-    fails_with {ilmat::size::saved_fronts $dir} "*front_3*not the front of variant*"
+    fails_with {ilmat::size::saved_fronts $dir} "*front_3*not the searched point of variant*"
     ilmat::write_file [file join $dir front_3 front.tcl] $kept
     file delete [file join $dir front_5 front.tcl]
-    fails_with {ilmat::size::saved_fronts $dir} "*front_5*no saved front*"
+    fails_with {ilmat::size::saved_fronts $dir} "*front_5*no saved point*"
 }

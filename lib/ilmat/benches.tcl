@@ -126,13 +126,17 @@ proc ilmat::benches::values {bench {bits 0}} {
 }
 
 # Values of a bench that repeats its code block at the lowest, middle and
-# highest code
-proc ilmat::benches::code_values {bench bits} {
-    set values [dict merge [timing $bench] [trim_values $bits]]
+# highest code, or at the codes named in NAMES; EXTRA overrides the timing
+proc ilmat::benches::code_values {bench bits {names {}} {extra {}}} {
+    set timing_bench [expr {$bench eq "memory" ? "decision" : $bench}]
+    set values [dict merge [timing $timing_bench] [trim_values $bits] $extra]
     set block_path [ilmat::project_path templates benches ${bench}_code.inc]
     set block [ilmat::read_file $block_path]
     set runs ""
     foreach {name code} [codes $bits] {
+        if {[llength $names] && $name ni $names} {
+            continue
+        }
         set here [dict merge $values [dict create CODE_NAME $name CODE $code SET_CODE [set_code $bits $code]]]
         foreach {key file} {TRIP_SEARCH trip_search.inc CYCLE_CHECK cycle_check.inc} {
             set path [ilmat::project_path templates benches $file]

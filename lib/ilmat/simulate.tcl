@@ -1,17 +1,20 @@
 # Schematic simulation with a wiring allowance
 
 namespace eval ilmat::simulate {
-    # Memory bench: a 20 mV decision twice, then the trip point within 5 mV
+    # Memory bench: at each code its trip point to within 0.3 mV, then two
+    # 20 mV decisions of one sign and the trip point again within 2 mV of
+    # it, to 16 uV
     variable memory {
         MEMORY_LEVEL 20e-3
-        MEMORY_RANGE 5e-3
-        MEMORY_STEPS 14
+        MEMORY_RANGE 2e-3
+        MEMORY_STEPS 8
+        SEARCH_STEPS 10
     }
     variable benches {decision energy memory}
 }
 
 # Filled bench text without its title line
-proc ilmat::simulate::body {bench {bits 0}} {
+proc ilmat::simulate::body {bench {bits 0} {codes {}}} {
     variable memory
     switch -- $bench {
         decision {
@@ -22,7 +25,7 @@ proc ilmat::simulate::body {bench {bits 0}} {
             return [lrange [split [ilmat::parts::deck %HEADER% %NETLIST% $bits] \n] 1 end]
         }
         memory {
-            set values [dict merge [ilmat::benches::values decision $bits] $memory]
+            set values [dict merge [ilmat::benches::timing decision] $memory]
             dict with values {}
             set change [expr {$CLOCK_DELAY + 1.75 * $PERIOD}]
             dict set values CHANGE $change
@@ -31,6 +34,7 @@ proc ilmat::simulate::body {bench {bits 0}} {
             dict set values READ_SECOND [expr {$CLOCK_DELAY + $PERIOD + $EVALUATION}]
             dict set values READ_TEST [expr {$CLOCK_DELAY + 2 * $PERIOD + $EVALUATION}]
             dict set values STOP [expr {$CLOCK_DELAY + 2.8 * $PERIOD}]
+            set values [ilmat::benches::code_values memory $bits [expr {[llength $codes] ? $codes : {mid}}] $values]
             set template memory.sp
         }
         default {
@@ -45,8 +49,8 @@ proc ilmat::simulate::body {bench {bits 0}} {
 }
 
 # One deck: title, kit header at the corner, the netlist and the bench
-proc ilmat::simulate::deck {kit corner vcm bench netlist {bits 0}} {
-    set lines [body $bench $bits]
+proc ilmat::simulate::deck {kit corner vcm bench netlist {bits 0} {codes {}}} {
+    set lines [body $bench $bits $codes]
     set text "* comparator $bench at [dict get $corner name], vcm $vcm V\n"
     if {$bench eq "energy"} {
         # The energy split names its own header and netlist
@@ -114,15 +118,15 @@ proc ilmat::simulate::plan {design sizing allowance requests work limits} {
 
     set runs {}
     foreach request $requests {
-        lassign $request bench name vcm
+        lassign $request bench name vcm codes
         if {$bench ni $benches} {
             error "no bench '$bench'; the benches are [join $benches {, }]"
         }
         set corner [corner_at $corners $name $limits]
-        set id ${bench}_${name}_$vcm
+        set id [join [concat ${bench}_${name}_$vcm $codes] _]
         set trim [dict get $sizing trim]
         set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
-        set deck [deck $kit $corner $vcm $bench [expr {$bench eq "energy" ? $split : $netlist}] $bits]
+        set deck [deck $kit $corner $vcm $bench [expr {$bench eq "energy" ? $split : $netlist}] $bits $codes]
         lappend runs [dict create id [file tail $work]/$id dir [file join $work $id] deck $deck \
             request $request]
     }

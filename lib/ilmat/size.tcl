@@ -1,28 +1,40 @@
 # Sizing step: variant and sizes of the comparator from the tables
 
 namespace eval ilmat::size {
-    # Design targets on the schematic with the wiring allowance
-    variable targets {time_ns 2.3 energy_fj 120.0 noise_mv 0.5}
+    # Targets on the schematic with the wiring allowance. The decision time
+    # is the plan's 2.5 ns after extraction less the 4 % that resistance
+    # added on the first core; the energy keeps 15 % of the 150 fJ row for
+    # the model's error and the layout; the noise targets are the plan's,
+    # each taken at 0.75 V, where the integration is shortest.
+    variable targets {
+        time_ns 2.4
+        energy_fj 130.0
+        noise_mv {tt 0.5 ss_cold 0.5 ff_hot 0.7}
+    }
+
+    # Standard error of a probit noise figure, by which every noise margin
+    # is reduced
+    variable noise_scatter 0.10
+    variable noise_vcm 0.75
+
+    # Energy budget by part at ff_hot, fJ, summing to the energy target:
+    # the output stage carries its 10 fF load (15.9 fJ at 1.26 V) and its
+    # inner nodes, the core what is left once the others are counted
+    variable budget {
+        clock_buffer 22.0
+        core 56.0
+        trim 12.0
+        output 25.0
+        leakage 15.0
+    }
 
     # Wiring allowance in fF on every net that the layout draws, the clock
     # net longer than the rest since it reaches the tail and every reset switch
     variable allowance {clki 3.0 * 1.5}
 
-    # Bounds {decision time in ns, noise at tt in mV} under which the front is
-    # searched, loosest first; the noise bounds step up from the target so
-    # that the front shows what each tenth of a millivolt costs
-    variable bounds {
-        {3.2 0.7} {2.8 0.7} {2.3 0.7}
-        {3.2 0.65} {2.8 0.65} {2.3 0.65}
-        {3.2 0.6} {2.8 0.6} {2.3 0.6}
-        {3.2 0.5} {2.8 0.5} {2.3 0.5}
-    }
-
-    # Coordinate passes of each search, and the energy that a whole missed
-    # bound or rule costs in the search
-    variable passes 6
+    # Coordinate passes of each search, and its fixed seed
+    variable passes 5
     variable seeds {11}
-    variable wall_fj 1e5
 
     # Sizes to choose from, in um. The integration and regeneration tables
     # hold the pair, tail and latch at L 0.35 um; only the pMOS devices
@@ -32,6 +44,7 @@ namespace eval ilmat::size {
     variable special {
         in   {w {2 3 4 5 6 7 8} l {0.35}}
         tail {w {1 1.5 2 3 4 6 8} l {0.35}}
+        tc   {w {1 1.5 2 3 4 6 8} l {0.35}}
         xn   {w {0.42 0.6 0.84 1 1.26 1.5 2 3 4} l {0.35}}
         xp   {w {0.42 0.6 0.84 1 1.26 1.5 2} l {0.35}}
     }
@@ -42,10 +55,25 @@ namespace eval ilmat::size {
     variable memory_limit_mv 0.2
 
     # Trim that the search loads every point with. The step then compares
-    # the kinds on the chosen point and chooses the bits from the search
-    # model; the width kind won that comparison in the last run.
+    # the kinds on the chosen point and sizes the chosen one's DAC.
     variable trim_kind width
     variable bits 6
+
+    # Variants searched, with the reason for every choice left out
+    variable searched {
+        output {nor nand pulldown}
+        integration_reset {reset}
+        helper {none}
+        tail {clocked cut}
+    }
+    variable left_out {
+        {output nikolic} {its candidates kept up to 4.8 mV of memory in the sizing run of 2026-12-22, twenty times the limit, because a pMOS whose drain is the output loads each latch node}
+        {integration_reset equaliser} {its candidates moved their trip point by 0.21 to 0.31 mV at ss_cold in the sizing run of 2026-12-22, over the 0.2 mV limit, and saved no energy at equal noise}
+        {helper feedback} {it gained no time and cost 64 fJ more than the same stage without it in the sizing run of 2026-12-22}
+    }
+
+    # Trim designs by the core sizes that set them
+    variable trim_cache {}
 }
 
 # Device type of a device or of its group
@@ -126,52 +154,150 @@ proc ilmat::size::groups {variant} {
     return $groups
 }
 
-# Predicted decision time and energy of a sizing at both ends of the common mode
-proc ilmat::size::predict_sizing {context sizing} {
-    variable allowance
-    set figures {}
-    foreach vcm {0.65 0.75} {
-        dict set figures decision $vcm [ilmat::model::decision $context ss_cold $sizing $allowance $vcm]
-        dict set figures energy $vcm [ilmat::model::energy $context ff_hot $sizing $allowance $vcm]
-    }
-    return $figures
+# Groups whose sizes set the trim's unit: the core and its clock
+proc ilmat::size::core_groups {} {
+    return {in tail tc xn xp rx rd eq}
 }
 
-# Predicted figures of one point: worst decision time at ss_cold and worst
-# energy at ff_hot over both ends of the common mode, noise at tt and ff_hot
-proc ilmat::size::predict {context variant point} {
+# Sizing of one point with its model-sized trim, the trim kept for every
+# point of the same core
+proc ilmat::size::trimmed_point {context variant point} {
+    variable trim_cache
     variable allowance
     variable bits
     variable trim_kind
     set sizing [sizing $variant $point]
-    set sizing [ilmat::trim::with_trim $sizing [ilmat::trim::design $context $sizing $allowance $trim_kind $bits]]
-    set figures [predict_sizing $context $sizing]
-    foreach corner {tt ff_hot} {
-        dict set figures noise $corner [ilmat::model::noise $context $corner $sizing $allowance 0.75]
+    set key [list [dict get $context tables] [dict get $variant integration_reset] [dict get $variant tail]]
+    foreach group [core_groups] {
+        if {[dict exists $point $group]} {
+            lappend key $group [dict get $point $group]
+        }
     }
-    dict set figures offset [ilmat::model::offset $context $sizing $allowance 0.7]
-    dict set figures rules [ilmat::model::rules $context $sizing $allowance]
-    set time [expr {max([dict get $figures decision 0.65 time_ns], [dict get $figures decision 0.75 time_ns])}]
-    set energy [expr {max([dict get $figures energy 0.65 total_fj], [dict get $figures energy 0.75 total_fj])}]
-    dict set figures time_ns $time
-    dict set figures energy_fj $energy
-    dict set figures noise_mv [dict get $figures noise tt sigma_mv]
+    if {![dict exists $trim_cache $key]} {
+        dict set trim_cache $key [ilmat::trim::design $context $sizing $allowance $trim_kind $bits]
+    }
+    return [ilmat::trim::with_trim $sizing [dict get $trim_cache $key]]
+}
+
+# Predicted decision time at ss_cold at both ends of the common mode and
+# both trim extremes, and energy at ff_hot at both ends at the costliest code
+proc ilmat::size::predict_sizing {context sizing} {
+    variable allowance
+    set figures {}
+    foreach vcm {0.65 0.75} {
+        foreach code {low high} {
+            dict set figures decision $vcm $code [ilmat::model::decision $context ss_cold $sizing $allowance $vcm $code]
+        }
+        dict set figures energy $vcm [ilmat::model::energy $context ff_hot $sizing $allowance $vcm worst]
+    }
     return $figures
 }
 
-# Cost of a prediction under a bound {time noise}: the energy, with every
-# fraction by which the time, the noise or a design rule exceeds its bound
-# charged so heavily that the search first removes the excess
-proc ilmat::size::cost {figures bound} {
-    variable wall_fj
-    lassign $bound time noise
-    set excess [expr {max(0.0, [dict get $figures time_ns] / $time - 1) \
-        + max(0.0, [dict get $figures noise_mv] / $noise - 1)}]
-    dict for {rule ratio} [dict get $figures rules] {
-        set excess [expr {$excess + max(0.0, $ratio - 1)}]
+# Predicted figures of a trimmed sizing: the worst decision time and energy,
+# the noise at every corner at the top of the common mode, the untrimmed
+# offset and the design rules
+proc ilmat::size::predict_trimmed {context sizing} {
+    variable allowance
+    variable noise_vcm
+    set figures [predict_sizing $context $sizing]
+    set time 0.0
+    set energy 0.0
+    foreach vcm {0.65 0.75} {
+        foreach code {low high} {
+            set time [expr {max($time, [dict get $figures decision $vcm $code time_ns])}]
+        }
+        set energy [expr {max($energy, [dict get $figures energy $vcm total_fj])}]
     }
-    set cost [expr {[dict get $figures energy_fj] + $wall_fj * $excess}]
-    return [list $cost $excess]
+    foreach corner {tt ss_cold ff_hot} {
+        dict set figures noise $corner [ilmat::model::noise $context $corner $sizing $allowance $noise_vcm]
+    }
+    dict set figures offset [ilmat::model::offset $context $sizing $allowance 0.7]
+    dict set figures rules [ilmat::model::rules $context $sizing $allowance]
+    dict set figures time_ns $time
+    dict set figures energy_fj $energy
+    return $figures
+}
+
+proc ilmat::size::predict {context variant point} {
+    return [predict_trimmed $context [trimmed_point $context $variant $point]]
+}
+
+# Relative margin of each row against its target; a noise margin is
+# reduced by the scatter of its measurement. FIGURES needs time_ns,
+# energy_fj and noise {corner {sigma_mv ...}}.
+proc ilmat::size::margins {figures} {
+    variable targets
+    variable noise_scatter
+    foreach key {time_ns energy_fj} {
+        set value [dict get $figures $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "no $key figure to judge ('$value')"
+        }
+    }
+    set margins [dict create \
+        time [expr {1.0 - [dict get $figures time_ns] / [dict get $targets time_ns]}] \
+        energy [expr {1.0 - [dict get $figures energy_fj] / [dict get $targets energy_fj]}]]
+    dict for {corner target} [dict get $targets noise_mv] {
+        if {![dict exists $figures noise $corner sigma_mv]} {
+            error "no noise figure at $corner to judge"
+        }
+        set sigma [dict get $figures noise $corner sigma_mv]
+        dict set margins noise_$corner [expr {1.0 - $sigma / $target - $noise_scatter}]
+    }
+    return $margins
+}
+
+# Score of a point: {excess least limiting}. The excess sums every row's
+# relative excess over its target and every design rule's over its bound;
+# the least margin is that of the row nearest its target, which is the
+# limiting row.
+proc ilmat::size::score {figures} {
+    set margins [margins $figures]
+    set excess 0.0
+    set least Inf
+    set limiting ""
+    dict for {row margin} $margins {
+        set excess [expr {$excess + max(0.0, -$margin)}]
+        if {$margin < $least} {
+            set least $margin
+            set limiting $row
+        }
+    }
+    if {[dict exists $figures rules]} {
+        dict for {rule ratio} [dict get $figures rules] {
+            if {$ratio > 1.0} {
+                set excess [expr {$excess + $ratio - 1.0}]
+                if {$least >= 0} {
+                    set limiting $rule
+                }
+            }
+        }
+    }
+    return [list $excess $least $limiting]
+}
+
+# Cost that the search lowers: the total excess while there is any, and
+# then the least margin with its sign turned
+proc ilmat::size::cost {figures} {
+    lassign [score $figures] excess least
+    return [expr {$excess > 0 ? $excess : -$least}]
+}
+
+# Whether score FIRST ranks before SECOND: a point that meets every target
+# before one that does not, then the larger least margin, or the smaller
+# total excess where neither meets them
+proc ilmat::size::better {first second} {
+    lassign $first first_excess first_least
+    lassign $second second_excess second_least
+    set first_meets [expr {$first_excess <= 0}]
+    set second_meets [expr {$second_excess <= 0}]
+    if {$first_meets != $second_meets} {
+        return $first_meets
+    }
+    if {$first_meets} {
+        return [expr {$first_least > $second_least + 1e-9}]
+    }
+    return [expr {$first_excess < $second_excess - 1e-9}]
 }
 
 # A point outside a table's range has no prediction
@@ -185,17 +311,17 @@ proc ilmat::size::evaluate {context variant point} {
     return $figures
 }
 
-# Coordinate search of one variant under one time bound from one start:
+# Coordinate search of one variant from one start:
 # each group in turn takes the width and length of least cost, until a
 # whole pass changes nothing or the passes run out
-proc ilmat::size::descend {context variant bound from} {
+proc ilmat::size::descend {context variant from} {
     variable passes
     set point $from
     set best [evaluate $context $variant $point]
     if {$best eq ""} {
         return ""
     }
-    lassign [cost $best $bound] best_cost
+    set best_cost [cost $best]
     set evaluated 1
     for {set pass 0} {$pass < $passes} {incr pass} {
         set moved 0
@@ -212,7 +338,7 @@ proc ilmat::size::descend {context variant bound from} {
                     if {$figures eq ""} {
                         continue
                     }
-                    lassign [cost $figures $bound] trial_cost
+                    set trial_cost [cost $figures]
                     if {$trial_cost < $best_cost - 1e-6} {
                         set point $trial
                         set best $figures
@@ -258,12 +384,12 @@ proc ilmat::size::starts {variant {extra {}}} {
     return $starts
 }
 
-# Least-cost point of one variant under one time bound over every start
-proc ilmat::size::search {context variant bound starts} {
+# Least-cost point of one variant over every start
+proc ilmat::size::search {context variant starts} {
     set best ""
     set evaluated 0
     foreach start $starts {
-        set found [descend $context $variant $bound $start]
+        set found [descend $context $variant $start]
         if {$found eq ""} {
             continue
         }
@@ -279,16 +405,18 @@ proc ilmat::size::search {context variant bound starts} {
     return $best
 }
 
-# Every variant of the design
+# Every variant that the step searches
 proc ilmat::size::variants {} {
-    set choices [dict get $ilmat::topology::choices comparator]
-    set all {}
-    foreach output [dict get $choices output] {
-        foreach reset [dict get $choices integration_reset] {
-            foreach helper [dict get $choices helper] {
-                lappend all [list output $output integration_reset $reset helper $helper]
+    variable searched
+    set all {{}}
+    dict for {key values} $searched {
+        set grown {}
+        foreach partial $all {
+            foreach value $values {
+                lappend grown [concat $partial [list $key $value]]
             }
         }
+        set all $grown
     }
-    return $all
+    return [lmap variant $all {ilmat::topology::variant comparator $variant}]
 }

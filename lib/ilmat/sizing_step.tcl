@@ -10,6 +10,7 @@ namespace eval ilmat::size {
     variable attempts {
         first_core {the first core's hand sizes, inverters and NAND latch}
         pulldown_equaliser {hand sizes with the pull-down stage and the equaliser}
+        sized_width_trim {the first sized block with its width trim and power-down gate}
     }
 }
 
@@ -59,32 +60,24 @@ proc ilmat::size::context {tables limits} {
     return $context
 }
 
-# Front of one variant: the least-cost point under each bound, each search
-# starting also from the point of the looser bound before it
+# Best point of one variant over its starts
 proc ilmat::size::front {context variant} {
-    variable bounds
-    set front {}
-    set previous {}
-    foreach bound $bounds {
-        set found [search $context $variant $bound [starts $variant $previous]]
-        set previous [lrange [concat [list [dict get $found point]] $previous] 0 1]
-        lassign [cost [dict get $found figures] $bound] total excess
-        lappend front [dict create variant $variant bound $bound point [dict get $found point] \
-            figures [dict get $found figures] excess $excess evaluated [dict get $found evaluated]]
-    }
-    return $front
+    set found [search $context $variant [starts $variant]]
+    set figures [dict get $found figures]
+    return [dict create variant $variant point [dict get $found point] figures $figures \
+        score [score $figures] evaluated [dict get $found evaluated]]
 }
 
-# Worker of the parallel front search: one variant into one file
+# Worker of the parallel search: one variant into one file
 proc ilmat::size::worker {argv} {
     lassign $argv variant tables limits out
     set context [context $tables $limits]
     set front [front $context $variant]
-    ilmat::write_file $out "$front\n"
+    ilmat::write_file $out "[list $front]\n"
     puts "run finished"
 }
 
-# Fronts of every variant, one worker each
+# Best point of every variant, one worker each
 proc ilmat::size::fronts {options} {
     dict with options {}
     set runs {}
@@ -105,7 +98,7 @@ proc ilmat::size::fronts {options} {
     return $fronts
 }
 
-# Fronts that an earlier run of the step left in its work folder DIR, one
+# Points that an earlier run of the step left in its work folder DIR, one
 # file a variant, read before that folder is emptied
 proc ilmat::size::saved_fronts {dir} {
     set fronts {}
@@ -114,56 +107,34 @@ proc ilmat::size::saved_fronts {dir} {
         incr index
         set path [file join $dir front_$index front.tcl]
         if {![file exists $path]} {
-            ilmat::fail $path "no saved front of variant [join $variant]"
+            ilmat::fail $path "no saved point of variant [join $variant]"
         }
         set front [ilmat::read_file $path]
-        if {[catch {llength $front}] || [llength $front] != [llength $ilmat::size::bounds]
-                || [dict get [lindex $front 0] variant] ne $variant} {
-            ilmat::fail $path "not the front of variant [join $variant] under every bound"
+        if {[catch {llength $front}] || [llength $front] != 1 || [catch {dict get [lindex $front 0] variant} saved]
+                || $saved ne $variant || ![dict exists [lindex $front 0] score]} {
+            ilmat::fail $path "not the searched point of variant [join $variant]"
         }
         lappend fronts {*}$front
     }
-    puts "size: read the fronts of [llength [variants]] variants from $dir"
+    puts "size: read the points of [llength [variants]] variants from $dir"
     return $fronts
-}
-
-# Each variant's candidate: its point under the time target at the least
-# noise bound that it meets, or its least excess there if it meets none
-proc ilmat::size::candidates {fronts} {
-    variable targets
-    set best {}
-    foreach point $fronts {
-        lassign [dict get $point bound] time noise
-        if {$time != [dict get $targets time_ns]} {
-            continue
-        }
-        set variant [dict get $point variant]
-        set key [expr {[dict get $point excess] > 0 ? [list 1 [dict get $point excess] 0] \
-            : [list 0 $noise [dict get $point figures energy_fj]]}]
-        if {![dict exists $best $variant] || [ranks_before $key [dict get $best $variant key]]} {
-            dict set best $variant [dict create key $key point $point]
-        }
-    }
-    return [lmap {variant item} $best {dict get $item point}]
 }
 
 proc ilmat::size::ranks_before {first second} {
     return [ilmat::ranks_before $first $second]
 }
 
-# The chosen point: among the candidates of the variants that the memory
-# check kept, the one that meets the least noise bound, then the least energy
-proc ilmat::size::choose {candidates rejected} {
+# The chosen point among ITEMS, each a dict with a score {excess least
+# limiting} and a variant: the variants in REJECTED are passed over, then
+# the order of ilmat::size::better applies
+proc ilmat::size::choose {items rejected} {
     set best ""
-    foreach point $candidates {
-        if {[dict get $point variant] in $rejected} {
+    foreach item $items {
+        if {[dict get $item variant] in $rejected} {
             continue
         }
-        set key [expr {[dict get $point excess] > 0 ? [list 1 [dict get $point excess] 0] \
-            : [list 0 [lindex [dict get $point bound] 1] [dict get $point figures energy_fj]]}]
-        if {$best eq "" || [ranks_before $key $best_key]} {
-            set best $point
-            set best_key $key
+        if {$best eq "" || [better [dict get $item score] [dict get $best score]]} {
+            set best $item
         }
     }
     if {$best eq ""} {
@@ -195,23 +166,31 @@ proc ilmat::size::sizing_text {sizing} {
     return $text
 }
 
-# Simulation requests of a chosen, a front and an attempt point, and of a memory check
+# Simulation requests of each kind of point: a candidate is timed at both
+# ends of the common mode, its energy taken at both, and its memory at both
+# ends of the trim at both corners and ends; the chosen block repeats that
+# at the middle code as well
 proc ilmat::size::requests {kind} {
     set timing {{decision ss_cold 0.65} {decision ss_cold 0.75} {energy ff_hot 0.65} {energy ff_hot 0.75}}
-    set memory {{memory ss_cold 0.7} {memory ff_hot 0.7}}
-    switch -- $kind {
-        chosen {return [concat $timing $memory]}
-        front - attempt {return $timing}
-        memory {return $memory}
-        bare {return {{decision ss_cold 0.65} {energy ff_hot 0.75}}}
+    set memory {}
+    foreach corner {ss_cold ff_hot} {
+        foreach vcm {0.65 0.75} {
+            lappend memory [list memory $corner $vcm [expr {$kind eq "chosen" ? {low mid high} : {low high}}]]
+        }
     }
+    switch -- $kind {
+        chosen - candidate {return [concat $timing $memory]}
+        attempt {return $timing}
+        bare {return {{decision ss_cold 0.65} {energy ff_hot 0.75}}}
+        core {return {{energy ff_hot 0.75}}}
+    }
+    error "no simulation requests for a $kind point"
 }
 
 # Simulate every point at once; return a dict from each name to its results
 proc ilmat::size::simulate {points options} {
     variable allowance
     dict with options {}
-    set runs {}
     set planned {}
     dict for {name item} $points {
         lassign $item sizing kind
@@ -222,18 +201,22 @@ proc ilmat::size::simulate {points options} {
     return [run_batch $planned $options]
 }
 
-# Memory of one simulated point: the largest magnitude over its corners,
-# or "" where a run printed no figure
+# Memory of one simulated point: the largest magnitude over its memory
+# runs, or "" where a run printed no figure
 proc ilmat::size::memory {results} {
     set worst 0.0
-    foreach corner {ss_cold ff_hot} {
-        set key [list memory $corner 0.7]
-        if {![dict exists $results $key memory_mv]} {
+    set found 0
+    dict for {key figures} $results {
+        if {[lindex $key 0] ne "memory"} {
+            continue
+        }
+        incr found
+        if {![dict exists $figures memory_mv]} {
             return ""
         }
-        set worst [expr {max($worst, abs([dict get $results $key memory_mv]))}]
+        set worst [expr {max($worst, abs([dict get $figures memory_mv]))}]
     }
-    return $worst
+    return [expr {$found ? $worst : ""}]
 }
 
 # Worst simulated decision time and energy over both common modes, or "" for a run that failed
@@ -251,6 +234,47 @@ proc ilmat::size::simulated {results} {
     return [dict create time_ns $time energy_fj $energy]
 }
 
+# Score of a point on its simulated time and energy and its predicted noise
+proc ilmat::size::simulated_score {predicted results} {
+    set simulated [simulated $results]
+    if {$simulated eq ""} {
+        return ""
+    }
+    return [score [dict merge $predicted $simulated]]
+}
+
+# Part of the energy budget that a simulated energy split exceeds most, as
+# {part ratio}, with the simulated parts mapped onto the budget's
+proc ilmat::size::budget_parts {split trim_added} {
+    foreach key {clock_fj buffer_fj core_fj latch_fj trim_fj buffer_leakage_fj core_leakage_fj
+            latch_leakage_fj trim_leakage_fj} {
+        if {![dict exists $split $key] || ![string is double -strict [dict get $split $key]]
+                || [dict get $split $key] != [dict get $split $key]} {
+            error "the energy split has no $key figure"
+        }
+    }
+    dict with split {}
+    set leakage [expr {$buffer_leakage_fj + $core_leakage_fj + $latch_leakage_fj + $trim_leakage_fj}]
+    return [dict create \
+        clock_buffer [expr {$clock_fj + $buffer_fj - $buffer_leakage_fj}] \
+        core [expr {$core_fj - $core_leakage_fj - $trim_added}] \
+        trim [expr {$trim_fj - $trim_leakage_fj + $trim_added}] \
+        output [expr {$latch_fj - $latch_leakage_fj}] \
+        leakage $leakage]
+}
+
+proc ilmat::size::limiting_part {parts} {
+    variable budget
+    set worst ""
+    dict for {part value} $parts {
+        set ratio [expr {$value / [dict get $budget $part]}]
+        if {$worst eq "" || $ratio > [lindex $worst 1]} {
+            set worst [list $part $ratio]
+        }
+    }
+    return $worst
+}
+
 # Sizing dict of a hand sizing kept as an earlier attempt
 proc ilmat::size::attempt_sizing {name} {
     return [ilmat::sizing::load [ilmat::project_path designs comparator attempts $name.tcl] comparator]
@@ -259,9 +283,11 @@ proc ilmat::size::attempt_sizing {name} {
 proc ilmat::size::run {argv} {
     variable memory_limit_mv
     variable attempts
+    set started [clock seconds]
     set options [options $argv]
     dict with options {}
     set context [context ${-tables} ${-limits}]
+    set tail_capacitor [ilmat::captail::verdict $context]
     foreach attempt [dict keys $attempts] {
         attempt_sizing $attempt
     }
@@ -274,83 +300,95 @@ proc ilmat::size::run {argv} {
         set fronts [fronts $options]
     }
 
-    # Simulate each variant's candidate, with its model-sized trim, for
-    # memory; reject variants that remember their last decision
-    set candidates [candidates $fronts]
-    set rejected {}
+    # Simulate each variant's point with its model-sized trim, and reject
+    # a variant that remembers its last decision or does not decide
     set points {}
     set index 0
-    foreach point $candidates {
+    foreach front $fronts {
         incr index
-        dict set points variant_$index [list [trimmed $context [sizing [dict get $point variant] [dict get $point point]]] \
-            memory $point]
+        dict set points variant_$index [list [trimmed_point $context [dict get $front variant] [dict get $front point]] \
+            candidate $front]
     }
     set results [simulate $points $options]
-    set trim_rejected {}
+    set candidates {}
+    set rejected {}
     set memories {}
     dict for {name item} $points {
-        lassign $item sizing kind point
+        lassign $item sizing kind front
+        set variant [dict get $front variant]
         set worst [memory [dict get $results $name]]
-        dict set memories [dict get $point variant] $worst
-        if {$worst eq "" || $worst > $memory_limit_mv} {
-            lappend rejected [dict get $point variant]
+        dict set memories $variant $worst
+        set scored [simulated_score [dict get $front figures] [dict get $results $name]]
+        if {$scored eq "" || $worst eq "" || $worst > $memory_limit_mv} {
+            lappend rejected $variant
+            set scored [list Inf -Inf none]
         }
+        lappend candidates [dict create variant $variant name $name front $front score $scored]
     }
 
     # Choose the best variant left, compare the trim kinds and size the
-    # chosen one's DAC on its core, check the DAC by simulation, and simulate
-    # the trimmed block; a block that remembers its last decision beyond the
-    # limit, or does not decide, rejects its variant and the next one is tried
+    # chosen one's DAC on its core, and simulate the trimmed block; a block
+    # that remembers its last decision beyond the limit, or does not
+    # decide, rejects its variant and the next one is tried
+    set trim_rejected {}
     while 1 {
         set chosen [choose $candidates $rejected]
-        puts "size: chose [join [dict get $chosen variant]] at [format %.2f [dict get $chosen figures time_ns]] ns, [format %.0f [dict get $chosen figures energy_fj]] fJ predicted"
-        set trim [trim_stage $context [sizing [dict get $chosen variant] [dict get $chosen point]] $options]
+        set front [dict get $chosen front]
+        set variant [dict get $front variant]
+        puts "size: chose [join $variant] ([format "excess %.3f, least margin %.3f" {*}[lrange [dict get $chosen score] 0 1]])"
+        set core [sizing $variant [dict get $front point]]
+        set trim [trim_stage $context $core $options]
         set trim [hold_range $trim $options]
         dict set trim model [predict_faults $context $trim]
         set final [dict get $trim sizing]
-        set trimmed_results [simulate [dict create chosen [list $final chosen $chosen]] $options]
-        set worst [memory [dict get $trimmed_results chosen]]
+        set final_points [dict create chosen [list $final chosen] core [list [ilmat::trim::with_trim $final {}] core] \
+            bare [list $final bare]]
+        set final_results [simulate $final_points $options]
+        set worst [memory [dict get $final_results chosen]]
         dict set trim memory $worst
-        if {[simulated [dict get $trimmed_results chosen]] ne "" && $worst ne "" && $worst <= $memory_limit_mv} {
+        if {[simulated [dict get $final_results chosen]] ne "" && $worst ne "" && $worst <= $memory_limit_mv} {
             break
         }
-        puts "size: the trimmed block of [join [dict get $chosen variant]] moves by [expr {$worst eq "" ? "an unknown amount" : [format "%.3f mV" $worst]}] or does not decide; rejected"
-        lappend rejected [dict get $chosen variant]
-        dict set trim_rejected [dict get $chosen variant] $worst
+        puts "size: the trimmed block of [join $variant] moves by [expr {$worst eq "" ? "an unknown amount" : [format "%.3f mV" $worst]}] or does not decide; rejected"
+        lappend rejected $variant
+        dict set trim_rejected $variant $worst
     }
-    set results [dict merge $results $trimmed_results]
-
-    # Simulate the block without the allowance, two looser points of its
-    # front and the hand attempts, each with a model-sized trim
-    set more {}
-    dict set more bare [list $final bare $chosen]
-    set noise [lindex [dict get $chosen bound] 1]
-    set index 0
-    foreach point $fronts {
-        incr index
-        lassign [dict get $point bound] time level
-        if {[dict get $point variant] eq [dict get $chosen variant] && $level == $noise
-                && $time in {2.8 3.2}} {
-            dict set more front_$index [list [trimmed $context [sizing [dict get $point variant] [dict get $point point]]] \
-                front $point]
-        }
-    }
-    dict for {attempt about} $attempts {
-        dict set more attempt_$attempt [list [trimmed $context [attempt_sizing $attempt]] attempt ""]
-    }
-    set results [dict merge $results [simulate $more $options]]
-    set points [dict merge $points [dict create chosen [list $final chosen $chosen]] $more]
+    set results [dict merge $results $final_results]
     dict set trim rejected_blocks $trim_rejected
 
+    # Score the trimmed block and find the part of the budget that limits it
+    set predicted [predict_trimmed $context $final]
+    set final_score [simulated_score $predicted [dict get $final_results chosen]]
+    set split [dict get $final_results chosen {energy ff_hot 0.75}]
+    set trim_added [expr {[dict get $split core_fj] - [dict get $final_results core {energy ff_hot 0.75} core_fj]}]
+    set parts [budget_parts $split $trim_added]
+    set limiting [limiting_part $parts]
+
+    # Simulate the earlier attempts, each with a model-sized trim where it has none
+    set more {}
+    dict for {attempt about} $attempts {
+        set sizing [attempt_sizing $attempt]
+        if {![dict size [dict get $sizing trim]]} {
+            set sizing [trimmed $context $sizing]
+        }
+        dict set more attempt_$attempt [list $sizing attempt]
+    }
+    set results [dict merge $results [simulate $more $options]]
+    set points [dict merge $points $final_points $more]
+
     # Keep what the report is made from beside the runs
-    ilmat::write_file [file join ${-work} state.tcl] [list fronts $fronts chosen $chosen results $results \
-        points $points memories $memories rejected $rejected trim $trim]\n
+    set minutes [expr {([clock seconds] - $started) / 60.0}]
+    set state [dict create fronts $fronts candidates $candidates chosen $chosen results $results points $points \
+        memories $memories rejected $rejected trim $trim predicted $predicted final_score $final_score \
+        parts $parts limiting $limiting trim_added $trim_added tail_capacitor $tail_capacitor \
+        minutes $minutes jobs ${-jobs}]
+    ilmat::write_file [file join ${-work} state.tcl] $state\n
 
     # Write the sizing, the front and the report only once all is known
-    set report [report_text $context $fronts $chosen $results $points $memories $rejected $options $trim]
-    set front_text [front_table $fronts $chosen]
+    set report [report_text $context $state $options]
+    set front_text [front_table $state]
     ilmat::write_file ${-out} [sizing_text $final]
     ilmat::write_file ${-front} $front_text
     ilmat::write_file ${-report} $report
-    puts "size: wrote ${-out}, ${-front} and ${-report}"
+    puts [format "size: wrote %s, %s and %s after %.0f minutes" ${-out} ${-front} ${-report} $minutes]
 }

@@ -5,7 +5,7 @@
 #   tables KIT CORNER RUNS   -> {name description keys columns rows ...}
 # RUNS holds the finished runs of that corner by id, for raw.
 namespace eval ilmat::characterise {
-    variable sweeps {device junction noise regeneration integration pelgrom varactor}
+    variable sweeps {device junction noise regeneration integration captail pelgrom varactor}
 }
 
 foreach sweep_file [lsort [glob -directory [file join [file dirname [info script]] sweeps] *.tcl]] {

@@ -189,7 +189,9 @@ test "layout stands each width trim switch straight over its device" {
 test "layout mirrors the width trim where the twins are equal" {
     set instances [layout_instances width_mirror [file join $tests_dir cases sizing_pulldown.tcl]]
     dict for {switch device} [width_stacks $instances] {
-        foreach left [list $switch $device] {
+        regsub {^ts} $switch tk tie
+        check {[dict exists $instances $tie]} "no tie $tie beside $switch"
+        foreach left [list $switch $device $tie] {
             if {![regsub {_p$} $left _n right]} {
                 continue
             }
@@ -208,6 +210,119 @@ test "layout draws the small case with a capacitance trim too" {
         check {[dict exists $instances $name]} "no instance $name"
     }
     check {[llength [lsearch -all -glob [dict keys $instances] tw*]] == 0} "width trim devices in a capacitance trim"
+}
+
+# Read the rows of a layout run's log, each as its members from left to right
+proc layout_rows {out} {
+    set rows {}
+    set log [file join $out layout_run magic.log]
+    foreach line [split [ilmat::read_file $log] \n] {
+        if {[regexp {^row \d+: \S+ um wide: (.*)$} $line -> names]} {
+            lappend rows $names
+        }
+    }
+    return $rows
+}
+
+
+
+test "layout of each new circuit choice writes a GDS free of Magic DRC errors" {
+    foreach name {nor_cut nor_clocked pulldown_cut nand_cut} {
+        set out [file join [scratch cli_choice_$name] out]
+        set sizing [file join $tests_dir cases sizing_layout_$name.tcl]
+        puts -nonewline "$name "
+        flush stdout
+        lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
+        check {$status == 0} "$name: $output"
+        check {[string match "*no Magic DRC errors*" $output]} "$name: $output"
+        check {[file size [file join $out gds comparator.gds]] > 0} "$name: no GDS"
+    }
+}
+
+test "layout draws the devices and nets of the schematic for a NOR case with a tail cut" {
+    set path [file join $tests_dir cases sizing_layout_nor_cut.tcl]
+    set sizing [ilmat::sizing::load $path comparator]
+    set devices {}
+    set nets {}
+    dict for {part members} [ilmat::topology::comparator_devices [dict get $sizing variant] [dict get $sizing trim]] {
+        foreach member $members {
+            lassign $member name drain gate source
+            lappend devices $name
+            lappend nets $drain $gate $source
+        }
+    }
+    set devices [lsort $devices]
+    set nets [lsort -unique $nets]
+
+    set out [file join [scratch cli_nor_cut_devices] out]
+    lassign [ilmat_cli layout comparator -sizing $path -out $out] status output
+    check {$status == 0} $output
+    set gds [file join $out gds comparator.gds]
+    set drawn [lsort [dict keys [gds_instances $gds comparator]]]
+    set labels [lsort -unique [gds_labels $gds comparator]]
+    foreach {what schematic layout} [list devices $devices $drawn nets $nets $labels] {
+        set missing [lmap name $schematic {expr {$name in $layout ? [continue] : $name}}]
+        set extra [lmap name $layout {expr {$name in $schematic ? [continue] : $name}}]
+        check {$missing eq "" && $extra eq ""} "$what missing from the layout: $missing; not in the schematic: $extra"
+    }
+}
+
+test "layout stands the tail cut on the axis right under the tail" {
+    set out [file join [scratch cli_tail_cut] out]
+    set sizing [file join $tests_dir cases sizing_layout_pulldown_cut.tcl]
+    lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
+    check {$status == 0} $output
+    set instances [gds_instances [file join $out gds comparator.gds] comparator]
+    lassign [dict get $instances tail] tail_x tail_y
+    lassign [dict get $instances tc] cut_x cut_y
+    check {$tail_x == 0 && $cut_x == 0 && $cut_y < $tail_y} "tail at $tail_x $tail_y, tc at $cut_x $cut_y"
+    dict for {name place} $instances {
+        lassign $place x y
+        check {$x != 0 || $y <= $cut_y || $y >= $tail_y} "$name stands on the axis between tc and the tail"
+    }
+    foreach row [layout_rows $out] {
+        if {"tc" in $row} {
+            foreach name {gn_p gn_n gp_p gp_n} {
+                check {$name in $row} "$name is not in the row of tc: $row"
+            }
+        }
+    }
+}
+
+test "layout stands each width trim tie beside its switch or its device" {
+    foreach name {nor_clocked nand_cut} {
+        set out [file join [scratch cli_ties_$name] out]
+        set sizing [file join $tests_dir cases sizing_layout_$name.tcl]
+        lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
+        check {$status == 0} "$name: $output"
+        set ties 0
+        foreach row [layout_rows $out] {
+            set index 0
+            foreach member $row {
+                if {[regsub {^tk} $member {} stem]} {
+                    incr ties
+                    set neighbours [list [lindex $row $index-1] [lindex $row $index+1]]
+                    check {"ts$stem" in $neighbours || "tw$stem" in $neighbours} \
+                        "$name: $member stands between [join $neighbours { and }]"
+                }
+                incr index
+            }
+        }
+        # Seven bits on each side, the three lowest as two members
+        check {$ties == 20} "$name: $ties ties drawn, not 20"
+    }
+}
+
+test "layout refuses a tail-cut sizing without the cut device" {
+    set path [file join [scratch cli_no_cut] sizing.tcl]
+    ilmat::write_file $path [regsub -line {^device tc .*$} \
+        [ilmat::read_file [file join $tests_dir cases sizing_layout_nor_cut.tcl]] ""]
+    set out [file join [file dirname $path] out]
+    lassign [ilmat_cli layout comparator -sizing $path -out $out] status output
+    check {$status != 0} "accepted: $output"
+    check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
+    check {[string match "*layout failed: no size for device tc;*" $output]} "unexpected message: $output"
+    check {![file exists [file join $out gds comparator.gds]]} "GDS written"
 }
 
 test "layout without Magic leaves no GDS" {

@@ -16,7 +16,7 @@ if {[catch {source sizes.tcl} message]} {
 if {![info exists variant]} {
     layout_error "sizes.tcl names no variant"
 }
-foreach key {output integration_reset helper} {
+foreach key {output integration_reset helper tail} {
     if {![dict exists $variant $key]} {
         layout_error "the variant has no value for $key"
     }
@@ -59,7 +59,6 @@ set devices {
     pg_p  {clkb pdb vdd}
     ck2_n {clki clkb vss}
     ck2_p {clki clkb vdd}
-    tail  {tail clki vss}
     in_p  {di_p inp tail}
     in_n  {di_n inn tail}
     xn_p  {x_p x_n di_p}
@@ -72,6 +71,20 @@ set devices {
     s1p_p {s_p x_p vdd}
     s1n_n {s_n x_n vss}
     s1p_n {s_n x_n vdd}
+}
+switch -- $tail {
+    clocked {
+        lappend devices tail {tail clki vss}
+    }
+    cut {
+        lappend devices \
+            tail {tail clki tl}   tc {tl go vss} \
+            gn_p {go s_p vss}     gn_n {go s_n vss} \
+            gp_p {gm s_p vdd}     gp_n {go s_n gm}
+    }
+    default {
+        layout_error "no layout for tail $tail"
+    }
 }
 switch -- $integration_reset {
     reset {
@@ -112,6 +125,14 @@ switch -- $output {
             kn_n {outn outp vss}  kp_n {outn outp vdd}
         set output_nets {s_p s_n outp outn}
     }
+    nor {
+        lappend devices \
+            nsn_p {outp s_n vss}  nfn_p {outp outn vss} \
+            nsp_p {nm_p s_n vdd}  nfp_p {outp outn nm_p} \
+            nsn_n {outn s_p vss}  nfn_n {outn outp vss} \
+            nsp_n {nm_n s_p vdd}  nfp_n {outn outp nm_n}
+        set output_nets {s_p s_n nm_p nm_n outp outn}
+    }
     default {
         layout_error "no layout for output $output"
     }
@@ -131,7 +152,8 @@ switch -- $helper {
 # Add the trim DAC: each bit drives an inverted line t<k>n and a buffered
 # line t<k>b. A step under the narrowest device is the difference of two
 # devices a side, driven in opposite senses. A width step is a trim device
-# beside the input pair in series with a switch to the tail.
+# beside the input pair in series with a switch to the tail, and a tie on
+# the other line holds the source at the drain while the switch is off.
 set prefixes [dict create capacitance tv width tw]
 set trims {}
 for {set bit 0} {$bit < $bits} {incr bit} {
@@ -144,6 +166,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     } else {
         layout_error "the sizing has no $trim trim device for bit $bit"
     }
+    set other [dict create t${bit}n t${bit}b t${bit}b t${bit}n]
     foreach {suffix side line} $members {
         set stem $suffix${bit}_$side
         if {$trim eq "capacitance"} {
@@ -153,8 +176,9 @@ for {set bit 0} {$bit < $bits} {incr bit} {
             set input [expr {$side eq "p" ? "inp" : "inn"}]
             lappend devices \
                 tw$stem [list di_$side $input ws$stem] \
-                ts$stem [list ws$stem $line tail]
-            set stack [list tw$stem ts$stem]
+                ts$stem [list ws$stem $line tail] \
+                tk$stem [list di_$side [dict get $other $line] ws$stem]
+            set stack [list tw$stem ts$stem tk$stem]
         }
         if {$side eq "p"} {
             lappend stacks $stack
@@ -224,6 +248,14 @@ if {$bits > 0} {
 }
 lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {p down ck2_p {tap}} {n down ck2_n {tap}}
 
+# Stand the tail cut on the axis right under the tail, with the NOR gate
+# that drives it on either side, the half driven by s_p on the left. tl
+# takes the middle contact of tc and of the tail, so that it runs straight
+# up past the tail's gates.
+if {$tail eq "cut"} {
+    lappend floorplan {mixed down tc {ptap gn_p gp_p ntap}}
+}
+
 # Face the input pair and the reset devices across one channel from the
 # cross-coupled pair, so that di_p and di_n stay in that channel, with the
 # clock on the gates of the lower core row. The equaliser takes the axis of
@@ -242,12 +274,12 @@ set input_row [expr {[llength $floorplan] - 1}]
 # Stand the varactors beyond the input pair and the latch, flipped so that
 # their gates also reach that channel. Each goes to whichever of the two
 # rows is narrower without growing taller, the widest first.
-set varactors {}
+set flipped {}
 set shared {}
 set swap_drains {}
 if {$trim eq "capacitance"} {
-    set varactors [concat {*}$trims]
-    set ranked [lsort -real -decreasing -index 1 [lmap name $varactors {list $name [dict get $sizes $name w]}]]
+    set flipped [concat {*}$trims]
+    set ranked [lsort -real -decreasing -index 1 [lmap name $flipped {list $name [dict get $sizes $name w]}]]
     set shared [list [list $input_row [expr {$input_row + 1}]] [lmap entry $ranked {lindex $entry 0}]]
 }
 
@@ -257,16 +289,37 @@ if {$trim eq "capacitance"} {
 # device in the latch row, its source on the tail track of the same
 # channel. Two rows of half the length keep di_p and tail much shorter than
 # one row of devices and switches side by side would.
+#
+# Take the members in pairs from the axis out and put both ties of a pair
+# into the one gap between them: the inner member's tie outside its switch,
+# the outer member's tie inside its device. The ties then cost one gap a
+# pair. Both ties keep their drains outward, so that their di contacts
+# face each other across the channel and only the two ws stubs need an
+# order. Source and drain of each trim device are swapped, so that its ws
+# contacts stand under those of its switch and ws crosses the channel
+# straight. With an even finger count, di_p and tail then take the fewer,
+# inner contacts.
 set switches {}
+set additions {}
 set aligned {}
-if {$trim eq "width"} {
-    foreach stack $trims {
-        lassign $stack device switch
+set beside {}
+set index 0
+foreach stack [expr {$trim eq "width" ? $trims : {}}] {
+    lassign $stack device switch tie
+    if {$index % 2 == 0} {
+        lappend additions $device
+        lappend switches $switch $tie
+        lappend beside $switch $tie
+    } else {
+        lappend additions $tie $device
         lappend switches $switch
-        lappend aligned $switch $device
+        lappend beside $tie $device
     }
-    lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] [lmap stack $trims {lindex $stack 0}]]
+    lappend aligned $switch $device
+    lappend swap_drains $device
+    incr index
 }
+lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] $additions]
 
 # Put the helper between the latch pair, where its drain adds no length to
 # x_p, and the Nikolic pull-up beside the latch pMOS, so that its gate sits
@@ -282,14 +335,6 @@ if {$output eq "nikolic"} {
 lappend latch ntap s1p_p s1n_p ptap {*}$switches
 lappend floorplan [list mixed up ptap $latch]
 
-# Swap source and drain of each width trim device, so that its ws contacts
-# stand under those of its switch and ws crosses the channel straight. With
-# an even finger count, di_p and tail then take the fewer, inner contacts.
-foreach name $switches {
-    regsub {^ts} $name tw device
-    lappend swap_drains $device
-}
-
 # Stack the output stage above the latch core, its pMOS row first
 switch -- $output {
     nand {
@@ -302,15 +347,29 @@ switch -- $output {
             {p up   tap {kp_p tap}} \
             {n down tap {kn_p pd_p tap}}
     }
+    nor {
+        # Put the devices driven by s_p on the left, where s_p is made, so
+        # that only outp and outn cross the axis
+        lappend floorplan \
+            {p up   tap {nsp_n nfp_n tap}} \
+            {n down tap {nsn_n nfn_n tap}}
+    }
+}
+# Flip the NOR gate of the tail cut, so that s_p and s_n come down only as
+# far as the channel under the tail and go stays in the channel of the
+# gate of tc
+if {$tail eq "cut"} {
+    lappend swap_drains tc
+    lappend flipped gn_p gp_p
 }
 
 
 # Group nets so that the router keeps a supply track between the latch core
 # and the output stage where they share a channel
 set zones [list \
-    core  {x_p x_n di_p di_n clki tail inp inn} \
-    latch $output_nets]
-set fast {x_p x_n di_p di_n clki clkb tail}
+    core  {x_p x_n di_p di_n clki tail tl inp inn} \
+    latch [concat $output_nets go gm]]
+set fast {x_p x_n di_p di_n clki clkb tail tl go s_p s_n}
 
 set ports {vdd vss clk inp inn outp outn pd}
 for {set bit 0} {$bit < $bits} {incr bit} {
@@ -351,7 +410,7 @@ snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
     tap_nets {n vss p vdd} mirror $mirror fast $fast swap_drains $swap_drains zones $zones \
-    flipped $varactors shared $shared aligned $aligned sided $lines quiet {di_p di_n}]
+    flipped $flipped shared $shared aligned $aligned beside $beside sided $lines quiet {di_p di_n}]
 if {[catch {rows::build comparator $spec} message]} {
     layout_error $message
 }

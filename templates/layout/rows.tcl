@@ -429,6 +429,12 @@ proc rows::islands {row} {
     set extents {}
     foreach member [dict get $row members] {
         lassign [member_depths $member [dict get $row gates]] near far
+
+        # A tap ends at the source and drain edge, which a flipped pMOS
+        # beside it does not cross, so the well must still enclose the tap there
+        if {[dict get $member kind] eq "tap"} {
+            set near $well_margin
+        }
         dict set extents [dict get $member x] [list [expr {[dict get $member x] - [dict get $member half]}] \
             [expr {[dict get $member x] + [dict get $member half]}] $near $far]
     }
@@ -468,9 +474,24 @@ proc rows::wells_face {below above} {
 }
 
 # Find where a tap is missing, as a position in the left list and the tap
-# to put there, or nothing. A pMOS device needs a tap in its own well.
+# to put there, or nothing. A pMOS device needs a tap in its own well. A
+# tap goes beyond a pair that the design's beside list keeps together.
 proc rows::missing_tap {members kind} {
     variable tap_reach
+    variable design
+    set beside {}
+    if {[dict exists $design beside]} {
+        foreach {first second} [dict get $design beside] {
+            dict set beside $first $second 1
+            dict set beside $second $first 1
+        }
+    }
+    set name_at {}
+    foreach member $members {
+        if {[dict get $member side] eq "l"} {
+            dict set name_at [dict get $member position] [dict get $member name]
+        }
+    }
     set run_of {}
     foreach entry [type_runs $members] {
         lassign $entry x type run
@@ -500,7 +521,13 @@ proc rows::missing_tap {members kind} {
             if {$position == 0} {
                 return [list 0 $tap]
             }
-            return [list [expr {abs($end) > abs($x) ? $position : $position - 1}] $tap]
+            set step [expr {abs($end) > abs($x) ? 1 : -1}]
+            set name [dict get $name_at $position]
+            set next [expr {$position + $step}]
+            if {[dict exists $name_at $next] && [dict exists $beside $name [dict get $name_at $next]]} {
+                set position $next
+            }
+            return [list [expr {$step > 0 ? $position : $position - 1}] $tap]
         }
     }
     return {}

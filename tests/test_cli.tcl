@@ -53,7 +53,7 @@ test "layout of the small case writes a GDS" {
 }
 
 test "layout of every variant case writes a GDS" {
-    foreach name {pulldown nikolic nand_equaliser pulldown_reset} {
+    foreach name {pulldown nikolic nand_equaliser pulldown_reset nor_cut} {
         set out [file join [scratch cli_layout_$name] out]
         set sizing [file join $tests_dir cases sizing_$name.tcl]
         lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
@@ -223,8 +223,6 @@ proc layout_rows {out} {
     }
     return $rows
 }
-
-
 
 test "layout of each new circuit choice writes a GDS free of Magic DRC errors" {
     foreach name {nor_cut nor_clocked pulldown_cut nand_cut} {

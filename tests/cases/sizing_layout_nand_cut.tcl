@@ -1,5 +1,6 @@
-# Case: NAND output latch and a tail cut, with a 7-bit width trim of
-# 0.5 um length whose three lowest bits are differences of two devices
+# Case: NAND output latch and a tail cut. The width trim has as many bits
+# as the sign-off configuration has trim ports, the three lowest made as
+# differences of two devices, and its devices are 0.5 um long.
 design comparator
 kit sky130A
 vdd 1.2

@@ -1,5 +1,6 @@
-# Case: NOR output latch and a tail cut, with a 7-bit width trim whose
-# three lowest bits are differences of two devices
+# Case: NOR output latch and a tail cut. The width trim has as many bits
+# as the sign-off configuration has trim ports, the three lowest made as
+# differences of two devices.
 design comparator
 kit sky130A
 vdd 1.2

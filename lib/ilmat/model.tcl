@@ -6,14 +6,21 @@ namespace eval ilmat::model {
     variable output_load_ff 10.0
     variable period_ns 10.0
     variable overdrive_mv 1.0
+    variable clock_edge_ns 0.05
     # Imbalance of the latch nodes at which the latch phase hands over to the
     # losing node's fall, fitted once to three schematic runs (sizing report)
     variable decided_v 0.13
     # Share of the tail current that discharges the losing latch node below
     # half the supply, fitted once to five schematic runs (sizing report)
     variable losing_share 0.27
+    # Trim codes that the benches run, by name
+    variable codes {low mid high}
+    # Factor by which the integration table is scaled beyond its widest
+    # input pair or below its narrowest tail
+    variable table_reach 3.0
     variable cache {}
     variable memo {}
+    variable recent {}
 }
 
 # Tables of one corner, loaded once
@@ -153,6 +160,23 @@ proc ilmat::model::add {name key value} {
 # integration nodes' fall, since the two sides together carry the same at
 # every code.
 proc ilmat::model::net_caps {context corner sizing allowance} {
+    variable recent
+    set key [list [dict get $context tables] $corner $allowance [dict get $sizing variant] [trim $sizing] \
+        [dict get $sizing devices]]
+    if {[dict exists $recent $key]} {
+        return [dict get $recent $key]
+    }
+    set caps [count_caps $context $corner $sizing $allowance]
+    # Keep the last few, since one prediction asks for the same sizing at
+    # each corner several times and the search then moves on
+    if {[dict size $recent] >= 12} {
+        set recent [dict remove $recent [lindex [dict keys $recent] 0]]
+    }
+    dict set recent $key $caps
+    return $caps
+}
+
+proc ilmat::model::count_caps {context corner sizing allowance} {
     set vdd [corner $context $corner vdd]
     set caps {}
     dict for {part rows} [devices $sizing] {
@@ -222,6 +246,111 @@ proc ilmat::model::size {sizing name} {
     return [ilmat::sizing::device $sizing $name]
 }
 
+# Trim code number of a code name
+proc ilmat::model::code_number {sizing name} {
+    set trim [trim $sizing]
+    set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+    set codes [ilmat::benches::codes $bits]
+    if {$bits == 0} {
+        set codes [list low 0 mid 0 high 0]
+    }
+    if {![dict exists $codes $name]} {
+        error "trim code '$name' is not one of low, mid, high, worst"
+    }
+    return [dict get $codes $name]
+}
+
+# Code names of a code argument: one name, or all three for worst
+proc ilmat::model::code_names {sizing code} {
+    variable codes
+    if {$code eq "worst"} {
+        return $codes
+    }
+    code_number $sizing $code
+    return [list $code]
+}
+
+# Figures of the code whose KEY is greatest; of equal ones the first
+proc ilmat::model::worst {by_code key} {
+    set best ""
+    dict for {name figures} $by_code {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            error "figures of trim code $name have no number $key"
+        }
+        if {$best eq "" || [dict get $figures $key] > [dict get $best $key]} {
+            set best [dict replace $figures code $name]
+        }
+    }
+    if {$best eq ""} {
+        error "no trim code to take the worst of"
+    }
+    return $best
+}
+
+# Members of a width trim, each {ws side line tw ts tk}: the source node
+# of the width device, its side, the bit line that switches it on and the
+# three device names
+proc ilmat::model::trim_members {sizing} {
+    variable memo
+    set trim [trim $sizing]
+    set key [list members $trim]
+    if {[dict exists $memo $key]} {
+        return [dict get $memo $key]
+    }
+    set members {}
+    set found {}
+    if {[dict size $trim] && [dict get $trim kind] eq "width"} {
+        foreach {name drain gate source} [ilmat::topology::trim_devices $trim] {
+            regexp {_([pn])$} $name -> side
+            switch -glob -- $name {
+                tw* {
+                    set ws $source
+                    dict set found $ws tw $name
+                }
+                ts* {
+                    set ws $drain
+                    dict set found $ws ts $name
+                    dict set found $ws line $gate
+                }
+                tk* {
+                    set ws $source
+                    dict set found $ws tk $name
+                }
+            }
+            dict set found $ws side $side
+        }
+        dict for {ws item} $found {
+            lappend members [list $ws [dict get $item side] [dict get $item line] \
+                [dict get $item tw] [dict get $item ts] [dict get $item tk]]
+        }
+    }
+    dict set memo $key $members
+    return $members
+}
+
+# Whether a bit line is high at a code: t<k>n carries the inverted bit
+proc ilmat::model::line_high {line number} {
+    regexp {^t(\d+)([nb])$} $line -> bit sense
+    set set [expr {($number >> $bit) & 1}]
+    return [expr {$sense eq "b" ? $set : !$set}]
+}
+
+# Current in A that the trim width devices switched on at the middle code
+# carry on each side in the mean, beside the input pair at its bias
+proc ilmat::model::trim_on_current {context corner sizing vcm source} {
+    set vdd [corner $context $corner vdd]
+    set number [code_number $sizing mid]
+    set sum 0.0
+    foreach member [trim_members $sizing] {
+        lassign $member ws side line tw ts
+        if {[line_high $line $number]} {
+            set sum [expr {$sum + [series_current $context $corner [size $sizing $tw] [expr {$vcm - $source}] \
+                [size $sizing $ts] [expr {$vdd - $source}] [expr {$vdd / 2}] $source]}]
+        }
+    }
+    return [expr {$sum / 2}]
+}
+
 # Threshold of a device at a moderate bias, from its device table
 proc ilmat::model::threshold {context corner size {vsb 0}} {
     set vdd [corner $context $corner vdd]
@@ -246,7 +375,99 @@ proc ilmat::model::inside {table column point} {
     return [dict get $memo $key]
 }
 
-# Integration phase of the core: time, gain and the drop of the integration nodes
+# Drain current in A with the look-up's voltages rounded to 1 mV, so that
+# repeated look-ups meet in the memo. Below the table's smallest drain
+# voltage the channel counts as a resistor, and the body bias is held
+# inside the table.
+proc ilmat::model::channel_current {context corner size vgs vds {vsb 0}} {
+    set vgs [expr {round($vgs * 1000) / 1000.0}]
+    set vsb [expr {min(max(round($vsb * 100) / 100.0, 0.0), 0.2)}]
+    set vds [expr {max($vds, 0.0)}]
+    if {$vds < 0.05} {
+        return [expr {[current $context $corner $size $vgs 0.05 $vsb] * $vds / 0.05}]
+    }
+    return [current $context $corner $size $vgs [expr {round($vds * 1000) / 1000.0}] $vsb]
+}
+
+# Current in A of two devices in series with VOLTAGE across both, each
+# gate given against the bottom of the stack, whose own level BOTTOM sets
+# the body bias. The middle node is found by bisection.
+proc ilmat::model::series_current {context corner upper upper_gate lower lower_gate voltage {bottom 0.0}} {
+    variable memo
+    set key [list series [dict get $context tables] $corner $upper $upper_gate $lower $lower_gate \
+        [format %.3f $voltage] [format %.2f $bottom]]
+    if {[dict exists $memo $key]} {
+        return [dict get $memo $key]
+    }
+    set low 0.0
+    set high $voltage
+    for {set step 0} {$step < 14} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        set up [channel_current $context $corner $upper [expr {$upper_gate - $middle}] \
+            [expr {$voltage - $middle}] [expr {$bottom + $middle}]]
+        set down [channel_current $context $corner $lower $lower_gate $middle $bottom]
+        if {$down > $up} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set middle [expr {($low + $high) / 2}]
+    set value [channel_current $context $corner $lower $lower_gate $middle $bottom]
+    dict set memo $key $value
+    return $value
+}
+
+# Width of a single clocked tail that carries what the tail and the cut
+# device in series carry with the tail node at V_TAIL
+proc ilmat::model::tail_width {context corner sizing v_tail} {
+    set tail [size $sizing tail]
+    if {[dict get $sizing variant tail] ne "cut"} {
+        return [dict get $tail w]
+    }
+    set vdd [corner $context $corner vdd]
+    set v_tail [expr {max($v_tail, 0.005)}]
+    set alone [channel_current $context $corner $tail $vdd $v_tail]
+    set stacked [series_current $context $corner $tail $vdd [size $sizing tc] $vdd $v_tail]
+    return [expr {[dict get $tail w] * $stacked / $alone}]
+}
+
+# Integration table value. Beyond the widest input pair and below the
+# narrowest tail, by up to the table's reach, the time and currents are
+# scaled on the slope between the last two rows of that axis; the gain and
+# the tail voltage are held at the last row.
+proc ilmat::model::integration_value {table column point} {
+    variable table_reach
+    foreach {key side} {win_um above wtail_um below} {
+        set axis [ilmat::tables::axis $table $key]
+        set value [dict get $point $key]
+        if {$side eq "above"} {
+            set end [lindex $axis end]
+            set next [lindex $axis end-1]
+            set beyond [expr {$value > $end * (1 + 1e-9) && $value <= $end * $table_reach}]
+        } else {
+            set end [lindex $axis 0]
+            set next [lindex $axis 1]
+            set beyond [expr {$value < $end * (1 - 1e-9) && $value >= $end / $table_reach}]
+        }
+        if {!$beyond} {
+            continue
+        }
+        set at_end [integration_value $table $column [dict replace $point $key $end]]
+        if {$column in {gain v_tail_v}} {
+            return $at_end
+        }
+        set at_next [integration_value $table $column [dict replace $point $key $next]]
+        set slope [expr {log($at_end / $at_next) / log(double($end) / $next)}]
+        return [expr {$at_end * pow($value / $end, $slope)}]
+    }
+    return [inside $table $column $point]
+}
+
+# Integration phase of the core: time, gain and the drop of the integration
+# nodes. Every trim width device that is switched on conducts beside the
+# input pair, through its switch; the two sides together carry the same at
+# every code, so the phase takes their mean.
 proc ilmat::model::integration {context corner sizing caps vcm} {
     set vdd [corner $context $corner vdd]
     set pair [size $sizing in_p]
@@ -264,21 +485,47 @@ proc ilmat::model::integration {context corner sizing caps vcm} {
     set table [table $context integration $corner]
     set point [dict create win_um [dict get $pair w] wtail_um [dict get $tail w] \
         cint_ff $beyond vcm_v $vcm drop_v $drop]
-    set source [inside $table v_tail_v $point]
+
+    # Tail in series with the cut device, taken at the tail voltage of the
+    # plain tail and then once more at its own
+    set source [integration_value $table v_tail_v $point]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set w_tail [tail_width $context $corner $sizing $source]
+        dict set point wtail_um $w_tail
+        set source [integration_value $table v_tail_v $point]
+    }
+
+    # Trim devices switched on, as width of the pair as drawn; the table
+    # draws that width with its own drains, which the trim's drains on the
+    # node already stand for
+    set w [dict get $pair w]
+    set bias [expr {$vcm - $source}]
+    set half [expr {$vdd / 2}]
+    set per_um [expr {[channel_current $context $corner $pair $bias $half $source] / $w}]
+    set trim_current [trim_on_current $context $corner $sizing $vcm $source]
+    set extra [expr {$trim_current / $per_um}]
+    if {$extra > 0} {
+        set drawn [dict create type [dict get $pair type] w $extra l [dict get $pair l] \
+            nf [expr {int(ceil($extra / 2.0 - 1e-9))}]]
+        set cint [expr {$beyond - [terminal_cap $context $corner $drawn drain]}]
+        set cint [expr {max($cint, [lindex [ilmat::tables::axis $table cint_ff] 0])}]
+        dict set point win_um [expr {$w + $extra}]
+        dict set point cint_ff $cint
+        set source [integration_value $table v_tail_v $point]
+    }
 
     # The table draws the pair in fingers of at most 2 um; scale its time and
     # current by the current density of the fingers actually drawn
-    set w [dict get $pair w]
     set drawn [dict create type [dict get $pair type] w $w l [dict get $pair l] \
         nf [expr {int(ceil($w / 2.0 - 1e-9))}]]
     set bias [expr {$vcm - $source}]
-    set density [expr {[device_value $context $corner $pair id_ua_per_um $bias [expr {$vdd / 2}]] \
-        / [device_value $context $corner $drawn id_ua_per_um $bias [expr {$vdd / 2}]]}]
-    set time [expr {[inside $table t_drop_ps $point] / 1000.0 / $density}]
-    set gain [inside $table gain $point]
-    set current [expr {[inside $table i_drop_ua $point] * 1e-6 * $density}]
+    set density [expr {[device_value $context $corner $pair id_ua_per_um $bias $half] \
+        / [device_value $context $corner $drawn id_ua_per_um $bias $half]}]
+    set time [expr {[integration_value $table t_drop_ps $point] / 1000.0 / $density}]
+    set gain [integration_value $table gain $point]
+    set current [expr {[integration_value $table i_drop_ua $point] * 1e-6 * $density}]
     return [dict create time $time gain $gain drop $drop beyond $beyond vth $vth current $current \
-        source $source density $density]
+        source $source density $density w_tail [dict get $point wtail_um] trim_um $extra]
 }
 
 # Latch phase. The latch nodes fall together on half the tail current by
@@ -306,8 +553,36 @@ proc ilmat::model::regeneration {context corner sizing caps integration} {
     set needed [expr {log(max($decided_v / $start, 1.0))}]
     set grow [expr {$tau * $needed}]
     set level [inside $released vcm_decide_v [dict replace $point vs_v 0]]
-    return [dict create time [expr {$fall + $grow}] fall $fall grow $grow tau $tau \
+
+    # A width trim device that is switched off has its source held a
+    # threshold below the supply by its tie. Once the integration nodes
+    # fall below that, the tail discharges those sources as well before
+    # the latch decides.
+    lassign [trim_held $context $corner $sizing $caps] held_ff held_v
+    set held [expr {$held_ff * 1e-15 * $held_v / $half_current * 1e9}]
+    return [dict create time [expr {$fall + $grow + $held}] fall $fall grow $grow held $held tau $tau \
         load $load level $level]
+}
+
+# Sources of the width trim devices switched off at a code: their
+# capacitance in fF on each side in the mean, and the level in V at which
+# the tie holds them while their integration node is high
+proc ilmat::model::trim_held {context corner sizing caps {name mid}} {
+    set members [trim_members $sizing]
+    if {![llength $members]} {
+        return {0.0 0.0}
+    }
+    set number [code_number $sizing $name]
+    set sum 0.0
+    foreach member $members {
+        lassign $member ws side line tw ts tk
+        if {![line_high $line $number]} {
+            set sum [expr {$sum + [dict get $caps $ws]}]
+        }
+    }
+    set vdd [corner $context $corner vdd]
+    set tie [size $sizing [lindex $members 0 5]]
+    return [list [expr {$sum / 2}] [expr {$vdd - [threshold $context $corner $tie 0.2]}]]
 }
 
 # Time in ns for a node to move half the supply while the gate of its
@@ -346,19 +621,130 @@ proc ilmat::model::ramp_stage {context corner driver opposers cap_ff start rate}
     return [list 1e3 0.0]
 }
 
+# Share of the losing latch node's sink current that is left at one trim
+# code, for the worse of the two signs. The side with more width switched
+# on sits below the other input by the offset that balances the two sides'
+# currents, and near zero drain voltage its trim devices conduct through
+# their switches far less than the pair does, so that side's node falls
+# more slowly when it loses.
+proc ilmat::model::losing_ratio {context corner sizing vcm source name} {
+    set members [trim_members $sizing]
+    if {![llength $members]} {
+        return 1.0
+    }
+    set vdd [corner $context $corner vdd]
+    set half [expr {$vdd / 2}]
+    set number [code_number $sizing $name]
+    set pair [size $sizing in_p]
+    set bias [expr {$vcm - $source}]
+
+    # Offset that balances the sides' currents in the integration
+    set saturated [dict create p 0.0 n 0.0]
+    set on {}
+    foreach member $members {
+        lassign $member ws side line tw ts
+        if {[line_high $line $number]} {
+            lappend on $side $tw $ts
+            dict set saturated $side [expr {[dict get $saturated $side] + [series_current $context $corner \
+                [size $sizing $tw] $bias [size $sizing $ts] [expr {$vdd - $source}] $half $source]}]
+        }
+    }
+    set alone [channel_current $context $corner $pair $bias $half $source]
+    set gm_id [device_value $context $corner $pair gm_id_per_v $bias $half]
+    set offset [expr {log(($alone + [dict get $saturated p]) / ($alone + [dict get $saturated n])) / $gm_id}]
+
+    # Conductance of each side near zero drain voltage, the tail at ground
+    set level [dict create p [expr {$vcm - $offset / 2}] n [expr {$vcm + $offset / 2}]]
+    set conductance [dict create p 0.0 n 0.0 mean 0.0]
+    foreach {side tw ts} $on {
+        foreach {key gate} [list $side [dict get $level $side] mean $vcm] {
+            set share [expr {$key eq "mean" ? 0.5 : 1.0}]
+            set value [series_current $context $corner [size $sizing $tw] $gate [size $sizing $ts] $vdd 0.05]
+            dict set conductance $key [expr {[dict get $conductance $key] + $share * $value}]
+        }
+    }
+    set mean [expr {[channel_current $context $corner $pair $vcm 0.05] + [dict get $conductance mean]}]
+    set worst 1e9
+    foreach side {p n} {
+        set here [expr {[channel_current $context $corner $pair [dict get $level $side] 0.05] \
+            + [dict get $conductance $side]}]
+        set worst [expr {min($worst, $here / $mean)}]
+    }
+    return $worst
+}
+
+# Two devices in series taken as one of the conductance of both
+proc ilmat::model::series_size {first second} {
+    return [dict create type [dict get $first type] \
+        w [expr {1.0 / (1.0 / [dict get $first w] + 1.0 / [dict get $second w])}] \
+        l [dict get $first l] nf 1]
+}
+
 # Output stage: from the falling latch node at half the supply to the later
 # output, stage by stage with each stage's input ramping at the rate that
 # the stage before left it. Below half the supply the losing latch node
 # falls on a fixed share of the tail current, since its integration node
 # and the tail have reached ground and the input pair conducts with almost
-# no drain voltage.
-proc ilmat::model::output_stage {context corner sizing caps current} {
-    variable losing_share
+# no drain voltage; RATIO scales that share at a trim code. Returns the
+# time, and the time and rate at which the inverter's output passes half
+# the supply.
+proc ilmat::model::output_stage {context corner sizing caps current {ratio 1.0}} {
     set vdd [corner $context $corner vdd]
     set half [expr {$vdd / 2}]
     set output [dict get $sizing variant output]
     set c_out [dict get $caps outp]
-    set sink [expr {$losing_share * $current}]
+    set inverter [inverter_stage $context $corner $sizing $caps $current $ratio]
+    set t_s [dict get $inverter t_s]
+    set s_rate [dict get $inverter s_rate]
+    set x_rate [dict get $inverter x_rate]
+    switch -- $output {
+        nand {
+            lassign [ramp_stage $context $corner [list [size $sizing s2n_p] n] \
+                [list [list [size $sizing s2p_p] p input]] [dict get $caps sb_p] $half $s_rate] t_sb sb_rate
+            lassign [ramp_stage $context $corner [list [size $sizing gip_p] p] \
+                {} $c_out $half [expr {-$sb_rate}]] t_up up_rate
+            set series [series_size [size $sizing gfn_n] [size $sizing gin_n]]
+            lassign [ramp_stage $context $corner [list $series n] \
+                [list [list [size $sizing gfp_n] p input]] $c_out $half $up_rate] t_down
+            set time [expr {$t_s + $t_sb + $t_up + $t_down}]
+        }
+        nikolic {
+            lassign [ramp_stage $context $corner [list [size $sizing pu_p] p] \
+                [list [list [size $sizing kn_p] n $vdd]] $c_out $half $x_rate] t_up
+            lassign [ramp_stage $context $corner [list [size $sizing pd_n] n] \
+                [list [list [size $sizing kp_n] p 0.0]] $c_out $half $s_rate] t_down
+            set time [expr {max($t_up, $t_s + $t_down)}]
+        }
+        pulldown {
+            lassign [ramp_stage $context $corner [list [size $sizing pd_n] n] \
+                [list [list [size $sizing kp_n] p 0.0]] $c_out $half $s_rate] t_down down_rate
+            lassign [ramp_stage $context $corner [list [size $sizing kp_p] p] \
+                [list [list [size $sizing kn_p] n input]] $c_out $half [expr {-$down_rate}]] t_up
+            set time [expr {$t_s + $t_down + $t_up}]
+        }
+        nor {
+            # The other output falls through its nMOS on s against its
+            # series pMOS, whose upper gate is s; then this output rises
+            # through its series pMOS as the lower gate falls
+            set pull_up [series_size [size $sizing nsp_n] [size $sizing nfp_n]]
+            lassign [ramp_stage $context $corner [list [size $sizing nsn_n] n] \
+                [list [list $pull_up p input]] $c_out $half $s_rate] t_down down_rate
+            set pull_up [series_size [size $sizing nsp_p] [size $sizing nfp_p]]
+            lassign [ramp_stage $context $corner [list $pull_up p] \
+                [list [list [size $sizing nfn_p] n input]] $c_out $half [expr {-$down_rate}]] t_up
+            set time [expr {$t_s + $t_down + $t_up}]
+        }
+    }
+    return [dict create time $time t_s $t_s s_rate $s_rate x_rate $x_rate]
+}
+
+# First step of the output stage: the losing latch node falls from half
+# the supply on its sink, and the inverter on it passes half the supply
+proc ilmat::model::inverter_stage {context corner sizing caps current {ratio 1.0}} {
+    variable losing_share
+    set vdd [corner $context $corner vdd]
+    set half [expr {$vdd / 2}]
+    set sink [expr {$losing_share * $current * $ratio}]
     if {[dict get $sizing variant helper] eq "feedback"} {
         # The helper conducts as the inverter's output passes half the supply
         set sink [expr {$sink + [current $context $corner [size $sizing hx_p] $half [expr {$vdd / 4}]]}]
@@ -366,47 +752,31 @@ proc ilmat::model::output_stage {context corner sizing caps current} {
     set x_rate [expr {-$sink / ([dict get $caps x_p] * 1e-15) * 1e-9}]
     lassign [ramp_stage $context $corner [list [size $sizing s1p_p] p] \
         [list [list [size $sizing s1n_p] n input]] [dict get $caps s_p] $half $x_rate] t_s s_rate
-    switch -- $output {
-        nand {
-            lassign [ramp_stage $context $corner [list [size $sizing s2n_p] n] \
-                [list [list [size $sizing s2p_p] p input]] [dict get $caps sb_p] $half $s_rate] t_sb sb_rate
-            lassign [ramp_stage $context $corner [list [size $sizing gip_p] p] \
-                {} $c_out $half [expr {-$sb_rate}]] t_up up_rate
-            set series [dict create type [dict get [size $sizing gfn_n] type] \
-                w [expr {1.0 / (1.0 / [dict get [size $sizing gfn_n] w] + 1.0 / [dict get [size $sizing gin_n] w])}] \
-                l [dict get [size $sizing gfn_n] l] nf 1]
-            lassign [ramp_stage $context $corner [list $series n] \
-                [list [list [size $sizing gfp_n] p input]] $c_out $half $up_rate] t_down
-            return [expr {$t_s + $t_sb + $t_up + $t_down}]
-        }
-        nikolic {
-            lassign [ramp_stage $context $corner [list [size $sizing pu_p] p] \
-                [list [list [size $sizing kn_p] n $vdd]] $c_out $half $x_rate] t_up
-            lassign [ramp_stage $context $corner [list [size $sizing pd_n] n] \
-                [list [list [size $sizing kp_n] p 0.0]] $c_out $half $s_rate] t_down
-            return [expr {max($t_up, $t_s + $t_down)}]
-        }
-        pulldown {
-            lassign [ramp_stage $context $corner [list [size $sizing pd_n] n] \
-                [list [list [size $sizing kp_n] p 0.0]] $c_out $half $s_rate] t_down down_rate
-            lassign [ramp_stage $context $corner [list [size $sizing kp_p] p] \
-                [list [list [size $sizing kn_p] n input]] $c_out $half [expr {-$down_rate}]] t_up
-            return [expr {$t_s + $t_down + $t_up}]
-        }
-    }
+    return [dict create t_s $t_s s_rate $s_rate x_rate $x_rate]
 }
 
-# Decision time in ns at one corner and common mode, by part
-proc ilmat::model::decision {context corner sizing allowance vcm} {
+# Time in ns from the inverter's output at half the supply to go at half
+# the supply in a cut tail: go falls through the NOR's nMOS on s against
+# its series pMOS, whose upper gate is s
+proc ilmat::model::cut_delay {context corner sizing caps s_rate} {
+    set half [expr {[corner $context $corner vdd] / 2}]
+    set pull_up [series_size [size $sizing gp_n] [size $sizing gp_p]]
+    lassign [ramp_stage $context $corner [list [size $sizing gn_p] n] \
+        [list [list $pull_up p input]] [dict get $caps go] $half $s_rate] time
+    return $time
+}
+
+# Decision time in ns at one corner and common mode, by part, at one trim
+# code or the worst of the three; "code" names the code taken
+proc ilmat::model::decision {context corner sizing allowance vcm {code worst}} {
     variable output_load_ff
+    set names [code_names $sizing $code]
     set vdd [corner $context $corner vdd]
     set caps [net_caps $context $corner $sizing $allowance]
     foreach net {outp outn} {
         dict set caps $net [expr {[dict get $caps $net] + $output_load_ff}]
     }
-    set t_clkb [slew [dict get $caps clkb] $vdd [stack_drive $context $corner $sizing]]
-    set t_clki [slew [dict get $caps clki] $vdd [drive $context $corner [size $sizing ck2_p]]]
-    set buffer [expr {$t_clkb + $t_clki}]
+    set buffer [buffer_delay $context $corner $sizing $caps]
     set integration [integration $context $corner $sizing $caps $vcm]
     set regeneration [regeneration $context $corner $sizing $caps $integration]
     set core [expr {[dict get $integration time] + [dict get $regeneration time]}]
@@ -418,11 +788,42 @@ proc ilmat::model::decision {context corner sizing allowance vcm} {
     } else {
         set low [integration $context $corner $sizing $caps 0.65]
     }
-    set latch [output_stage $context $corner $sizing $caps [dict get $low current]]
+    # Only the output stage depends on the code, and it is the slower the
+    # less sink the losing node has, so the code of least sink is the worst;
+    # of equal ones the first
+    set code_taken ""
+    foreach name $names {
+        set ratio [losing_ratio $context $corner $sizing 0.65 [dict get $low source] $name]
+        if {$code_taken eq "" || $ratio < $least} {
+            set code_taken $name
+            set least $ratio
+        }
+    }
+    set stage [output_stage $context $corner $sizing $caps [dict get $low current] $least]
+    set latch [dict get $stage time]
     return [dict create buffer_ns $buffer core_ns $core latch_ns $latch \
         time_ns [expr {$buffer + $core + $latch}] \
         integration_ns [dict get $integration time] gain [dict get $integration gain] \
-        regeneration_ns [dict get $regeneration time] tau_ns [dict get $regeneration tau]]
+        regeneration_ns [dict get $regeneration time] tau_ns [dict get $regeneration tau] \
+        sink_ratio $least code $code_taken]
+}
+
+# Clock buffer delay in ns from the clock edge to the internal clock at
+# half the supply: the NAND's pull-down on the clock edge, then the second
+# inverter's pMOS on the ramp that the first stage leaves
+proc ilmat::model::buffer_delay {context corner sizing caps} {
+    variable clock_edge_ns
+    set vdd [corner $context $corner vdd]
+    set half [expr {$vdd / 2}]
+    set down [size $sizing ck1_n]
+    if {[dict exists $sizing devices pg_n]} {
+        set down [series_size $down [size $sizing pg_n]]
+    }
+    lassign [ramp_stage $context $corner [list $down n] [list [list [size $sizing ck1_p] p input]] \
+        [dict get $caps clkb] $half [expr {$vdd / $clock_edge_ns}]] t_clkb clkb_rate
+    lassign [ramp_stage $context $corner [list [size $sizing ck2_p] p] [list [list [size $sizing ck2_n] n input]] \
+        [dict get $caps clki] $half [expr {-$clkb_rate}]] t_clki
+    return [expr {$t_clkb + $t_clki}]
 }
 
 # Pull-down of the buffer's first stage: the clock device in series with
@@ -443,20 +844,139 @@ proc ilmat::model::off_time {name} {
     set half [expr {$period_ns / 2}]
     switch -glob -- $name {
         rd_* {return $half}
-        rx_* - xp_* {return [expr {$half / 2}]}
+        rx_* - xp_* - nsp_* - gp_* {return [expr {$half / 2}]}
         eq - tail - in_* - xn_* {return 0.0}
         s1p_* {return [expr {$half * 1.5}]}
         s1n_* {return [expr {$half * 0.5}]}
         pd_* - hx_* {return 0.0}
         pi_n {return $period_ns}
-        pi_p - pg_n - tv* - tw* - ts* - tk* - tc - gn_* {return 0.0}
+        pi_p - pg_n - tv* - tw* - ts* - tk* - tc {return 0.0}
         default {return $half}
     }
 }
 
-# Energy in fJ a decision at one corner and common mode, by part
-proc ilmat::model::energy {context corner sizing allowance vcm} {
+# Capacitance in fF that the trim devices put on one integration node and
+# on the tail: their drains, sources and varactor gates
+proc ilmat::model::trim_loads {context corner sizing} {
+    variable memo
+    set key [list trim_loads [dict get $context tables] $corner [trim $sizing] \
+        [lmap member [trim_members $sizing] {size $sizing [lindex $member 3]}]]
+    if {[dict exists $memo $key]} {
+        return [dict get $memo $key]
+    }
+    set loads [dict create di 0.0 tail 0.0]
+    foreach {name drain gate source} [ilmat::topology::trim_devices [trim $sizing]] {
+        if {![string match *_p $name]} {
+            continue
+        }
+        set size [size $sizing $name]
+        if {[string match tv* $name]} {
+            add loads di [varactor_mean $context $corner [dict get $size w]]
+            continue
+        }
+        foreach {net side} [list $drain drain $source source] {
+            if {$net eq "di_p"} {
+                add loads di [terminal_cap $context $corner $size $side]
+            } elseif {$net eq "tail"} {
+                add loads tail [expr {2 * [terminal_cap $context $corner $size $side]}]
+            }
+        }
+    }
+    dict set memo $key $loads
+    return $loads
+}
+
+# Channel capacitance in fF of a device that is on, its gate at GATE above
+# its channel
+proc ilmat::model::channel_cap {context corner size gate} {
+    set vdd [corner $context $corner vdd]
+    return [expr {[device_value $context $corner $size cgg_ff_per_um [expr {min($gate, $vdd)}] 0.05] \
+        * [dict get $size w]}]
+}
+
+# Charge in fC that the width trim's own nodes take from the supply at one
+# code: the sources of the devices switched on follow the tail, with the
+# channels of their width device and switch; those switched off are held
+# by their tie, which conducts as they fall with their integration node.
+# FLOOR is where the evaluation leaves the low nodes.
+proc ilmat::model::trim_charge {context corner sizing caps vcm number tail_swing floor} {
+    set vdd [corner $context $corner vdd]
+    set charge 0.0
+    set members [trim_members $sizing]
+    if {![llength $members]} {
+        return 0.0
+    }
+    set held [lindex [trim_held $context $corner $sizing $caps] 1]
+    set tail_part [expr {max($tail_swing - $floor, 0.0)}]
+    set held_part [expr {max($held - $floor, 0.0)}]
+    foreach member $members {
+        lassign $member ws side line tw ts tk
+        set width_channel [channel_cap $context $corner [size $sizing $tw] $vcm]
+        if {[line_high $line $number]} {
+            set switch_channel [channel_cap $context $corner [size $sizing $ts] $vdd]
+            set charge [expr {$charge + ([dict get $caps $ws] + $switch_channel + $width_channel) * $tail_part}]
+        } else {
+            set tie_channel [channel_cap $context $corner [size $sizing $tk] $vdd]
+            set charge [expr {$charge + ([dict get $caps $ws] + $tie_channel) * $held_part \
+                + $width_channel * $tail_part}]
+        }
+    }
+    return $charge
+}
+
+# Level in V at which a cut tail leaves the low nodes of the core: from
+# the end of the integration, the integration nodes, the sources of the
+# trim devices, the tail and the losing latch node drain as one node
+# through the input devices and the tail stack, on the tail current until
+# the stack leaves saturation and then as a resistor, until go falls
+proc ilmat::model::cut_floor {context corner sizing caps vcm low_ff phase regeneration} {
+    set vdd [corner $context $corner vdd]
+    set loaded $caps
+    foreach net {outp outn} {
+        dict set loaded $net [expr {[dict get $caps $net] + $ilmat::model::output_load_ff}]
+    }
+    set stage [inverter_stage $context $corner $sizing $loaded [dict get $phase current]]
+    set after [expr {[dict get $regeneration time] + [dict get $stage t_s] \
+        + [cut_delay $context $corner $sizing $loaded [dict get $stage s_rate]]}]
+
+    # Start from the charge left at the end of the integration
+    set start [expr {([dict get $caps di_p] * 2 * ($vdd - [dict get $phase drop]) + [dict get $caps x_p] * $vdd \
+        + ($low_ff - 2 * [dict get $caps di_p] - [dict get $caps x_p]) * [dict get $phase source]) / $low_ff}]
+
+    # Conductance near zero drain voltage of the stack and of the inputs
+    set probe 0.05
+    set tail [size $sizing tail]
+    set stack [expr {[series_current $context $corner $tail $vdd [size $sizing tc] $vdd $probe] / $probe}]
+    set pair [size $sizing in_p]
+    set inputs [expr {2 * [channel_current $context $corner $pair $vcm $probe] / $probe}]
+    set number [code_number $sizing mid]
+    foreach member [trim_members $sizing] {
+        lassign $member ws side line tw ts
+        if {[line_high $line $number]} {
+            set inputs [expr {$inputs + [series_current $context $corner [size $sizing $tw] $vcm \
+                [size $sizing $ts] $vdd $probe] / $probe}]
+        }
+    }
+    set conductance [expr {1.0 / (1.0 / $stack + 1.0 / $inputs)}]
+    set saturated [dict get $phase current]
+    set knee [expr {$saturated / $conductance}]
+    set capacitance [expr {$low_ff * 1e-15}]
+    set linear [expr {max($start - $knee, 0.0) * $capacitance / $saturated * 1e9}]
+    if {$after <= $linear} {
+        return [expr {$start - $saturated * $after * 1e-9 / $capacitance}]
+    }
+    set level [expr {min($start, $knee)}]
+    return [expr {$level * exp(-($after - $linear) * 1e-9 * $conductance / $capacitance)}]
+}
+
+# Energy in fJ a decision at one corner and common mode, by part, at one
+# trim code or the worst of the three; "code" names the code taken. The
+# parts are dynamic, their leakage is given apart and the total holds both.
+# The trim devices sit in the core cell, so a split of the simulated
+# supplies finds their charge in the core: core_with_trim_fj stands for that.
+proc ilmat::model::energy {context corner sizing allowance vcm {code worst}} {
     variable output_load_ff
+    set names [code_names $sizing $code]
     set vdd [corner $context $corner vdd]
     set caps [net_caps $context $corner $sizing $allowance]
     set square [expr {$vdd * $vdd}]
@@ -485,47 +1005,103 @@ proc ilmat::model::energy {context corner sizing allowance vcm} {
     set clkb_rise [slew [dict get $caps clkb] $vdd [drive_fast $context $corner [size $sizing ck1_p]]]
     set buffer [expr {$buffer + $crowbar * 2 * ($clkb_fall + $clkb_rise) * 1e-9 * $vdd * 1e15}]
 
+    # The clocked devices' drains fall while the internal clock is high, and
+    # the buffer holds it high against their gate-drain charge: the tail
+    # node by the tail's swing, both integration nodes and the losing latch
+    # node by the supply
+    set tail [size $sizing tail]
+    set tail_drop [expr {max($vcm - [threshold $context $corner [size $sizing in_p]], 0.0)}]
+    set miller [expr {[device_value $context $corner $tail cgd_ff_per_um $vdd 0.05] * [dict get $tail w] * $tail_drop}]
+    set switches [list rx_p 1]
+    if {[dict get $variant integration_reset] eq "reset"} {
+        lappend switches rd_p 2
+    }
+    foreach {name count} $switches {
+        set size [size $sizing $name]
+        set miller [expr {$miller + $count * [device_value $context $corner $size cgd_ff_per_um 0 $half] \
+            * [dict get $size w] * $vdd}]
+    }
+    set buffer [expr {$buffer + $miller * $vdd}]
 
-    # Core: integration nodes, latch nodes and the tail node
+    # Core nodes that the evaluation discharges, as capacitance and swing:
+    # the integration nodes, the losing latch node, and the tail node with
+    # the input pair's channel, which rise to a threshold below the inputs
+    # in every reset. The trim devices' drains and sources on these nodes
+    # are counted apart.
     set pair [size $sizing in_p]
     set vth_n [threshold $context $corner [size $sizing xn_p] 0.2]
-    set vth_p [threshold $context $corner [size $sizing xp_p]]
     if {[dict get $variant integration_reset] eq "reset"} {
         set swing $vdd
     } else {
         set swing [expr {$vdd - $vth_n}]
     }
-    set integration [expr {2 * [dict get $caps di_p] * $swing * $vdd}]
-    set latch_nodes [expr {[dict get $caps x_p] * $vdd * $vdd}]
-    # The tail node rises to a threshold below the inputs in every reset,
-    # and the input pair's channel charge is drawn from the supply each time
     set vth_in [threshold $context $corner $pair]
     set tail_swing [expr {max($vcm - $vth_in, 0.0)}]
     set channel [expr {[device_value $context $corner $pair cgg_ff_per_um $vcm $half] * [dict get $pair w]}]
-    set tail [expr {([dict get $caps tail] + 2 * $channel) * $tail_swing * $vdd}]
-    # The winning latch node recovers from its dip, which ends a quarter of
-    # the supply above the latch nodes' mean at the decision; from the start
-    # of its fall to the decision the winning side's pMOS already feeds the
-    # half of the tail current that its nMOS still carries
+    set loads [trim_loads $context $corner $sizing]
+    set integration_ff [expr {2 * ([dict get $caps di_p] - [dict get $loads di])}]
+    set tail_ff [expr {[dict get $caps tail] - [dict get $loads tail] + 2 * $channel}]
+    set nodes [list $integration_ff $swing [dict get $caps x_p] $vdd $tail_ff $tail_swing]
+    set trim_nodes [list [expr {2 * [dict get $loads di]}] $swing [dict get $loads tail] $tail_swing]
     set caps_loaded $caps
     foreach net {outp outn} {
         dict set caps_loaded $net [expr {[dict get $caps $net] + $output_load_ff}]
     }
     set phase [ilmat::model::integration $context $corner $sizing $caps_loaded $vcm]
     set regeneration [regeneration $context $corner $sizing $caps_loaded $phase]
-    set dip [expr {max($vdd - [dict get $regeneration level] - $vdd / 4, 0.0)}]
-    set latch_nodes [expr {$latch_nodes + [dict get $caps x_p] * $dip * $vdd}]
-    set crowbar [expr {[dict get $phase current] / 2 * [dict get $regeneration time] * 1e-9 * $vdd * 1e15}]
-    set core [expr {$integration + $latch_nodes + $tail + $crowbar}]
 
-    # Output stage: the losing side's inner nodes and one output a cycle
+    # A cut tail stops the discharge where go falls
+    set floor 0.0
+    if {[dict get $variant tail] eq "cut"} {
+        set low_ff 0.0
+        foreach {capacitance level} [concat $nodes $trim_nodes] {
+            set low_ff [expr {$low_ff + $capacitance}]
+        }
+        foreach member [trim_members $sizing] {
+            set low_ff [expr {$low_ff + [dict get $caps [lindex $member 0]]}]
+        }
+        set floor [expr {max([cut_floor $context $corner $sizing $caps $vcm $low_ff $phase $regeneration], 0.0)}]
+    }
+    set core 0.0
+    foreach {capacitance level} $nodes {
+        set core [expr {$core + $capacitance * max($level - $floor, 0.0) * $vdd}]
+    }
+    set trim_fixed 0.0
+    foreach {capacitance level} $trim_nodes {
+        set trim_fixed [expr {$trim_fixed + $capacitance * max($level - $floor, 0.0) * $vdd}]
+    }
+
+    # The winning latch node recovers from its dip, which ends a quarter of
+    # the supply above the latch nodes' mean at the decision; from the start
+    # of its fall to the decision the winning side's pMOS already feeds the
+    # half of the tail current that its nMOS still carries
+    set dip [expr {max($vdd - [dict get $regeneration level] - $vdd / 4, 0.0)}]
+    set latching [expr {[dict get $regeneration fall] + [dict get $regeneration grow]}]
+    set core [expr {$core + [dict get $caps x_p] * $dip * $vdd \
+        + [dict get $phase current] / 2 * $latching * 1e-9 * $vdd * 1e15}]
+
+    # The cut's NOR: go falls in every decision and rises in every reset;
+    # its middle node follows go down in every other decision
+    if {[dict get $variant tail] eq "cut"} {
+        set vth_gate [threshold $context $corner [size $sizing gp_n]]
+        set core [expr {$core + [dict get $caps go] * $square \
+            + [dict get $caps gm] * ($vdd - $vth_gate) * $vdd / 2}]
+    }
+
+    # Output stage: the losing side's inner nodes and one output a cycle.
+    # Both inverters on the latch nodes conduct while the latch nodes dip,
+    # each on a triangle that peaks with its pMOS at the winning node's dip
+    # and lasts twice the latching time.
     set latch [expr {([dict get $caps s_p] + [dict get $caps outp] + $output_load_ff) * $square}]
-    # A ratioed stage fights its keeper until the other output has risen
+    set bottom [expr {[dict get $regeneration level] + $vdd / 4}]
+    set peak [current $context $corner [size $sizing s1p_p] [expr {$vdd - $bottom}] $vdd]
+    set latch [expr {$latch + 2 * $peak * $latching * 1e-9 * $vdd * 1e15}]
     switch -- [dict get $variant output] {
         nand {
             set latch [expr {$latch + ([dict get $caps sb_p] + [dict get $caps m_p]) * $square}]
         }
         nikolic - pulldown {
+            # A ratioed stage fights its keeper until the other output has risen
             set c_out [expr {[dict get $caps outp] + $output_load_ff}]
             set keeper_p [current $context $corner [size $sizing kp_n] $vdd $half]
             set t_down [slew $c_out $vdd [expr {[drive $context $corner [size $sizing pd_n]] - $keeper_p}]]
@@ -536,6 +1112,12 @@ proc ilmat::model::energy {context corner sizing allowance vcm} {
                 set fight [expr {$fight + $keeper_n * $t_up}]
             }
             set latch [expr {$latch + $fight * 1e-9 * $vdd * 1e15}]
+        }
+        nor {
+            # The series node of the output that falls follows it down to
+            # a pMOS threshold and is charged again in the reset
+            set vth_series [threshold $context $corner [size $sizing nfp_p]]
+            set latch [expr {$latch + [dict get $caps nm_p] * ($vdd - $vth_series) * $vdd}]
         }
     }
 
@@ -553,16 +1135,22 @@ proc ilmat::model::energy {context corner sizing allowance vcm} {
         }
         dict set leakage $part $sum
     }
-    set buffer [expr {$buffer + [dict get $leakage buffer]}]
-    set core [expr {$core + [dict get $leakage core]}]
-    set latch [expr {$latch + [dict get $leakage latch]}]
-    set trim [dict get $leakage trim]
-    set total [expr {$clock + $buffer + $core + $latch + $trim}]
-    return [dict create clock_fj $clock buffer_fj $buffer core_fj $core latch_fj $latch trim_fj $trim \
-        total_fj $total leakage_fj [expr {[dict get $leakage buffer] + [dict get $leakage core] \
-        + [dict get $leakage latch] + $trim}] buffer_leakage_fj [dict get $leakage buffer] \
-        core_leakage_fj [dict get $leakage core] latch_leakage_fj [dict get $leakage latch] \
-        trim_leakage_fj $trim]
+    set leak [expr {[dict get $leakage buffer] + [dict get $leakage core] + [dict get $leakage latch] \
+        + [dict get $leakage trim]}]
+
+    # Trim charge at each code; the bit buffers hold still at a fixed code
+    set by_code {}
+    foreach name $names {
+        set number [code_number $sizing $name]
+        set trim [expr {$trim_fixed + [trim_charge $context $corner $sizing $caps $vcm $number $tail_swing $floor] * $vdd}]
+        set total [expr {$clock + $buffer + $core + $trim + $latch + $leak}]
+        dict set by_code $name [dict create clock_fj $clock buffer_fj $buffer core_fj $core trim_fj $trim \
+            latch_fj $latch leakage_fj $leak buffer_leakage_fj [dict get $leakage buffer] \
+            core_leakage_fj [dict get $leakage core] latch_leakage_fj [dict get $leakage latch] \
+            trim_leakage_fj [dict get $leakage trim] total_fj $total \
+            core_with_trim_fj [expr {$core + $trim}] cut_floor_v $floor]
+    }
+    return [worst $by_code total_fj]
 }
 
 # Input-referred noise sigma in mV at one corner and common mode. The input
@@ -654,6 +1242,15 @@ proc ilmat::model::settling {context corner size cap_ff} {
 #  keeper       a ratioed pull-down or pull-up must carry twice its keeper's
 #               current, and a latch node's reset switch twice the current of
 #               the helper that holds the node low
+#  cut          a cut tail must leave the losing latch node, with what the
+#               reset switches leak onto it until the evaluation ends, below
+#               half its inverter's trip level, or s could fall back and go
+#               turn the tail on again
+#  reset_cut    that edge plus five time constants of go's pull-up within
+#               four fifths of the reset phase; go only sets the conductance
+#               of the tail, which both sides share, so it needs to settle
+#               within 1 % rather than 0.1 mV
+# The NOR latch has no ratioed stage, so the keeper rule does not bind it.
 proc ilmat::model::rules {context sizing allowance} {
     variable period_ns
     set variant [dict get $sizing variant]
@@ -675,14 +1272,24 @@ proc ilmat::model::rules {context sizing allowance} {
         set tau [settling $context $corner [size $sizing $device] [dict get $caps $net]]
         dict set rules $rule [expr {($edge + 10 * $tau) / ($phase * 4 / 5)}]
     }
+    set cut [expr {[dict get $variant tail] eq "cut"}]
+    if {$cut} {
+        set tau [settling $context $corner [series_size [size $sizing gp_p] [size $sizing gp_n]] [dict get $caps go]]
+        dict set rules reset_cut [expr {($edge + 5 * $tau) / ($phase * 4 / 5)}]
+    }
 
     set worst_threshold 0.0
+    set worst_cut 0.0
     set worst_keeper 0.0
     foreach corner {ss_cold ff_hot} {
         set vdd [corner $context $corner vdd]
         set vthp [threshold $context $corner [size $sizing xp_p]]
         set level [trip_level $context $corner [size $sizing s1n_p] [size $sizing s1p_p]]
         set worst_threshold [expr {max($worst_threshold, $level / ($vdd - $vthp))}]
+        if {$cut} {
+            set left [cut_level $context $corner $sizing $allowance]
+            set worst_cut [expr {max($worst_cut, $left / ($level / 2))}]
+        }
         set output [dict get $variant output]
         set pairs {}
         if {$output in {nikolic pulldown}} {
@@ -705,5 +1312,41 @@ proc ilmat::model::rules {context sizing allowance} {
     }
     dict set rules threshold $worst_threshold
     dict set rules keeper $worst_keeper
+    if {$cut} {
+        dict set rules cut $worst_cut
+    }
     return $rules
+}
+
+# Level in V of the losing latch node at the end of the evaluation in a
+# cut tail: where its fall below half the supply stands when go falls, and
+# then the off current of the reset switches and of its latch pMOS spread
+# over the low nodes of the core for the rest of the evaluation
+proc ilmat::model::cut_level {context corner sizing allowance} {
+    variable output_load_ff
+    variable period_ns
+    set vdd [corner $context $corner vdd]
+    set caps [net_caps $context $corner $sizing $allowance]
+    foreach net {outp outn} {
+        dict set caps $net [expr {[dict get $caps $net] + $output_load_ff}]
+    }
+    set phase [integration $context $corner $sizing $caps 0.65]
+    set regeneration [regeneration $context $corner $sizing $caps $phase]
+    set stage [inverter_stage $context $corner $sizing $caps [dict get $phase current]]
+    set after [expr {[dict get $stage t_s] + [cut_delay $context $corner $sizing $caps [dict get $stage s_rate]]}]
+    set level [expr {max($vdd / 2 + [dict get $stage x_rate] * $after, 0.0)}]
+
+    set rest [expr {$period_ns / 2 - [buffer_delay $context $corner $sizing $caps] - [dict get $phase time] \
+        - [dict get $regeneration time] - $after}]
+    set leak 0.0
+    foreach {name count} {rx_p 1 xp_p 1 rd_p 2} {
+        if {[dict exists $sizing devices $name]} {
+            set leak [expr {$leak + $count * [leakage $context $corner [size $sizing $name]]}]
+        }
+    }
+    set low [expr {2 * [dict get $caps di_p] + [dict get $caps x_p] + [dict get $caps tail]}]
+    foreach member [trim_members $sizing] {
+        set low [expr {$low + [dict get $caps [lindex $member 0]]}]
+    }
+    return [expr {$level + $leak * max($rest, 0.0) * 1e-9 / ($low * 1e-15)}]
 }

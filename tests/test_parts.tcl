@@ -43,15 +43,17 @@ test "parts bench outside signoff is refused" {
     check {$status != 0 && [string match "*SIGNOFF_NETLIST is not set*" $output]} $output
 }
 
-# Run the parts bench as signoff would, at tt; returns {status output header}
-proc run_parts {dir netlist} {
+# Run the parts bench as signoff would, at tt, on the committed sizing or
+# another; returns {status output header}
+proc run_parts {dir netlist {sizing ""}} {
     global root
     set header [file join $dir header.spice]
     ilmat::write_file $header ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.2 vcm=0.7\n"
     set ::env(SIGNOFF_NETLIST) $netlist
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_DIR) $dir
-    set status [catch {exec tclsh [file join $root bin ilmat] parts comparator 2>@1} output]
+    set options [expr {$sizing eq "" ? {} : [list -sizing $sizing]}]
+    set status [catch {exec tclsh [file join $root bin ilmat] parts comparator {*}$options 2>@1} output]
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
         unset ::env($name)
     }
@@ -92,4 +94,78 @@ test "energy split of a comparator that decides against its input fails" {
     ilmat::write_file $netlist $swapped
     lassign [run_parts $dir $netlist] status parts
     check {$status != 0 && [string match "*failed in*" $parts]} $parts
+}
+
+test "a cut tail's s nets belong to the output stage and its NOR to the core" {
+    check {[ilmat::parts::net_part s_p] eq "latch" && [ilmat::parts::net_part s_n] eq "latch"} "s nets"
+    set text ".subckt comparator vdd vss clk inp inn outp outn
+X0 xcore_gm s_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+X1 s_p x_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35
+X2 xcore_go s_n xcore_gm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+X3 xlatch_nm_p s_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+.ends comparator
+"
+    set split [ilmat::parts::split_supply $text]
+    check {[regexp -line {^X0 xcore_gm s_p vdd_core vdd_core } $split]} "NOR pMOS to the core"
+    check {[regexp -line {^X1 s_p x_p vdd_latch vdd_latch } $split]} "inverter to the output stage"
+    check {[regexp -line {^X2 xcore_go s_n xcore_gm vdd } $split]} "series pMOS stays"
+    check {[regexp -line {^X3 xlatch_nm_p s_n vdd_latch vdd_latch } $split]} "NOR latch pMOS"
+}
+
+test "schematic netlist of a cut tail: the core and the output stage share s_p and s_n" {
+    set out [scratch parts_cut]
+    lassign [ilmat_cli netlist comparator -sizing [file join $tests_dir cases sizing_nor_cut.tcl] -out $out] status output
+    check {$status == 0} $output
+    set text [ilmat::parts::split_supply [ilmat::read_file [file join $out netlist comparator.spice]]]
+    check {[regexp -line {^xcore vdd_core vss clki inp inn x_p x_n s_p s_n t0n } $text]} "core"
+    check {[regexp -line {^xlatch vdd_latch vss x_p x_n outp outn s_p s_n } $text]} "output stage"
+}
+
+test "the split deck sets the lowest and highest code and refuses another" {
+    set low [ilmat::parts::deck header.spice netlist.spice 3 low]
+    check {[string match {*alter @vtrim2\[dc\] = 0*} $low] && [string match "*trip_low_mv*" $low]} "lowest code"
+    set high [ilmat::parts::deck header.spice netlist.spice 3 high]
+    check {[string match {*alter @vtrim0\[dc\] = $&supply*} $high] && [string match "*trip_high_mv*" $high]} "highest code"
+    set middle [ilmat::parts::deck header.spice netlist.spice 3]
+    check {[string match {*alter @vtrim2\[dc\] = $&supply*} $middle] && [string match {*alter @vtrim0\[dc\] = 0*} $middle]} "middle code"
+    fails_with {ilmat::parts::deck header.spice netlist.spice 3 worst} "no trim code 'worst'; the codes are low, mid, high"
+}
+
+# A log with every figure of the split
+set parts_log [join {
+    "buffer_fj = 66.5" "core_fj = 231.0" "latch_fj = 76.5" "trim_fj = 2.2" "clock_fj = 5.4" "wiring_fj = 0"
+    "buffer_leakage_fj = 10.7" "core_leakage_fj = 17.3" "latch_leakage_fj = 26.8" "trim_leakage_fj = -1.6"
+    "leakage_fj = 53.3" "total_fj = 434.9"
+} \n]\n
+
+test "the split's figures are read by name" {
+    set figures [ilmat::parts::figures $parts_log parts.log]
+    check {[dict size $figures] == 12 && [dict get $figures core_fj] == 231.0 && [dict get $figures trim_leakage_fj] == -1.6} $figures
+}
+
+test "a garbled or missing energy part stops with one line" {
+    global parts_log
+    fails_with {ilmat::parts::figures [string map {"core_fj = 231.0" "core_fj = nan"} $parts_log] parts.log} \
+        "parts.log: core_fj 'nan' is not a number"
+    fails_with {ilmat::parts::figures [string map {"latch_fj = 76.5" "latch_fj = 7x6"} $parts_log] parts.log} \
+        "parts.log: latch_fj '7x6' is not a number"
+    fails_with {ilmat::parts::figures [string map {"trim_leakage_fj = -1.6\n" ""} $parts_log] parts.log} \
+        "parts.log: no trim_leakage_fj was printed"
+    fails_with {ilmat::parts::figures "" parts.log} "parts.log: no energy figures were printed"
+}
+
+test "the split of a cut tail adds up to its total" {
+    set dir [scratch parts_cut_total]
+    lassign [ilmat_cli netlist comparator -sizing [file join $tests_dir cases sizing_nor_cut.tcl] -out $dir] status output
+    check {$status == 0} $output
+    set netlist [file join $dir netlist comparator.spice]
+    lassign [run_parts $dir $netlist [file join $tests_dir cases sizing_nor_cut.tcl]] status parts
+    check {$status == 0} $parts
+    set figures [ilmat::parts::figures $parts parts]
+    set sum 0.0
+    foreach name {buffer_fj core_fj latch_fj trim_fj clock_fj wiring_fj leakage_fj} {
+        set sum [expr {$sum + [dict get $figures $name]}]
+    }
+    check {abs($sum - [dict get $figures total_fj]) < 1e-3 * [dict get $figures total_fj]} "parts $sum fJ, total [dict get $figures total_fj] fJ"
+    check {[dict get $figures core_fj] > [dict get $figures latch_fj]} $figures
 }

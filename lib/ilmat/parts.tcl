@@ -7,15 +7,22 @@ namespace eval ilmat::parts {
         comparator_output_latch latch
         comparator_trim_buffer trim
     }
+    # Figures that the split prints, each a number in fJ
+    variable figures {
+        buffer_fj core_fj latch_fj trim_fj clock_fj wiring_fj
+        buffer_leakage_fj core_leakage_fj latch_leakage_fj trim_leakage_fj leakage_fj total_fj
+    }
 }
 
-# Part that a net of the comparator belongs to, by its schematic name
+# Part that a net of the comparator belongs to, by its schematic name. The
+# inverters on the latch nodes drive s_p and s_n, which a cut tail takes
+# into the core as well, so those nets are the output stage's.
 proc ilmat::parts::net_part {net} {
     switch -glob -- $net {
         clki - xbuffer_* {return buffer}
         t\[0-9\]*\[nb\] - xtrim_* {return trim}
         x_p - x_n - xcore_* {return core}
-        outp - outn - xlatch_* {return latch}
+        outp - outn - s_p - s_n - xlatch_* {return latch}
     }
     return ""
 }
@@ -93,10 +100,23 @@ proc ilmat::parts::split_supply {text} {
     return "[join [concat $before $out $after] \n]\n"
 }
 
-# Energy split deck on a netlist whose parts have their own supplies
-proc ilmat::parts::deck {header netlist bits} {
+# Energy split deck on a netlist whose parts have their own supplies, at
+# the middle trim code or at the lowest or highest
+proc ilmat::parts::deck {header netlist bits {code mid}} {
     set template_path [ilmat::project_path templates benches energy_parts.sp]
     set values [ilmat::benches::values energy $bits]
+    if {$code ne "mid"} {
+        set codes [ilmat::benches::codes $bits]
+        if {![dict exists $codes $code]} {
+            error "no trim code '$code'; the codes are [join [dict keys $codes] {, }]"
+        }
+        set number [dict get $codes $code]
+        dict set values CODE_NAME $code
+        dict set values CODE $number
+        dict set values SET_CODE [ilmat::benches::set_code $bits $number]
+        set path [ilmat::project_path templates benches trip_search.inc]
+        dict set values TRIP_SEARCH [ilmat::benches::fill [ilmat::read_file $path] $values]
+    }
     dict set values HEADER $header
     dict set values NETLIST $netlist
     set hold 40e-9
@@ -140,10 +160,29 @@ proc ilmat::parts::run {design sizing_path} {
     if {[regexp -line {^(Error|.*failed!|.*[Tt]imestep too small|.*failed in).*$} $log problem]} {
         ilmat::fail [file join $dir parts.log] "ngspice: $problem"
     }
-    set figures [regexp -all -inline -line {^\w+_fj = \S+$} $log]
-    if {![string match "*total_fj = *" $figures]} {
-        ilmat::fail [file join $dir parts.log] "no energy figures were printed"
+    set figures [figures $log [file join $dir parts.log]]
+    dict for {name value} $figures {
+        puts "$name = $value"
     }
-    puts [join $figures \n]
     return {}
+}
+
+# Figures of the split from an ngspice log, by name; a figure that is
+# missing or not a number stops with the log's name
+proc ilmat::parts::figures {log source} {
+    variable figures
+    if {![regexp -line {^total_fj = } $log]} {
+        ilmat::fail $source "no energy figures were printed"
+    }
+    set found {}
+    foreach name $figures {
+        if {![regexp -line "^$name = (\\S+)\$" $log -> value]} {
+            ilmat::fail $source "no $name was printed"
+        }
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            ilmat::fail $source "$name '$value' is not a number"
+        }
+        dict set found $name $value
+    }
+    return $found
 }

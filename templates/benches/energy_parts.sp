@@ -50,25 +50,16 @@ meas tran e_trim integ p_trim from=$&from to=$&to
 meas tran e_clock integ p_clock from=$&from to=$&to
 
 let scale = 1e15 / @CYCLES@
-let buffer_fj = e_buffer * scale
-let core_fj = e_core * scale
-let latch_fj = e_latch * scale
-let trim_fj = e_trim * scale
+let buffer_all = e_buffer * scale
+let core_all = e_core * scale
+let latch_all = e_latch * scale
+let trim_all = e_trim * scale
 let clock_fj = e_clock * scale
 let wiring_fj = e_wiring * scale
-let total_fj = buffer_fj + core_fj + latch_fj + trim_fj + clock_fj + wiring_fj
-* print no energy from a run that went wrong
-if wrong > 0
-  echo "energy split failed in $&wrong checks"
-else
-  echo "buffer_fj = $&buffer_fj"
-  echo "core_fj = $&core_fj"
-  echo "latch_fj = $&latch_fj"
-  echo "trim_fj = $&trim_fj"
-  echo "clock_fj = $&clock_fj"
-  echo "wiring_fj = $&wiring_fj"
-  echo "total_fj = $&total_fj"
-end
+let total_fj = buffer_all + core_all + latch_all + trim_all + clock_fj + wiring_fj
+
+* keep the name of this run's plot, which the leakage run below replaces
+set dynamic = $curplot
 
 * hold the clock high, then low, long enough for every current to settle
 * Tight tolerances, because at the default ones the supply currents carry
@@ -93,10 +84,34 @@ let core_leakage_fj = (i_core_high + i_core_low) * leak
 let latch_leakage_fj = (i_latch_high + i_latch_low) * leak
 let trim_leakage_fj = (i_trim_high + i_trim_low) * leak
 let leakage_fj = buffer_leakage_fj + core_leakage_fj + latch_leakage_fj + trim_leakage_fj
-echo "buffer_leakage_fj = $&buffer_leakage_fj"
-echo "core_leakage_fj = $&core_leakage_fj"
-echo "latch_leakage_fj = $&latch_leakage_fj"
-echo "trim_leakage_fj = $&trim_leakage_fj"
-echo "leakage_fj = $&leakage_fj"
+
+* each part's own figure is what it draws in a cycle less its leakage; the
+* trim devices sit in the core cell, so core_fj holds their charge, and
+* trim_fj is the bit buffers alone
+let buffer_fj = {$dynamic}.buffer_all - buffer_leakage_fj
+let core_fj = {$dynamic}.core_all - core_leakage_fj
+let latch_fj = {$dynamic}.latch_all - latch_leakage_fj
+let trim_fj = {$dynamic}.trim_all - trim_leakage_fj
+let clock_fj = {$dynamic}.clock_fj
+let wiring_fj = {$dynamic}.wiring_fj
+let total_fj = {$dynamic}.total_fj
+let wrong = {$dynamic}.wrong
+* print no energy from a run that went wrong
+if wrong > 0
+  echo "energy split failed in $&wrong checks"
+else
+  echo "buffer_fj = $&buffer_fj"
+  echo "core_fj = $&core_fj"
+  echo "latch_fj = $&latch_fj"
+  echo "trim_fj = $&trim_fj"
+  echo "clock_fj = $&clock_fj"
+  echo "wiring_fj = $&wiring_fj"
+  echo "buffer_leakage_fj = $&buffer_leakage_fj"
+  echo "core_leakage_fj = $&core_leakage_fj"
+  echo "latch_leakage_fj = $&latch_leakage_fj"
+  echo "trim_leakage_fj = $&trim_leakage_fj"
+  echo "leakage_fj = $&leakage_fj"
+  echo "total_fj = $&total_fj"
+end
 .endc
 .end

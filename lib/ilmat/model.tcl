@@ -838,13 +838,16 @@ proc ilmat::model::stack_drive {context corner sizing} {
 }
 
 # Share of the cycle, in ns, that each device stands off with the supply
-# across it, when the inputs alternate and the outputs toggle every cycle
+# across it, when the inputs alternate and the outputs toggle every cycle.
+# The upper pMOS of the NOR latch leaks only into its series node, which
+# the stage charges again in the reset anyway.
 proc ilmat::model::off_time {name} {
     variable period_ns
     set half [expr {$period_ns / 2}]
     switch -glob -- $name {
         rd_* {return $half}
-        rx_* - xp_* - nsp_* - gp_* {return [expr {$half / 2}]}
+        rx_* - xp_* - gp_* {return [expr {$half / 2}]}
+        nsp_* {return 0.0}
         eq - tail - in_* - xn_* {return 0.0}
         s1p_* {return [expr {$half * 1.5}]}
         s1n_* {return [expr {$half * 0.5}]}

@@ -230,18 +230,18 @@ test "saved fronts: a missing or garbled front file stops the step" {
     set index 0
     foreach variant [ilmat::size::variants] {
         incr index
-        file mkdir [file join $dir front_$index]
+        file mkdir [file join $dir round1_$index]
         set front [dict create variant $variant point {} figures {} score {0.0 0.1 time}]
-        ilmat::write_file [file join $dir front_$index front.tcl] "[list $front]\n"
+        ilmat::write_file [file join $dir round1_$index front.tcl] "[list $front]\n"
     }
     set fronts [ilmat::size::saved_fronts $dir]
     check {[llength $fronts] == [llength [ilmat::size::variants]]} "[llength $fronts] saved points"
-    set kept [ilmat::read_file [file join $dir front_3 front.tcl]]
-    ilmat::write_file [file join $dir front_3 front.tcl] [ilmat::read_file [file join $dir front_4 front.tcl]]
-    fails_with {ilmat::size::saved_fronts $dir} "*front_3*not the searched point of variant*"
-    ilmat::write_file [file join $dir front_3 front.tcl] "\{variant"
-    fails_with {ilmat::size::saved_fronts $dir} "*front_3*not the searched point of variant*"
-    ilmat::write_file [file join $dir front_3 front.tcl] $kept
-    file delete [file join $dir front_5 front.tcl]
-    fails_with {ilmat::size::saved_fronts $dir} "*front_5*no saved point*"
+    set kept [ilmat::read_file [file join $dir round1_3 front.tcl]]
+    ilmat::write_file [file join $dir round1_3 front.tcl] [ilmat::read_file [file join $dir round1_4 front.tcl]]
+    fails_with {ilmat::size::saved_fronts $dir} "*round1_3*not the searched point of variant*"
+    ilmat::write_file [file join $dir round1_3 front.tcl] "\{variant"
+    fails_with {ilmat::size::saved_fronts $dir} "*round1_3*not the searched point of variant*"
+    ilmat::write_file [file join $dir round1_3 front.tcl] $kept
+    file delete [file join $dir round1_5 front.tcl]
+    fails_with {ilmat::size::saved_fronts $dir} "*round1_5*no saved point*"
 }

@@ -580,8 +580,13 @@ proc ilmat::model::trim_held {context corner sizing caps {name mid}} {
             set sum [expr {$sum + [dict get $caps $ws]}]
         }
     }
+    # A pMOS tie holds the source at its drain up to the supply; an nMOS one
+    # stops a threshold short of it
     set vdd [corner $context $corner vdd]
     set tie [size $sizing [lindex $members 0 5]]
+    if {[string match *pfet* [dict get $tie type]]} {
+        return [list [expr {$sum / 2}] $vdd]
+    }
     return [list [expr {$sum / 2}] [expr {$vdd - [threshold $context $corner $tie 0.2]}]]
 }
 

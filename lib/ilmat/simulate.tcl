@@ -2,12 +2,13 @@
 
 namespace eval ilmat::simulate {
     # Memory bench: at each code its trip point to within 0.3 mV, then two
-    # 20 mV decisions of one sign and the trip point again within 2 mV of
-    # it, to 16 uV
+    # 20 mV decisions of one sign and the trip point again within 5 mV of
+    # it, to 20 uV; the first trip point comes from the first decisions of
+    # the run and lay up to 1.7 mV from the later ones
     variable memory {
         MEMORY_LEVEL 20e-3
-        MEMORY_RANGE 2e-3
-        MEMORY_STEPS 8
+        MEMORY_RANGE 5e-3
+        MEMORY_STEPS 9
         SEARCH_STEPS 10
     }
     variable benches {decision energy memory}

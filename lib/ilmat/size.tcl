@@ -74,6 +74,10 @@ namespace eval ilmat::size {
 
     # Trim designs by the core sizes that set them
     variable trim_cache {}
+
+    # Factors by which the search scales the model's decision time and
+    # energy, measured on the schematic in the step's first round
+    variable correction {time_ns 1.0 energy_fj 1.0}
 }
 
 # Device type of a device or of its group
@@ -213,8 +217,11 @@ proc ilmat::size::predict_trimmed {context sizing} {
     }
     dict set figures offset [ilmat::model::offset $context $sizing $allowance 0.7]
     dict set figures rules [ilmat::model::rules $context $sizing $allowance]
-    dict set figures time_ns $time
-    dict set figures energy_fj $energy
+    variable correction
+    dict set figures model_time_ns $time
+    dict set figures model_energy_fj $energy
+    dict set figures time_ns [expr {$time * [dict get $correction time_ns]}]
+    dict set figures energy_fj [expr {$energy * [dict get $correction energy_fj]}]
     return $figures
 }
 

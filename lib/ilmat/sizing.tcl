@@ -100,9 +100,10 @@ proc ilmat::sizing::varactors {trim} {
     foreach {name drain gate source} [ilmat::topology::trim_devices $trim] {
         regexp {^t[vwsk](a|b)?(\d+)_[pn]$} $name -> pair bit
         set l [dict get $trim l]
-        # A tie carries no current, so it is as narrow as the kit allows
+        # A tie carries no current, so it is as narrow as the kit allows; it is a
+        # pMOS, which passes the supply that the integration node holds in reset
         if {[string match tk* $name]} {
-            dict set devices $name [dict create type $type w $min_finger_w l $l nf 1]
+            dict set devices $name [dict create type sky130_fd_pr__pfet_01v8_lvt w $min_finger_w l $l nf 1]
             continue
         }
         switch -- $pair {

@@ -60,9 +60,9 @@ proc ilmat::size::context {tables limits} {
     return $context
 }
 
-# Best point of one variant over its starts
-proc ilmat::size::front {context variant} {
-    set found [search $context $variant [starts $variant]]
+# Best point of one variant over its starts, or from the one start given
+proc ilmat::size::front {context variant {from {}}} {
+    set found [search $context $variant [expr {[llength $from] ? [list $from] : [starts $variant]}]]
     set figures [dict get $found figures]
     return [dict create variant $variant point [dict get $found point] figures $figures \
         score [score $figures] evaluated [dict get $found evaluated]]
@@ -70,24 +70,34 @@ proc ilmat::size::front {context variant} {
 
 # Worker of the parallel search: one variant into one file
 proc ilmat::size::worker {argv} {
-    lassign $argv variant tables limits out
+    variable correction
+    lassign $argv variant tables limits out factors from
+    if {[llength $factors]} {
+        set correction $factors
+    }
     set context [context $tables $limits]
-    set front [front $context $variant]
+    set front [front $context $variant $from]
+    dict set front correction $correction
     ilmat::write_file $out "[list $front]\n"
     puts "run finished"
 }
 
-# Best point of every variant, one worker each
-proc ilmat::size::fronts {options} {
+# Best point of every variant, one worker each. In the second round each
+# variant starts from its first point, with the model scaled by that
+# point's simulated over predicted figures.
+proc ilmat::size::fronts {options {round 1} {first {}} {factors {}}} {
     dict with options {}
     set runs {}
     set index 0
     foreach variant [variants] {
         incr index
-        set dir [file normalize [file join ${-work} front_$index]]
+        set dir [file normalize [file join ${-work} round${round}_$index]]
         set out [file join $dir front.tcl]
         set command [list [info nameofexecutable] [ilmat::project_path bin ilmat] size-front \
             $variant [file normalize ${-tables}] [file normalize ${-limits}] $out]
+        if {$round > 1} {
+            lappend command [dict get $factors $variant] [dict get [lindex $first $index-1] point]
+        }
         lappend runs [dict create id [join [dict values $variant] -] dir $dir command $command out $out]
     }
     ilmat::characterise::execute $runs ${-jobs} size
@@ -100,12 +110,12 @@ proc ilmat::size::fronts {options} {
 
 # Points that an earlier run of the step left in its work folder DIR, one
 # file a variant, read before that folder is emptied
-proc ilmat::size::saved_fronts {dir} {
+proc ilmat::size::saved_fronts {dir {round 1}} {
     set fronts {}
     set index 0
     foreach variant [variants] {
         incr index
-        set path [file join $dir front_$index front.tcl]
+        set path [file join $dir round${round}_$index front.tcl]
         if {![file exists $path]} {
             ilmat::fail $path "no saved point of variant [join $variant]"
         }
@@ -116,7 +126,7 @@ proc ilmat::size::saved_fronts {dir} {
         }
         lappend fronts {*}$front
     }
-    puts "size: read the points of [llength [variants]] variants from $dir"
+    puts "size: read the round $round points of [llength [variants]] variants from $dir"
     return $fronts
 }
 
@@ -180,7 +190,7 @@ proc ilmat::size::requests {kind} {
     }
     switch -- $kind {
         chosen - candidate {return [concat $timing $memory]}
-        attempt {return $timing}
+        attempt - probe {return $timing}
         bare {return {{decision ss_cold 0.65} {energy ff_hot 0.75}}}
         core {return {{energy ff_hot 0.75}}}
     }
@@ -232,6 +242,21 @@ proc ilmat::size::simulated {results} {
         set energy [expr {max($energy, [dict get $results [list energy ff_hot $vcm] total_fj])}]
     }
     return [dict create time_ns $time energy_fj $energy]
+}
+
+# Factors by which the model's time and energy of a point must be scaled
+# to meet its simulation; 1 where the simulation gave no figure
+proc ilmat::size::calibration {figures results} {
+    set simulated [simulated $results]
+    if {$simulated eq ""} {
+        return {time_ns 1.0 energy_fj 1.0}
+    }
+    set factors {}
+    foreach key {time_ns energy_fj} {
+        set model [dict get $figures [expr {$key eq "time_ns" ? "model_time_ns" : "model_energy_fj"}]]
+        dict set factors $key [format %.4f [expr {[dict get $simulated $key] / $model}]]
+    }
+    return $factors
 }
 
 # Score of a point on its simulated time and energy and its predicted noise
@@ -292,12 +317,35 @@ proc ilmat::size::run {argv} {
         attempt_sizing $attempt
     }
     if {${-fronts} ne "none"} {
-        set fronts [saved_fronts ${-fronts}]
+        set first [saved_fronts ${-fronts} 1]
+        set saved [file join ${-fronts} round2_1 front.tcl]
+        set fronts [expr {[file exists $saved] ? [saved_fronts ${-fronts} 2] : ""}]
     }
     file delete -force ${-work}
     if {${-fronts} eq "none"} {
         puts "size: searching [llength [variants]] variants on ${-jobs} jobs"
-        set fronts [fronts $options]
+        set first [fronts $options]
+        set fronts ""
+    }
+
+    # Simulate each variant's first point for its time and energy, and scale
+    # the model by what that found in a second search from the same point
+    set probes {}
+    set index 0
+    foreach front $first {
+        incr index
+        dict set probes probe_$index [list [trimmed_point $context [dict get $front variant] [dict get $front point]] probe]
+    }
+    set probed [simulate $probes $options]
+    set factors {}
+    set index 0
+    foreach front $first {
+        incr index
+        dict set factors [dict get $front variant] [calibration [dict get $front figures] [dict get $probed probe_$index]]
+    }
+    if {$fronts eq ""} {
+        puts "size: searching again with the model scaled to the schematic"
+        set fronts [fronts $options 2 $first $factors]
     }
 
     # Simulate each variant's point with its model-sized trim, and reject
@@ -378,7 +426,7 @@ proc ilmat::size::run {argv} {
 
     # Keep what the report is made from beside the runs
     set minutes [expr {([clock seconds] - $started) / 60.0}]
-    set state [dict create fronts $fronts candidates $candidates chosen $chosen results $results points $points \
+    set state [dict create first $first factors $factors probed $probed fronts $fronts candidates $candidates chosen $chosen results $results points $points \
         memories $memories rejected $rejected trim $trim predicted $predicted final_score $final_score \
         parts $parts limiting $limiting trim_added $trim_added tail_capacitor $tail_capacitor \
         minutes $minutes jobs ${-jobs}]

@@ -145,7 +145,7 @@ proc ilmat::topology::comparator_devices {variant {trim {}}} {
         lappend latch {hx_p x_p s_p vss vss} {hx_n x_n s_n vss vss}
     }
     foreach {name drain gate source} [trim_devices $trim] {
-        lappend core [list $name $drain $gate $source vss]
+        lappend core [list $name $drain $gate $source [expr {[string match tk* $name] ? "vdd" : "vss"}]]
     }
     set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
     set buffers {}
@@ -181,8 +181,9 @@ proc ilmat::topology::trim_ports {trim} {
 # drain and source on a bit line, inverted while the line is at 0 V; a set
 # bit adds to di_p, which then falls more slowly.
 # width: devices beside the input pair, each switched to the tail by a bit
-# line at vdd; a set bit adds to the n side. While its switch is off, a tie
-# holds the source of each device at its drain, so that no node floats.
+# line at vdd; a set bit adds to the n side. While its switch is off, a
+# pMOS tie on the same line holds the source of each device at its drain,
+# up to the supply in reset, so that no node floats.
 proc ilmat::topology::trim_devices {trim} {
     if {![dict size $trim]} {
         return {}
@@ -201,7 +202,6 @@ proc ilmat::topology::trim_devices {trim} {
         } else {
             set members [list a p t${bit}n b p t${bit}b a n t${bit}b b n t${bit}n]
         }
-        set other [dict create t${bit}n t${bit}b t${bit}b t${bit}n]
         foreach {suffix side line} $members {
             set input [expr {$side eq "p" ? "inp" : "inn"}]
             if {$kind eq "capacitance"} {
@@ -210,7 +210,7 @@ proc ilmat::topology::trim_devices {trim} {
                 set source ws$suffix${bit}_$side
                 lappend devices tw$suffix${bit}_$side di_$side $input $source \
                     ts$suffix${bit}_$side $source $line tail \
-                    tk$suffix${bit}_$side di_$side [dict get $other $line] $source
+                    tk$suffix${bit}_$side di_$side $line $source
             }
         }
     }

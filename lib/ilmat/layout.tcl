@@ -26,7 +26,7 @@ proc ilmat::layout::shown {path} {
 # Draw DESIGN with Magic into OUT_DIR/DESIGN.gds
 proc ilmat::layout::write {design sizing_path out_dir} {
     set sizing [ilmat::sizing::load $sizing_path $design]
-    set script [ilmat::project_path templates layout $design.tcl]
+    set script [ilmat::project_path lib ilmat layout $design.tcl]
     if {![file exists $script]} {
         ilmat::fail $sizing_path "Ilmat has no layout script for design $design"
     }

@@ -1,7 +1,9 @@
 # Comparator layout
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here rows.tcl]
+foreach part {rules cells place taps pins columns tracks channels draw build} {
+    source [file join $here $part.tcl]
+}
 
 # Report a problem to ilmat and leave Magic
 proc layout_error {message} {

@@ -1,0 +1,468 @@
+# Channel routing and row stacking
+
+# Pack the nets of one channel onto tracks, or name the nets that block each other
+proc rows::pack_channel {channel} {
+    variable track_gap
+
+    lassign [channel_ends $channel] xs_of ends
+    set clashes [stub_clashes $ends]
+    lassign [orient_crossings [group_items $channel $xs_of] $clashes] items stuck
+    if {[llength $stuck]} {
+        return [list stuck [lsort -unique $stuck]]
+    }
+    set below_of [order_items $channel $items $ends $clashes]
+    set leans [item_leans $channel $items $ends]
+
+    # Fill tracks from the bottom, a crossing taking two at once
+    set top_of {}
+    set lower_of {}
+    set tracks {}
+    set forced {}
+    set left [llength $items]
+    while {$left > 0 || [llength $forced]} {
+        set track $forced
+        set forced {}
+        set ready {}
+        set index 0
+        foreach item $items lean $leans {
+            if {![dict exists $top_of $index]} {
+                set free 1
+                if {[dict exists $below_of $index]} {
+                    foreach need [dict keys [dict get $below_of $index]] {
+                        if {![dict exists $top_of $need] || [dict get $top_of $need] >= [llength $tracks]} {
+                            set free 0
+                        }
+                    }
+                }
+                if {$free} {
+                    lassign [lindex [dict get $item segments] 0] - x0 x1
+                    lappend ready [list $lean [expr {$x0 - $x1}] $index]
+                }
+            }
+            incr index
+        }
+        foreach entry [lsort -index 0 -integer [lsort -index 1 -integer $ready]] {
+            set index [lindex $entry 2]
+            set item [lindex $items $index]
+            set fits 1
+            foreach segment [dict get $item segments] {
+                lassign $segment - x0 x1
+                foreach other $track {
+                    lassign $other - o0 o1
+                    if {$x0 < $o1 + $track_gap && $o0 < $x1 + $track_gap} {
+                        set fits 0
+                    }
+                }
+            }
+            if {$fits} {
+                lappend track {*}[dict get $item segments]
+                dict set top_of $index [llength $tracks]
+                dict set lower_of $index [llength $tracks]
+                incr left -1
+                if {[dict get $item kind] eq "cross"} {
+                    lappend forced {*}[dict get $item segments]
+                    dict set top_of $index [expr {[llength $tracks] + 1}]
+                }
+            }
+        }
+
+        # Name the nets with stubs on both sides among those left over
+        if {[llength $track] == 0} {
+            set index 0
+            foreach item $items {
+                if {![dict exists $top_of $index]} {
+                    foreach part [dict get $item parts] {
+                        set sides [lmap end [lsearch -all -inline -index 0 -exact $ends $part] {lindex $end 2}]
+                        if {[llength [lsort -unique $sides]] == 2} {
+                            lappend stuck [base_net $part]
+                        }
+                    }
+                }
+                incr index
+            }
+            return [list stuck [lsort -unique $stuck]]
+        }
+        lappend tracks $track
+    }
+
+    # Drop the reservations of crossings, which finish_crossings fills
+    set kept {}
+    foreach track $tracks {
+        set segments {}
+        foreach segment $track {
+            if {[lindex $segment 0] ne "#cross"} {
+                lappend segments $segment
+            }
+        }
+        lappend kept $segments
+    }
+    set crossings {}
+    set index 0
+    foreach item $items {
+        if {[dict get $item kind] eq "cross"} {
+            set low [dict get $item low]
+            set high [mirror_part $low]
+            lappend crossings [dict create low $low high $high lower [dict get $lower_of $index] \
+                slot [dict get $item slot] low_xs [dict get $xs_of $low] high_xs [dict get $xs_of $high]]
+        }
+        incr index
+    }
+    return [list tracks [list $kept $crossings]]
+}
+
+# Find the nearest pair of metal3 slots that a crossing can use in a channel,
+# preferring slots whose neighbours carry no column there
+proc rows::crossing_slot {channel used} {
+    variable reach
+    set fallback ""
+    for {set k 1} {$k <= $reach + 4} {incr k} {
+        if {$k in $used || ![slot_free $k $channel] || ![slot_free -$k $channel]} {
+            continue
+        }
+        if {$fallback eq ""} {
+            set fallback $k
+        }
+        set quiet 1
+        foreach slot [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$slot in $used || [expr {$slot - 1}] in $used || [expr {$slot + 1}] in $used
+                || ![slot_free $slot $channel] || ![slot_free -$slot $channel]} {
+                set quiet 0
+            }
+        }
+        if {$quiet} {
+            return $k
+        }
+    }
+    if {$fallback eq ""} {
+        error_out "channel $channel: no free metal3 slots for a crossing"
+    }
+    return $fallback
+}
+
+# Lay the twins of each crossing on their tracks, and take turns at the bridge
+proc rows::finish_crossings {channel tracks crossings} {
+    variable track_end
+    variable track_width
+    variable track_gap
+    variable column_pitch
+    variable turns
+    variable taken
+    set half [expr {$track_width / 2}]
+    set done {}
+    foreach crossing $crossings {
+        set low [dict get $crossing low]
+        set high [dict get $crossing high]
+        set lower [dict get $crossing lower]
+        set slot [dict get $crossing slot]
+        set reach [expr {$slot * $column_pitch}]
+
+        # Alternate the bridging net between crossings of the same twins
+        set key [lsort [list [base_net $low] [base_net $high]]]
+        set turn 0
+        if {[dict exists $turns $key]} {
+            set turn [dict get $turns $key]
+        }
+        dict set turns $key [expr {$turn + 1}]
+        set over [expr {([base_net $low] eq [lindex $key [expr {$turn % 2}]]) ? $low : $high}]
+        set under [expr {$over eq $low ? $high : $low}]
+
+        set xs_of [dict create $low [dict get $crossing low_xs] $high [dict get $crossing high_xs]]
+        foreach part [list $low $high] {
+            set left_track [expr {$part eq $low ? $lower : $lower + 1}]
+            set right_track [expr {$part eq $low ? $lower + 1 : $lower}]
+            set left {}
+            set right {}
+            foreach x [dict get $xs_of $part] {
+                if {$x < 0} {
+                    lappend left $x
+                } else {
+                    lappend right $x
+                }
+            }
+            if {$part eq $under} {
+                set pieces [list \
+                    $left_track [expr {[tcl::mathfunc::min {*}$left] - $track_end}] $half \
+                    $right_track -$half [expr {[tcl::mathfunc::max {*}$right] + $track_end}]]
+            } else {
+                lappend left -$reach
+                lappend right $reach
+                set inner_left [expr {[tcl::mathfunc::max {*}$left] + $track_end}]
+                set inner_right [expr {[tcl::mathfunc::min {*}$right] - $track_end}]
+                if {$inner_left > -$half - $track_gap || $inner_right < $half + $track_gap} {
+                    error_out "channel $channel: nets [base_net $low] and [base_net $high] have pins too close to the axis to cross there"
+                }
+                set pieces [list \
+                    $left_track [expr {[tcl::mathfunc::min {*}$left] - $track_end}] $inner_left \
+                    $right_track $inner_right [expr {[tcl::mathfunc::max {*}$right] + $track_end}]]
+                dict set crossing over_tracks [list $left_track $right_track]
+            }
+            foreach {track x0 x1} $pieces {
+                set segments [lindex $tracks $track]
+                lappend segments [list $part $x0 $x1]
+                lset tracks $track $segments
+            }
+        }
+        dict set crossing over $over
+        dict set crossing under $under
+        dict set crossing x $reach
+        lappend done $crossing
+        dict lappend taken $slot [list $channel $channel]
+        dict lappend taken -$slot [list $channel $channel]
+    }
+    return [list $tracks $done]
+}
+
+# Route one channel, splitting nets whose stubs block each other
+proc rows::route_channel {channel} {
+    variable splits
+    variable pins
+    variable design
+    dict set splits $channel {}
+
+    # Give a supply with pins on both sides a track on each side from the
+    # start. Both tracks reach the supply columns, so they need no column of
+    # their own, and their stubs block no signal.
+    set sides {}
+    foreach pin $pins {
+        if {[dict get $pin channel] == $channel} {
+            dict set sides [dict get $pin net] [expr {[dict get $pin row] < $channel}] 1
+        }
+    }
+    foreach net [dict values [dict get $design tap_nets]] {
+        if {[dict exists $sides $net] && [dict size [dict get $sides $net]] == 2} {
+            dict lappend splits $channel $net
+        }
+    }
+    while 1 {
+        lassign [pack_channel $channel] kind result
+        if {$kind eq "tracks"} {
+            return [finish_crossings $channel {*}$result]
+        }
+        set fresh {}
+        foreach net $result {
+            if {$net ni [dict get $splits $channel]} {
+                lappend fresh $net
+            }
+        }
+        if {[llength $fresh] == 0} {
+            error_out "channel $channel: the stubs of nets [join $result {, }] block each other"
+        }
+
+        # Join the two tracks of a split net by a column
+        foreach net $fresh {
+            dict lappend splits $channel $net
+        }
+        foreach net $fresh {
+            if {[has_column $net $channel]} {
+                continue
+            }
+            set xs {}
+            foreach pin $pins {
+                if {[dict get $pin channel] == $channel && [dict get $pin net] eq $net} {
+                    lappend xs [dict get $pin x]
+                }
+            }
+            set xs [lsort -integer $xs]
+            set twin [mirror_name $net]
+            set paired [expr {$twin in $fresh && ![has_column $twin $channel]}]
+            add_column $net [list $channel $channel] [lindex $xs [expr {[llength $xs] / 2}]] $paired
+        }
+    }
+}
+
+# Tell whether two tracks need the wider spacing of a fast net
+proc rows::needs_space {first second} {
+    variable design
+    variable track_gap
+    set fast [dict get $design fast]
+    set power [dict values [dict get $design tap_nets]]
+    foreach pair [list [list $first $second] [list $second $first]] {
+        lassign $pair one other
+        foreach segment $one {
+            lassign $segment part x0 x1
+            if {[base_net $part] ni $fast} {
+                continue
+            }
+            foreach neighbour $other {
+                lassign $neighbour near n0 n1
+                if {[base_net $near] in $power || [base_net $near] eq [base_net $part]} {
+                    continue
+                }
+                if {$x0 < $n1 + $track_gap && $n0 < $x1 + $track_gap} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
+# Stretch the tracks of the twin that steps at a crossing out to x = +-reach,
+# or return nothing where another net is in the way
+proc rows::stretch_under {tracks crossing reach} {
+    variable track_gap
+    variable track_width
+    set under [dict get $crossing under]
+    set lower [dict get $crossing lower]
+    set half [expr {$track_width / 2}]
+    foreach over_track [dict get $crossing over_tracks] side {-1 1} {
+        set track [expr {$over_track == $lower ? $lower + 1 : $lower}]
+        set segments [lindex $tracks $track]
+
+        # Find the piece that runs from the far pins to the step on the axis
+        set index -1
+        set position 0
+        foreach segment $segments {
+            lassign $segment part x0 x1
+            if {$part eq $under && ($side < 0 ? $x1 == $half : $x0 == -$half)} {
+                set index $position
+            }
+            incr position
+        }
+        if {$index < 0} {
+            return {}
+        }
+        lassign [lindex $segments $index] part x0 x1
+        if {$side < 0} {
+            set x0 [expr {min($x0, -$reach)}]
+        } else {
+            set x1 [expr {max($x1, $reach)}]
+        }
+        foreach other $segments {
+            lassign $other name o0 o1
+            if {$name ne $under && $x0 < $o1 + $track_gap && $o0 < $x1 + $track_gap} {
+                return {}
+            }
+        }
+        lset segments $index [list $part $x0 $x1]
+        lset tracks $track $segments
+    }
+    return $tracks
+}
+
+# Stack channels and rows from the bottom up
+proc rows::place_y {} {
+    variable crossing_space
+    variable column_pitch
+    variable track_end
+    variable taken
+    variable rows
+    variable channels
+    variable edge_clear
+    variable track_pitch
+    variable track_width
+    variable fast_space
+    variable row_gap
+    variable well_gap
+    variable well_spacing
+
+    set count [llength $rows]
+    set channels {}
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        lappend channels [route_channel $channel]
+    }
+
+    # Twins that cross an even number of times take turns at the bridge.
+    # Where they cross an odd number of times, the twin that steps at one
+    # crossing gets dummy stacks in the next slot out, with its tracks
+    # stretched to reach them.
+    set crossed {}
+    foreach entry $channels {
+        foreach crossing [lindex $entry 1] {
+            dict incr crossed [lsort [list [base_net [dict get $crossing low]] [base_net [dict get $crossing high]]]]
+        }
+    }
+    set balanced {}
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        lassign [lindex $channels $channel] tracks crossings
+        set marked {}
+        foreach crossing $crossings {
+            set key [lsort [list [base_net [dict get $crossing low]] [base_net [dict get $crossing high]]]]
+            dict set crossing dummy 0
+            set slot [expr {[dict get $crossing slot] + 1}]
+            if {[dict get $crossed $key] % 2 && ![dict exists $balanced $key]
+                    && [slot_free $slot $channel] && [slot_free -$slot $channel]} {
+                set stretched [stretch_under $tracks $crossing [expr {$slot * $column_pitch + $track_end}]]
+                if {[llength $stretched]} {
+                    set tracks $stretched
+                    dict set balanced $key 1
+                    dict set crossing dummy [expr {$slot * $column_pitch}]
+                    dict lappend taken $slot [list $channel $channel]
+                    dict lappend taken -$slot [list $channel $channel]
+                }
+            }
+            lappend marked $crossing
+        }
+        lset channels $channel [list $tracks $marked]
+    }
+
+    set y 0
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        lassign [lindex $channels $channel] tracks crossings
+        set centers {}
+        set center [expr {$y + $edge_clear + $track_width / 2}]
+        set edges {}
+        foreach crossing $crossings {
+            lappend edges [dict get $crossing lower] [expr {[dict get $crossing lower] + 2}]
+        }
+        set previous ""
+        set index 0
+        foreach track $tracks {
+            if {$index > 0} {
+                incr center $track_pitch
+                if {$index in $edges} {
+                    incr center $crossing_space
+                } elseif {[needs_space $previous $track]} {
+                    incr center $fast_space
+                }
+            }
+            lappend centers $center
+            set previous $track
+            incr index
+        }
+        if {[llength $centers]} {
+            set height [expr {$center + $track_width / 2 + $edge_clear - $y}]
+        } else {
+            set height 0
+        }
+        # Keep wells that are not merged a well spacing apart
+        if {$channel > 0 && $channel < $count} {
+            set below [lindex $rows [expr {$channel - 1}]]
+            set above [lindex $rows $channel]
+            set kinds [list [dict get $below kind] [dict get $above kind]]
+            if {$kinds eq {p p} || $kinds eq {n n}} {
+                set floor $row_gap
+            } elseif {[wells_face $below $above]} {
+                set floor $well_spacing
+            } else {
+                set floor $well_gap
+            }
+            set height [expr {max($height, $floor)}]
+        }
+        lset channels $channel [dict create tracks $tracks centers $centers crossings $crossings \
+            bottom $y top [expr {$y + $height}]]
+        set y [expr {$y + $height}]
+        if {$channel == $count} {
+            break
+        }
+
+        # Place the row above
+        set row [lindex $rows $channel]
+        set near 0
+        set far 0
+        foreach member [dict get $row members] {
+            lassign [member_depths $member [dict get $row gates]] n f
+            set near [expr {max($near, $n)}]
+            set far [expr {max($far, $f)}]
+        }
+        if {[dict get $row gates] eq "up"} {
+            dict set row sd_y [expr {$y + $near}]
+        } else {
+            dict set row sd_y [expr {$y + $far}]
+        }
+        dict set row bottom $y
+        set y [expr {$y + $near + $far}]
+        dict set row top $y
+        lset rows $channel $row
+    }
+}

@@ -1,0 +1,142 @@
+# Device pins and net parts
+
+# List the contacts of every member, each with its net and channel
+proc rows::collect_pins {} {
+    variable rows
+    variable pins
+    variable design
+    set tap_nets [dict get $design tap_nets]
+    set pins {}
+    set count [llength $rows]
+    for {set index 0} {$index < $count} {incr index} {
+        set row [lindex $rows $index]
+        set gates [dict get $row gates]
+        if {$gates eq "up"} {
+            set sd_channel $index
+            set gate_channel [expr {$index + 1}]
+        } else {
+            set sd_channel [expr {$index + 1}]
+            set gate_channel $index
+        }
+        foreach member [dict get $row members] {
+            set x [dict get $member x]
+            if {[dict get $member kind] eq "tap"} {
+                lappend pins [dict create net [dict get $tap_nets [dict get $member type]] \
+                    x $x channel $sd_channel row $index depth $::rows::tap_overlap \
+                    far [expr {[dict get $member height] - $::rows::tap_overlap}] far_channel $gate_channel]
+                continue
+            }
+            set geometry [dict get $member geometry]
+            lassign [dict get $member nets] drain gate source
+            set swapped [dict get $design swap_drains]
+            set name [dict get $member name]
+            if {$name in $swapped || [mirror_name $name] in $swapped} {
+                lassign [list $source $drain] drain source
+            }
+            if {[dict get $member side] eq "r" && [dict get $member nf] % 2} {
+                lassign [list $source $drain] drain source
+            }
+            if {[dict get $geometry turned]} {
+                lappend pins {*}[turned_pins $member $index $gates $sd_channel $gate_channel $drain $gate $source]
+                continue
+            }
+            if {[dict get $member flipped]} {
+                lappend pins {*}[flipped_pins $member $index $gates $sd_channel $gate_channel $drain $gate $source]
+                continue
+            }
+            set k 0
+            foreach cx [dict get $geometry sd] {
+                set net [expr {$k % 2 ? $source : $drain}]
+                lappend pins [dict create net $net x [expr {$x + $cx}] channel $sd_channel \
+                    row $index depth $::rows::stub_overlap]
+                incr k
+            }
+            lassign [dict get $geometry body] bx0 by0 bx1 by1
+            set gy [dict get $geometry gate_y]
+            set depth [expr {$gates eq "up" ? $gy - $by0 : $by1 - $gy}]
+            foreach gx [dict get $geometry gates] {
+                lappend pins [dict create net $gate x [expr {$x + $gx}] channel $gate_channel \
+                    row $index depth $depth]
+            }
+        }
+    }
+}
+
+# List the pins of a turned device: the diffusion contact nearer the row
+# edge goes to the source and drain channel, the other one and both gate
+# contacts go to the gate channel
+proc rows::turned_pins {member index gates sd_channel gate_channel drain gate source} {
+    set geometry [dict get $member geometry]
+    set x [dict get $member x]
+    lassign [dict get $geometry body] bx0 by0 bx1 by1
+    set pins {}
+    foreach cy [dict get $geometry sd] net [list $drain $source] {
+        set depth [expr {$gates eq "up" ? $cy - $by0 : $by1 - $cy}]
+        set near [expr {$depth < ($by1 - $by0) / 2}]
+        lappend pins [dict create net $net x $x channel [expr {$near ? $sd_channel : $gate_channel}] \
+            row $index depth $depth]
+    }
+    set middle [expr {($by1 - $by0) / 2}]
+    foreach gx [dict get $geometry gates] {
+        lappend pins [dict create net $gate x [expr {$x + $gx}] channel $gate_channel row $index depth $middle]
+    }
+    return $pins
+}
+
+# List the pins of a flipped member: its gate contacts go to the source and
+# drain channel of the row, its diffusion contacts to the gate channel. Each
+# depth runs from the row's source and drain edge to where the stub starts.
+proc rows::flipped_pins {member index gates sd_channel gate_channel drain gate source} {
+    variable stub_overlap
+    set geometry [dict get $member geometry]
+    set x [dict get $member x]
+    lassign [dict get $geometry body] bx0 by0 bx1 by1
+    lassign [dict get $geometry bbox] x0 y0 x1 y1
+    set gy [dict get $geometry gate_y]
+    if {$gates eq "down"} {
+        set sd_depth [expr {$y1 - $by0 - $stub_overlap}]
+        set gate_depth [expr {$y1 - $gy}]
+    } else {
+        set sd_depth [expr {$by1 - $y0 - $stub_overlap}]
+        set gate_depth [expr {$gy - $y0}]
+    }
+    set pins {}
+    set k 0
+    foreach cx [dict get $geometry sd] {
+        lappend pins [dict create net [expr {$k % 2 ? $source : $drain}] x [expr {$x + $cx}] \
+            channel $gate_channel row $index depth $sd_depth]
+        incr k
+    }
+    foreach gx [dict get $geometry gates] {
+        lappend pins [dict create net $gate x [expr {$x + $gx}] channel $sd_channel \
+            row $index depth $gate_depth]
+    }
+    return $pins
+}
+
+proc rows::base_net {part} {
+    return [lindex [split $part /] 0]
+}
+
+# Name the track part that a pin lands on
+proc rows::pin_part {pin} {
+    variable splits
+    variable whole
+    set net [dict get $pin net]
+    set channel [dict get $pin channel]
+    set part $net
+    if {[dict exists $whole $net] && $channel != [dict get $whole $net]} {
+        append part [expr {[dict get $pin x] < 0 ? "/left" : "/right"}]
+    }
+    if {[dict exists $splits $channel] && $net in [dict get $splits $channel]} {
+        append part [expr {[dict get $pin row] < $channel ? "/lower" : "/upper"}]
+    }
+    return $part
+}
+
+proc rows::mirror_part {part} {
+    set pieces [split $part /]
+    lset pieces 0 [mirror_name [lindex $pieces 0]]
+    set pieces [lmap piece $pieces {string map {left right right left} $piece}]
+    return [join $pieces /]
+}

@@ -1,22 +1,27 @@
 # Layout: every variant draws, and the drawing keeps its rules
 
 set good_sizing [file join $tests_dir cases sizing_small.tcl]
+set seven_bits [file join $tests_dir cases sizing_layout_nor_cut.tcl]
+set drawn_cases {}
 
-test "layout of the small case writes a GDS" {
-    set out [file join [scratch cli_layout] out]
-    lassign [ilmat_cli layout comparator -sizing $good_sizing -out $out] status output
-    check {$status == 0} $output
-    check {[file size [file join $out gds comparator.gds]] > 0} "no GDS"
+# Draw a sizing once and return {status output folder}
+proc drawn {name sizing} {
+    global drawn_cases
+    if {![dict exists $drawn_cases $name]} {
+        set out [file join [scratch layout_$name] out]
+        puts -nonewline "$name "
+        flush stdout
+        lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
+        dict set drawn_cases $name [list $status $output $out]
+    }
+    return [dict get $drawn_cases $name]
 }
 
-test "layout of every variant case writes a GDS" {
-    foreach name {pulldown nikolic nand_equaliser pulldown_reset nor_cut} {
-        set out [file join [scratch cli_layout_$name] out]
-        set sizing [file join $tests_dir cases sizing_$name.tcl]
-        lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
-        check {$status == 0} "$name: $output"
-        check {[file size [file join $out gds comparator.gds]] > 0} "$name: no GDS"
-    }
+# Draw a sizing that must draw and return its output folder
+proc drawn_ok {name sizing} {
+    lassign [drawn $name $sizing] status output out
+    check {$status == 0} "$name: $output"
+    return $out
 }
 
 # Read the records of a GDS file as a list of record type and body
@@ -56,23 +61,63 @@ proc gds_labels {path cell} {
     return $labels
 }
 
-# Map the instance names of one cell in a GDS file to their x and y, which
-# Magic writes as a property of each reference after its place
+# Map the instance names of one cell in a GDS file to the centre of each
+# instance's cell in nanometres. Magic writes the name as a property of
+# each reference after its place, and may shift a cell's origin.
 proc gds_instances {path cell} {
+    set boxes {}
     set instances {}
     set current ""
-    set place {}
+    set element ""
+    set scale 1.0
     foreach {type body} [gds_records $path] {
         switch -- $type {
+            3 {
+                set scale [expr {[gds_real [string range $body 8 15]] * 1e9}]
+            }
             6 {
                 set current [string trimright $body \0]
             }
+            8 - 10 {
+                set element $type
+                set angle 0
+                set mirrored 0
+            }
+            18 {
+                set child [string trimright $body \0]
+            }
+            26 {
+                binary scan $body Su flags
+                set mirrored [expr {$flags >> 15}]
+            }
+            28 {
+                set angle [gds_real $body]
+            }
             16 {
-                binary scan $body I2 place
+                set count [expr {[string length $body] / 4}]
+                binary scan $body I$count values
+                if {$element == 8} {
+                    foreach {x y} $values {
+                        gds_grow boxes $current $x $y
+                    }
+                } else {
+                    set place $values
+                }
             }
             44 {
-                if {$current eq $cell} {
-                    dict set instances [string trimright $body \0] $place
+                if {$current eq $cell && $element == 10} {
+                    lassign [dict get $boxes $child] x0 y0 x1 y1
+                    set cx [expr {($x0 + $x1) / 2.0}]
+                    set cy [expr {($y0 + $y1) / 2.0}]
+                    if {$mirrored} {
+                        set cy [expr {-$cy}]
+                    }
+                    set turn [expr {$angle * acos(-1) / 180}]
+                    lassign $place px py
+                    set x [expr {$px + $cx * cos($turn) - $cy * sin($turn)}]
+                    set y [expr {$py + $cx * sin($turn) + $cy * cos($turn)}]
+                    dict set instances [string trimright $body \0] \
+                        [list [expr {round($x * $scale)}] [expr {round($y * $scale)}]]
                 }
             }
         }
@@ -80,93 +125,28 @@ proc gds_instances {path cell} {
     return $instances
 }
 
-# Draw a sizing and return the labels of the top cell
-proc layout_labels {name sizing} {
-    set out [file join [scratch cli_$name] out]
-    lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
-    check {$status == 0} $output
-    return [gds_labels [file join $out gds comparator.gds] comparator]
-}
-
-# Draw a sizing and return the instances of the top cell
-proc layout_instances {name sizing} {
-    set out [file join [scratch cli_$name] out]
-    lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
-    check {$status == 0} $output
-    return [gds_instances [file join $out gds comparator.gds] comparator]
-}
-
-# Write a copy of a sizing with another trim line
-proc retrimmed {name sizing line} {
-    set path [file join [scratch cli_$name] sizing.tcl]
-    ilmat::write_file $path [regsub -line {^trim .*$} [ilmat::read_file $sizing] $line]
-    return $path
-}
-
-test "layout labels a trim port for each bit of the sizing" {
-    set labels [layout_labels ports $good_sizing]
-    foreach port {vdd vss clk inp inn outp outn pd trim0 trim1 trim2} {
-        check {$port in $labels} "no label for port $port"
+proc gds_grow {name cell x y} {
+    upvar 1 $name boxes
+    if {![dict exists $boxes $cell]} {
+        dict set boxes $cell [list $x $y $x $y]
+        return
     }
-    check {"trim3" ni $labels} "a label for trim3, past the 3 bits of the sizing"
+    lassign [dict get $boxes $cell] x0 y0 x1 y1
+    dict set boxes $cell [list [expr {min($x0, $x)}] [expr {min($y0, $y)}] [expr {max($x1, $x)}] [expr {max($y1, $y)}]]
 }
 
-test "layout without a trim line draws no trim port" {
-    set path [retrimmed untrimmed $good_sizing ""]
-    set labels [layout_labels untrimmed_out $path]
-    check {"pd" in $labels} "no label for port pd"
-    check {[llength [lsearch -all -glob $labels trim*]] == 0} "trim labels: $labels"
+# Decode an eight-byte GDS real: sign, excess-64 exponent of 16, mantissa
+proc gds_real {bytes} {
+    binary scan $bytes Wu whole
+    set first [expr {$whole >> 56}]
+    set sign [expr {$first & 0x80 ? -1.0 : 1.0}]
+    set exponent [expr {($first & 0x7f) - 64}]
+    set mantissa [expr {$whole & 0x00ffffffffffffff}]
+    return [expr {$sign * $mantissa / pow(2, 56) * pow(16, $exponent)}]
 }
 
-# Map each width trim switch of a drawn sizing to its trim device
-proc width_stacks {instances} {
-    set stacks {}
-    foreach name [dict keys $instances] {
-        if {[regsub {^ts([ab]?\d+_[pn])$} $name {tw\1} device]} {
-            dict set stacks $name $device
-        }
-    }
-    return $stacks
-}
-
-test "layout stands each width trim switch straight over its device" {
-    foreach name {small pulldown} {
-        set instances [layout_instances width_$name [file join $tests_dir cases sizing_$name.tcl]]
-        set stacks [width_stacks $instances]
-        check {[dict size $stacks] > 0} "$name: no width trim switches among [dict keys $instances]"
-        dict for {switch device} $stacks {
-            lassign [dict get $instances $switch] switch_x switch_y
-            lassign [dict get $instances $device] device_x device_y
-            check {$switch_x == $device_x && $switch_y > $device_y} \
-                "$name: $switch at $switch_x $switch_y, $device at $device_x $device_y"
-        }
-    }
-}
-
-test "layout mirrors the width trim where the twins are equal" {
-    set instances [layout_instances width_mirror [file join $tests_dir cases sizing_pulldown.tcl]]
-    dict for {switch device} [width_stacks $instances] {
-        regsub {^ts} $switch tk tie
-        check {[dict exists $instances $tie]} "no tie $tie beside $switch"
-        foreach left [list $switch $device $tie] {
-            if {![regsub {_p$} $left _n right]} {
-                continue
-            }
-            lassign [dict get $instances $left] left_x left_y
-            lassign [dict get $instances $right] right_x right_y
-            check {$left_x == -$right_x && $left_y == $right_y} \
-                "$left at $left_x $left_y, $right at $right_x $right_y"
-        }
-    }
-}
-
-test "layout draws the small case with a capacitance trim too" {
-    set path [retrimmed capacitance $good_sizing "trim capacitance bits 3 unit 0.3"]
-    set instances [layout_instances capacitance_out $path]
-    foreach name {tva0_p tvb0_n tv1_p tv2_n bi2_p bo2_n} {
-        check {[dict exists $instances $name]} "no instance $name"
-    }
-    check {[llength [lsearch -all -glob [dict keys $instances] tw*]] == 0} "width trim devices in a capacitance trim"
+proc layout_gds {out} {
+    return [file join $out gds comparator.gds]
 }
 
 # Read the rows of a layout run's log, each as its members from left to right
@@ -181,22 +161,162 @@ proc layout_rows {out} {
     return $rows
 }
 
-test "layout of each new circuit choice writes a GDS free of Magic DRC errors" {
-    foreach name {nor_cut nor_clocked pulldown_cut nand_cut} {
-        set out [file join [scratch cli_choice_$name] out]
-        set sizing [file join $tests_dir cases sizing_layout_$name.tcl]
-        puts -nonewline "$name "
-        flush stdout
-        lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
+# Write a copy of a sizing with another trim line
+proc retrimmed {name sizing line} {
+    set path [file join [scratch sizing_$name] sizing.tcl]
+    ilmat::write_file $path [regsub -line {^trim .*$} [ilmat::read_file $sizing] $line]
+    return $path
+}
+
+test "layout draws every case free of Magic DRC errors" {
+    foreach sizing [lsort [glob -directory [file join $tests_dir cases] sizing_*.tcl]] {
+        set name [string range [file rootname [file tail $sizing]] 7 end]
+        lassign [drawn $name $sizing] status output out
         check {$status == 0} "$name: $output"
         check {[string match "*no Magic DRC errors*" $output]} "$name: $output"
-        check {[file size [file join $out gds comparator.gds]] > 0} "$name: no GDS"
+        check {[file size [layout_gds $out]] > 0} "$name: no GDS"
     }
 }
 
+test "layout labels a trim port for each bit of the sizing" {
+    set labels [gds_labels [layout_gds [drawn_ok small $good_sizing]] comparator]
+    foreach port {vdd vss clk inp inn outp outn pd trim0 trim1 trim2} {
+        check {$port in $labels} "no label for port $port"
+    }
+    check {"trim3" ni $labels} "a label for trim3, past the 3 bits of the sizing"
+}
+
+test "layout without a trim line draws no trim port" {
+    set path [retrimmed untrimmed $good_sizing ""]
+    set labels [gds_labels [layout_gds [drawn_ok untrimmed $path]] comparator]
+    check {"pd" in $labels} "no label for port pd"
+    check {[llength [lsearch -all -glob $labels trim*]] == 0} "trim labels: $labels"
+}
+
+# Give the fingers of the input pair as {x device}, left to right
+proc pair_fingers {instances} {
+    set fingers {}
+    dict for {name place} $instances {
+        if {[regexp {^(in_[pn])(_\d+)?$} $name -> device]} {
+            lappend fingers [list [lindex $place 0] $device]
+        }
+    }
+    return [lsort -real -index 0 $fingers]
+}
+
+# With an even finger count both centroids lie on the axis within a grid
+# step; with an odd one they mirror each other within one finger pitch
+test "layout interleaves the input pair fingers about the axis" {
+    set cases [list layout_nor_cut $seven_bits comparator [file join $root designs comparator sizing.tcl] \
+        pulldown [file join $tests_dir cases sizing_pulldown.tcl]]
+    foreach {name sizing} $cases {
+        set fingers [pair_fingers [gds_instances [layout_gds [drawn_ok $name $sizing]] comparator]]
+        check {[llength $fingers] >= 4} "$name: fingers $fingers"
+        set sums {}
+        set counts {}
+        foreach finger $fingers {
+            lassign $finger x device
+            dict incr counts $device
+            dict set sums $device [expr {[dict exists $sums $device] ? [dict get $sums $device] + $x : $x}]
+        }
+        set centroids [lmap device {in_p in_n} {expr {[dict get $sums $device] / [dict get $counts $device]}}]
+        lassign $centroids p n
+        set pitch [expr {[lindex $fingers 1 0] - [lindex $fingers 0 0]}]
+        if {[dict get $counts in_p] % 2 == 0} {
+            check {abs($p) <= 5 && abs($n) <= 5} "$name: centroids at $centroids nm"
+        } else {
+            check {abs($p + $n) <= 5 && abs($p) < $pitch} "$name: centroids at $centroids nm, fingers $pitch nm apart"
+        }
+
+        # Each half holds both devices, alternating from the axis out
+        set half [lmap finger $fingers {expr {[lindex $finger 0] < 0 ? [lindex $finger 1] : [continue]}}]
+        check {[llength [lsort -unique $half]] == 2} "$name: left half $half"
+        foreach first [lrange $half 0 end-1] second [lrange $half 1 end] {
+            check {$first ne $second} "$name: fingers of $first side by side in $half"
+        }
+    }
+}
+
+test "layout ends the input pair row and the latch row with dummies" {
+    set rows [layout_rows [drawn_ok layout_nor_cut $seven_bits]]
+    set found 0
+    foreach row $rows {
+        set devices [lmap name $row {expr {$name in {tap ptap ntap} ? [continue] : $name}}]
+        if {[lsearch -regexp $devices {^in_[pn]}] >= 0} {
+            set first [lsearch -regexp $row {^in_[pn]}]
+            set last [lindex [lsearch -all -regexp $row {^in_[pn]}] end]
+            check {[lindex $row $first-1] eq "dummy_in_p" && [lindex $row $last+1] eq "dummy_in_n"} \
+                "the pair row does not end in dummies: $row"
+            incr found
+        }
+        if {"xn_p" in $devices} {
+            check {[lindex $devices 0] eq "dummy_xn_p" && [lindex $devices end] eq "dummy_xn_n"} \
+                "the latch row does not end in dummies: $row"
+            set xp [lsearch $devices xp_p]
+            check {[lindex $devices $xp-1] eq "dummy_xp_p"} "no dummy beyond xp_p: $row"
+            incr found
+        }
+    }
+    check {$found == 2} "found $found of the pair row and the latch row"
+}
+
+# Map each width trim switch of a drawn sizing to its trim device
+proc width_stacks {instances} {
+    set stacks {}
+    foreach name [dict keys $instances] {
+        if {[regsub {^ts([ab]?\d+_[pn])$} $name {tw\1} device]} {
+            dict set stacks $name $device
+        }
+    }
+    return $stacks
+}
+
+test "layout stands each width trim switch straight under its device" {
+    foreach {name sizing} [list small $good_sizing layout_nor_cut $seven_bits] {
+        set instances [gds_instances [layout_gds [drawn_ok $name $sizing]] comparator]
+        set stacks [width_stacks $instances]
+        check {[dict size $stacks] > 0} "$name: no width trim switches among [dict keys $instances]"
+        dict for {switch device} $stacks {
+            lassign [dict get $instances $switch] switch_x switch_y
+            lassign [dict get $instances $device] device_x device_y
+            check {$switch_x == $device_x && $switch_y < $device_y} \
+                "$name: $switch at $switch_x $switch_y, $device at $device_x $device_y"
+        }
+    }
+}
+
+test "layout draws the two halves of the trim DAC as mirror images" {
+    foreach {name sizing pattern} [list layout_nor_cut $seven_bits {^t[wsk]} pulldown \
+            [file join $tests_dir cases sizing_pulldown.tcl] {^t[wsk]} nikolic \
+            [file join $tests_dir cases sizing_nikolic.tcl] {^tv}] {
+        set instances [gds_instances [layout_gds [drawn_ok $name $sizing]] comparator]
+        set count 0
+        dict for {left place} $instances {
+            if {![regexp $pattern $left] || ![regsub {_p$} $left _n right]} {
+                continue
+            }
+            check {[dict exists $instances $right]} "$name: no $right for $left"
+            lassign $place left_x left_y
+            lassign [dict get $instances $right] right_x right_y
+            check {$left_x == -$right_x && $left_y == $right_y} \
+                "$name: $left at $left_x $left_y, $right at $right_x $right_y"
+            incr count
+        }
+        check {$count > 0} "$name: no trim devices drawn"
+    }
+}
+
+test "layout draws the small case with a capacitance trim too" {
+    set path [retrimmed capacitance $good_sizing "trim capacitance bits 3 unit 0.3"]
+    set instances [gds_instances [layout_gds [drawn_ok capacitance $path]] comparator]
+    foreach name {tva0_p tvb0_n tv1_p tv2_n bi2_p bo2_n} {
+        check {[dict exists $instances $name]} "no instance $name"
+    }
+    check {[llength [lsearch -all -glob [dict keys $instances] tw*]] == 0} "width trim devices in a capacitance trim"
+}
+
 test "layout draws the devices and nets of the schematic for a NOR case with a tail cut" {
-    set path [file join $tests_dir cases sizing_layout_nor_cut.tcl]
-    set sizing [ilmat::sizing::load $path comparator]
+    set sizing [ilmat::sizing::load $seven_bits comparator]
     set devices {}
     set nets {}
     dict for {part members} [ilmat::topology::comparator_devices [dict get $sizing variant] [dict get $sizing trim]] {
@@ -209,11 +329,19 @@ test "layout draws the devices and nets of the schematic for a NOR case with a t
     set devices [lsort $devices]
     set nets [lsort -unique $nets]
 
-    set out [file join [scratch cli_nor_cut_devices] out]
-    lassign [ilmat_cli layout comparator -sizing $path -out $out] status output
-    check {$status == 0} $output
-    set gds [file join $out gds comparator.gds]
-    set drawn [lsort [dict keys [gds_instances $gds comparator]]]
+    # A device drawn finger by finger counts once; dummies stand apart
+    set gds [layout_gds [drawn_ok layout_nor_cut $seven_bits]]
+    set drawn {}
+    foreach name [dict keys [gds_instances $gds comparator]] {
+        if {[string match dummy_* $name]} {
+            continue
+        }
+        if {$name ni $devices && [regsub {_\d+$} $name {} device] && $device in $devices} {
+            set name $device
+        }
+        lappend drawn $name
+    }
+    set drawn [lsort -unique $drawn]
     set labels [lsort -unique [gds_labels $gds comparator]]
     foreach {what schematic layout} [list devices $devices $drawn nets $nets $labels] {
         set missing [lmap name $schematic {expr {$name in $layout ? [continue] : $name}}]
@@ -222,12 +350,9 @@ test "layout draws the devices and nets of the schematic for a NOR case with a t
     }
 }
 
-test "layout stands the tail cut on the axis right under the tail" {
-    set out [file join [scratch cli_tail_cut] out]
-    set sizing [file join $tests_dir cases sizing_layout_pulldown_cut.tcl]
-    lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
-    check {$status == 0} $output
-    set instances [gds_instances [file join $out gds comparator.gds] comparator]
+test "layout stands the tail cut on the axis right under the tail and its NOR gate over the inverters" {
+    set out [drawn_ok layout_pulldown_cut [file join $tests_dir cases sizing_layout_pulldown_cut.tcl]]
+    set instances [gds_instances [layout_gds $out] comparator]
     lassign [dict get $instances tail] tail_x tail_y
     lassign [dict get $instances tc] cut_x cut_y
     check {$tail_x == 0 && $cut_x == 0 && $cut_y < $tail_y} "tail at $tail_x $tail_y, tc at $cut_x $cut_y"
@@ -235,21 +360,17 @@ test "layout stands the tail cut on the axis right under the tail" {
         lassign $place x y
         check {$x != 0 || $y <= $cut_y || $y >= $tail_y} "$name stands on the axis between tc and the tail"
     }
-    foreach row [layout_rows $out] {
-        if {"tc" in $row} {
-            foreach name {gn_p gn_n gp_p gp_n} {
-                check {$name in $row} "$name is not in the row of tc: $row"
-            }
-        }
+    set rows [layout_rows $out]
+    set inverters [lsearch -glob $rows "*s1n_p*"]
+    set gate [lindex $rows $inverters+1]
+    foreach name {gn_p gn_n gp_p gp_n} {
+        check {$name in $gate} "$name is not in the row over the inverters: $gate"
     }
 }
 
-test "layout stands each width trim tie beside its switch or its device" {
-    foreach name {nor_clocked nand_cut} {
-        set out [file join [scratch cli_ties_$name] out]
-        set sizing [file join $tests_dir cases sizing_layout_$name.tcl]
-        lassign [ilmat_cli layout comparator -sizing $sizing -out $out] status output
-        check {$status == 0} "$name: $output"
+test "layout stands each width trim tie beside its device" {
+    foreach name {layout_nor_clocked layout_nand_cut} {
+        set out [drawn_ok $name [file join $tests_dir cases sizing_$name.tcl]]
         set ties 0
         foreach row [layout_rows $out] {
             set index 0
@@ -257,8 +378,7 @@ test "layout stands each width trim tie beside its switch or its device" {
                 if {[regsub {^tk} $member {} stem]} {
                     incr ties
                     set neighbours [list [lindex $row $index-1] [lindex $row $index+1]]
-                    check {"ts$stem" in $neighbours || "tw$stem" in $neighbours} \
-                        "$name: $member stands between [join $neighbours { and }]"
+                    check {"tw$stem" in $neighbours} "$name: $member stands between [join $neighbours { and }]"
                 }
                 incr index
             }
@@ -269,19 +389,18 @@ test "layout stands each width trim tie beside its switch or its device" {
 }
 
 test "layout refuses a tail-cut sizing without the cut device" {
-    set path [file join [scratch cli_no_cut] sizing.tcl]
-    ilmat::write_file $path [regsub -line {^device tc .*$} \
-        [ilmat::read_file [file join $tests_dir cases sizing_layout_nor_cut.tcl]] ""]
+    set path [file join [scratch layout_no_cut] sizing.tcl]
+    ilmat::write_file $path [regsub -line {^device tc .*$} [ilmat::read_file $seven_bits] ""]
     set out [file join [file dirname $path] out]
     lassign [ilmat_cli layout comparator -sizing $path -out $out] status output
     check {$status != 0} "accepted: $output"
     check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
     check {[string match "*layout failed: no size for device tc;*" $output]} "unexpected message: $output"
-    check {![file exists [file join $out gds comparator.gds]]} "GDS written"
+    check {![file exists [layout_gds $out]]} "GDS written"
 }
 
 test "layout without Magic leaves no GDS" {
-    set out [file join [scratch cli_nomagic] out]
+    set out [file join [scratch layout_nomagic] out]
     set saved $::env(PATH)
     set ::env(PATH) [join [lsearch -all -inline -not -glob [split $saved :] */local/*] :]
     set missing [expr {[auto_execok magic] eq ""}]
@@ -289,5 +408,5 @@ test "layout without Magic leaves no GDS" {
     set ::env(PATH) $saved
     check {$missing} "magic is still on the reduced PATH"
     check {$status != 0 && [string match "*Magic is not on PATH*" $output]} $output
-    check {![file exists [file join $out gds comparator.gds]]} "GDS written"
+    check {![file exists [layout_gds $out]]} "GDS written"
 }

@@ -1,76 +1,73 @@
 # Channel routing and row stacking
 
+# Tell whether two lists of segments come closer than the track gap
+proc rows::segments_meet {first second} {
+    variable track_gap
+    foreach a $first {
+        lassign $a - a0 a1
+        foreach b $second {
+            lassign $b - b0 b1
+            if {$a0 < $b1 + $track_gap && $b0 < $a1 + $track_gap} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 # Pack the nets of one channel onto tracks, or name the nets that block each other
 proc rows::pack_channel {channel} {
     variable track_gap
+    variable design
+    set power [dict values [dict get $design tap_nets]]
 
     lassign [channel_ends $channel] xs_of ends
     set clashes [stub_clashes $ends]
-    lassign [orient_crossings [group_items $channel $xs_of] $clashes] items stuck
+    lassign [orient_crossings [group_items $channel $xs_of] $clashes $ends] items stuck
     if {[llength $stuck]} {
         return [list stuck [lsort -unique $stuck]]
     }
     set below_of [order_items $channel $items $ends $clashes]
     set leans [item_leans $channel $items $ends]
 
-    # Fill tracks from the bottom, a crossing taking two at once
-    set top_of {}
-    set lower_of {}
-    set tracks {}
-    set forced {}
-    set left [llength $items]
-    while {$left > 0 || [llength $forced]} {
-        set track $forced
-        set forced {}
+    # Order the items from the bottom, those whose stubs come mostly from
+    # below first and, among those that lean alike, signals nearer their row
+    # than supplies and the longest first, and
+    # stack each one just over the items before it that it runs beside, so
+    # that most stubs cross few tracks. A crossing takes two tracks at once.
+    set order {}
+    set done {}
+    while {[llength $order] < [llength $items]} {
         set ready {}
         set index 0
         foreach item $items lean $leans {
-            if {![dict exists $top_of $index]} {
+            if {![dict exists $done $index]} {
                 set free 1
                 if {[dict exists $below_of $index]} {
                     foreach need [dict keys [dict get $below_of $index]] {
-                        if {![dict exists $top_of $need] || [dict get $top_of $need] >= [llength $tracks]} {
+                        if {![dict exists $done $need]} {
                             set free 0
                         }
                     }
                 }
                 if {$free} {
-                    lassign [lindex [dict get $item segments] 0] - x0 x1
-                    lappend ready [list $lean [expr {$x0 - $x1}] $index]
+                    lassign [lindex [dict get $item segments] 0] part x0 x1
+                    set bucket [expr {min(2, $lean / 34)}]
+                    set quiet [expr {[base_net $part] in $power}]
+                    if {$bucket == 2} {
+                        set quiet [expr {!$quiet}]
+                    }
+                    lappend ready [list [expr {3 * $bucket + $quiet}] [expr {$x0 - $x1}] $index]
                 }
             }
             incr index
         }
-        foreach entry [lsort -index 0 -integer [lsort -index 1 -integer $ready]] {
-            set index [lindex $entry 2]
-            set item [lindex $items $index]
-            set fits 1
-            foreach segment [dict get $item segments] {
-                lassign $segment - x0 x1
-                foreach other $track {
-                    lassign $other - o0 o1
-                    if {$x0 < $o1 + $track_gap && $o0 < $x1 + $track_gap} {
-                        set fits 0
-                    }
-                }
-            }
-            if {$fits} {
-                lappend track {*}[dict get $item segments]
-                dict set top_of $index [llength $tracks]
-                dict set lower_of $index [llength $tracks]
-                incr left -1
-                if {[dict get $item kind] eq "cross"} {
-                    lappend forced {*}[dict get $item segments]
-                    dict set top_of $index [expr {[llength $tracks] + 1}]
-                }
-            }
-        }
 
         # Name the nets with stubs on both sides among those left over
-        if {[llength $track] == 0} {
+        if {![llength $ready]} {
             set index 0
             foreach item $items {
-                if {![dict exists $top_of $index]} {
+                if {![dict exists $done $index]} {
                     foreach part [dict get $item parts] {
                         set sides [lmap end [lsearch -all -inline -index 0 -exact $ends $part] {lindex $end 2}]
                         if {[llength [lsort -unique $sides]] == 2} {
@@ -82,7 +79,36 @@ proc rows::pack_channel {channel} {
             }
             return [list stuck [lsort -unique $stuck]]
         }
-        lappend tracks $track
+        set index [lindex [lsort -index 0 -integer [lsort -index 1 -integer $ready]] 0 2]
+        lappend order $index
+        dict set done $index 1
+    }
+
+    set top_of {}
+    set lower_of {}
+    set tracks {}
+    foreach index $order {
+        set item [lindex $items $index]
+        set level 0
+        foreach earlier [dict keys $top_of] {
+            if {[segments_meet [dict get $item segments] [dict get [lindex $items $earlier] segments]]} {
+                set level [expr {max($level, [dict get $top_of $earlier] + 1)}]
+            }
+        }
+        if {[dict exists $below_of $index]} {
+            foreach need [dict keys [dict get $below_of $index]] {
+                set level [expr {max($level, [dict get $top_of $need] + 1)}]
+            }
+        }
+        set top [expr {[dict get $item kind] eq "cross" ? $level + 1 : $level}]
+        while {[llength $tracks] <= $top} {
+            lappend tracks {}
+        }
+        for {set track $level} {$track <= $top} {incr track} {
+            lset tracks $track [concat [lindex $tracks $track] [dict get $item segments]]
+        }
+        dict set lower_of $index $level
+        dict set top_of $index $top
     }
 
     # Drop the reservations of crossings, which finish_crossings fills
@@ -111,7 +137,8 @@ proc rows::pack_channel {channel} {
 }
 
 # Find the nearest pair of metal3 slots that a crossing can use in a channel,
-# preferring slots whose neighbours carry no column there
+# preferring slots whose neighbours carry no column there if they lie at
+# most two slots further out
 proc rows::crossing_slot {channel used} {
     variable reach
     set fallback ""
@@ -121,6 +148,8 @@ proc rows::crossing_slot {channel used} {
         }
         if {$fallback eq ""} {
             set fallback $k
+        } elseif {$k > $fallback + 2} {
+            break
         }
         set quiet 1
         foreach slot [list [expr {$k - 1}] [expr {$k + 1}]] {
@@ -342,6 +371,7 @@ proc rows::stretch_under {tracks crossing reach} {
 
 # Stack channels and rows from the bottom up
 proc rows::place_y {} {
+    variable design
     variable crossing_space
     variable column_pitch
     variable track_end
@@ -401,9 +431,25 @@ proc rows::place_y {} {
         lassign [lindex $channels $channel] tracks crossings
         set centers {}
         set center [expr {$y + $edge_clear + $track_width / 2}]
+        # Keep signal tracks that run by a crossing's bridge and stacks further off
+        set power [dict values [dict get $design tap_nets]]
         set edges {}
         foreach crossing $crossings {
-            lappend edges [dict get $crossing lower] [expr {[dict get $crossing lower] + 2}]
+            set lower [dict get $crossing lower]
+            set reach [expr {max([dict get $crossing x], [dict get $crossing dummy]) + $column_pitch}]
+            foreach {below above} [list [expr {$lower - 1}] $lower [expr {$lower + 1}] [expr {$lower + 2}]] {
+                foreach neighbour [list $below $above] {
+                    if {$neighbour == $lower || $neighbour == $lower + 1} {
+                        continue
+                    }
+                    foreach segment [lindex $tracks $neighbour] {
+                        lassign $segment part x0 x1
+                        if {$x0 < $reach && -$reach < $x1 && [base_net $part] ni $power} {
+                            lappend edges $above
+                        }
+                    }
+                }
+            }
         }
         set previous ""
         set index 0

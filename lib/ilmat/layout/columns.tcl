@@ -19,9 +19,15 @@ proc rows::find_slots {net span preferred} {
             lappend candidates [list $k -$k]
         }
     } elseif {[mirror_name $net] eq $net} {
+        # A lone net takes one column, off the axis where that is taken
+        set lone [expr {[dict exists $design lone] && $net in [dict get $design lone]}]
         lappend candidates 0
         for {set k 1} {$k <= $reach + 4} {incr k} {
-            lappend candidates [list -$k $k]
+            if {$lone} {
+                lappend candidates -$k $k
+            } else {
+                lappend candidates [list -$k $k]
+            }
         }
     } else {
         set ranked {}
@@ -58,7 +64,7 @@ proc rows::find_slots {net span preferred} {
 }
 
 # Add a column, and its mirror image for the net's twin
-proc rows::add_column {net span preferred {paired 1}} {
+proc rows::add_column {net span preferred {paired 1} {lands {}}} {
     variable columns
     variable taken
     variable column_pitch
@@ -74,7 +80,7 @@ proc rows::add_column {net span preferred {paired 1}} {
         set owners [list $net]
     }
     foreach k $slots owner $owners {
-        dict lappend columns $owner [list [expr {$k * $column_pitch}] {*}$span]
+        dict lappend columns $owner [list [expr {$k * $column_pitch}] {*}$span $lands]
         dict lappend taken $k $span
     }
 }
@@ -101,7 +107,8 @@ proc rows::choose_columns {} {
     set reach [expr {$widest / $column_pitch}]
     set power [dict values [dict get $design tap_nets]]
 
-    # Take power first, then fast nets, then the longest
+    # Take power first, then the fast nets in the order that the design
+    # ranks them, then the longest
     set order {}
     foreach net [dict keys $channels_of] {
         if {[dict size [dict get $channels_of $net]] < 2} {
@@ -109,7 +116,8 @@ proc rows::choose_columns {} {
         }
         set used [lsort -integer [dict keys [dict get $channels_of $net]]]
         set span [list [lindex $used 0] [lindex $used end]]
-        set weight [expr {$net in $power ? 0 : $net in [dict get $design fast] ? 1 : 2}]
+        set rank [lsearch -exact [dict get $design fast] $net]
+        set weight [expr {$net in $power ? 0 : $rank >= 0 ? 1 + $rank : 1000}]
         lappend order [list $weight [expr {[lindex $span 0] - [lindex $span 1]}] $net $span]
     }
     set order [lsort -index 1 -integer [lsort -index 2 $order]]
@@ -126,40 +134,87 @@ proc rows::choose_columns {} {
         if {[dict exists $columns $net]} {
             continue
         }
-        set xs [lsort -integer [dict get $xs_of $net]]
         if {$net in $power} {
-            set preferred [supply_reach $net $xs]
-        } else {
-            set preferred [lindex $xs [expr {[llength $xs] / 2}]]
+            supply_columns $net
+            continue
         }
-        add_column $net $span $preferred
+        add_column $net $span [column_place $net]
     }
 }
 
-# Place a supply's columns just beyond its outermost pin, or, where the
-# design names quiet nets, beyond its outermost pin in the channels of those
-# nets, so that no supply track there runs alongside them further out
-proc rows::supply_reach {net xs} {
-    variable design
+# Give a supply its columns. A channel whose supply pins stop well short
+# of the supply's widest pins, while its signals reach well beyond them,
+# holds only a local part, which a short column next to its own pins ties
+# to the nearest channel already joined, so that no supply track runs the
+# width of the block beside those signals. The other channels form the
+# trunk, joined by columns just beyond the widest pins.
+proc rows::supply_columns {net} {
     variable pins
-    if {[dict exists $design quiet]} {
-        set quiet {}
-        foreach pin $pins {
-            if {[dict get $pin net] in [dict get $design quiet]} {
-                dict set quiet [dict get $pin channel] 1
+    variable local_reach
+    set spans {}
+    foreach pin $pins {
+        if {[dict get $pin net] eq $net} {
+            set channel [dict get $pin channel]
+            set x [expr {abs([dict get $pin x])}]
+            if {[dict exists $spans $channel]} {
+                lassign [dict get $spans $channel] lo hi
+                dict set spans $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            } else {
+                dict set spans $channel [list $x $x]
             }
-        }
-        set reach {}
-        foreach pin $pins {
-            if {[dict get $pin net] eq $net && [dict exists $quiet [dict get $pin channel]]} {
-                lappend reach [expr {abs([dict get $pin x])}]
-            }
-        }
-        if {[llength $reach]} {
-            return [tcl::mathfunc::max {*}$reach]
         }
     }
-    return [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+    set signals {}
+    foreach pin $pins {
+        if {[dict get $pin net] ni [dict values [dict get $::rows::design tap_nets]]} {
+            dict lappend signals [dict get $pin channel] [expr {abs([dict get $pin x])}]
+        }
+    }
+    set widest [tcl::mathfunc::max {*}[lmap span [dict values $spans] {lindex $span 1}]]
+    set joined {}
+    set local {}
+    dict for {channel span} $spans {
+        set outer [lindex $span 1]
+        set reach 0
+        if {[dict exists $signals $channel]} {
+            set reach [tcl::mathfunc::max {*}[dict get $signals $channel]]
+        }
+        if {$outer < $widest - $local_reach && $reach > $outer + $local_reach} {
+            lappend local $channel
+        } else {
+            lappend joined $channel
+        }
+    }
+    set joined [lsort -integer $joined]
+    if {[llength $joined] > 1} {
+        set skipped [lmap channel $local {
+            expr {$channel > [lindex $joined 0] && $channel < [lindex $joined end] ? $channel : [continue]}
+        }]
+        set lands [expr {[llength $skipped] ? $joined : {}}]
+        add_column $net [list [lindex $joined 0] [lindex $joined end]] $widest 1 $lands
+    }
+
+    # Join the local parts one by one, the nearest first, each by a column
+    # as far out as both parts reach, to leave the slots near the axis to
+    # the signals
+    while {[llength $local]} {
+        set best ""
+        foreach channel $local {
+            foreach other $joined {
+                set distance [expr {abs($other - $channel)}]
+                if {$best eq "" || $distance < [lindex $best 0]} {
+                    set best [list $distance $channel $other]
+                }
+            }
+        }
+        lassign $best - channel other
+        lassign [dict get $spans $channel] lo hi
+        lassign [dict get $spans $other] other_lo other_hi
+        set x [expr {min($hi, $other_hi)}]
+        add_column $net [lsort -integer [list $channel $other]] $x 1 [list $channel $other]
+        lappend joined $channel
+        set local [lsearch -all -inline -not -exact $local $channel]
+    }
 }
 
 # Give a sided net a column on each side where it has a part, unless one
@@ -227,15 +282,56 @@ proc rows::find_whole {} {
     }
 }
 
-# List the columns of a net that pass a channel
+# Find where a column adds the least track to the channels that it joins,
+# which is inside the pins of every channel where those overlap
+proc rows::column_place {net} {
+    variable pins
+    set spans {}
+    foreach pin $pins {
+        if {[dict get $pin net] eq $net} {
+            set channel [dict get $pin channel]
+            set x [dict get $pin x]
+            if {[dict exists $spans $channel]} {
+                lassign [dict get $spans $channel] lo hi
+                dict set spans $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            } else {
+                dict set spans $channel [list $x $x]
+            }
+        }
+    }
+    set best ""
+    foreach candidate [concat {*}[dict values $spans]] {
+        set cost 0
+        foreach span [dict values $spans] {
+            lassign $span lo hi
+            incr cost [expr {max(0, $lo - $candidate, $candidate - $hi)}]
+        }
+        if {$best eq "" || $cost < $best_cost || $cost == $best_cost && abs($candidate) < abs($best)} {
+            set best $candidate
+            set best_cost $cost
+        }
+    }
+    return $best
+}
+
+# Tell whether a column joins its net's tracks in a channel. A supply
+# column that ties a local part to a trunk lands only on those two.
+proc rows::column_lands {column channel} {
+    lassign $column x first last lands
+    if {$channel < $first || $channel > $last} {
+        return 0
+    }
+    return [expr {![llength $lands] || $channel in $lands}]
+}
+
+# List the columns of a net that land in a channel
 proc rows::column_xs {net channel} {
     variable columns
     set xs {}
     if {[dict exists $columns $net]} {
         foreach column [dict get $columns $net] {
-            lassign $column x first last
-            if {$first <= $channel && $channel <= $last} {
-                lappend xs $x
+            if {[column_lands $column $channel]} {
+                lappend xs [lindex $column 0]
             }
         }
     }

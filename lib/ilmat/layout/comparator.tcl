@@ -250,57 +250,119 @@ if {$bits > 0} {
 }
 lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {p down ck2_p {tap}} {n down ck2_n {tap}}
 
-# Stand the tail cut on the axis right under the tail, with the NOR gate
-# that drives it on either side, the half driven by s_p on the left. tl
-# takes the middle contact of tc and of the tail, so that it runs straight
-# up past the tail's gates.
+# Stand the tail cut on the axis right under the tail. tl takes the middle
+# contact of tc and of the tail, so that it runs straight up past the
+# tail's gates.
 if {$tail eq "cut"} {
-    lappend floorplan {mixed down tc {ptap gn_p gp_p ntap}}
+    lappend floorplan {n down tc {tap}}
 }
 
-# Face the input pair and the reset devices across one channel from the
-# cross-coupled pair, so that di_p and di_n stay in that channel, with the
-# clock on the gates of the lower core row. The equaliser takes the axis of
-# that row, so the tail moves to a row of its own just below, where its
-# gate shares the channel of the buffer's clki drain.
+# Add a dummy of one finger of a device, or of the size given, and its
+# mirror image. Every terminal of a dummy is tied to the tap beyond it.
+set tied {}
+proc dummy {name {size ""}} {
+    global sizes devices tied
+    if {$size eq ""} {
+        set size [dict get $sizes $name]
+        set size [dict replace $size nf 1 w [expr {double([dict get $size w]) / [dict get $size nf]}]]
+    }
+    set supply [expr {[string match "*_pfet_*" [dict get $size type]] ? "vdd" : "vss"}]
+    regsub {_p$} $name {} stem
+    foreach side {p n} {
+        dict set sizes dummy_${stem}_$side $size
+        dict set devices dummy_${stem}_$side [list $supply $supply $supply]
+    }
+    lappend tied dummy_${stem}_p
+    return dummy_${stem}_p
+}
+
+# Split the input pair into single fingers, interleaved from the axis out.
+# With an even finger count each half holds half the fingers of both
+# devices, the n finger nearest the axis, so that the row reads p n n p and
+# each device has its centroid on the axis. With an odd count the fingers
+# alternate across the axis too, each finger's twin standing mirrored,
+# which leaves the centroids two thirds of a finger apart at three fingers.
+# The finger nearest the axis turns its tail contact to the axis, and from
+# there each drain faces a drain of the other side across the gap between
+# fingers and each tail contact a tail contact, so that di_p and di_n see
+# the same neighbours. A dummy of one finger ends the row on each side.
+set pair_nf [dict get $sizes in_p nf]
+set finger [dict replace [dict get $sizes in_p] nf 1 w [expr {double([dict get $sizes in_p w]) / $pair_nf}]]
+set pair {}
+set split_devices {}
+set swap_drains {}
+if {$pair_nf > 1 && [dict get $sizes in_p] eq [dict get $sizes in_n]} {
+    set split_devices {in_p in_n}
+    if {$pair_nf % 2 == 0} {
+        for {set index 1} {$index <= $pair_nf} {incr index 2} {
+            foreach side {n p} {
+                lappend pair in_${side}_$index
+                set twin in_${side}_[expr {$index + 1}]
+                lappend mirror in_${side}_$index $twin $twin in_${side}_$index
+            }
+        }
+    } else {
+        set count [dict create p 0 n 0]
+        foreach side [lrange [lrepeat $pair_nf p n] 0 $pair_nf-1] {
+            set other [expr {$side eq "p" ? "n" : "p"}]
+            dict incr count $side
+            set name in_${side}_[dict get $count $side]
+            set twin in_${other}_[expr {$pair_nf + 1 - [dict get $count $side]}]
+            lappend pair $name
+            lappend mirror $name $twin $twin $name
+        }
+    }
+    foreach side {p n} {
+        for {set index 1} {$index <= $pair_nf} {incr index} {
+            dict set sizes in_${side}_$index $finger
+            dict set devices in_${side}_$index [dict get $devices in_$side]
+        }
+        dict unset devices in_$side
+    }
+    foreach {inner outer} $pair {
+        lappend swap_drains $outer
+    }
+} else {
+    set pair {in_p}
+}
+lappend pair [dummy in_p $finger]
+
+# Give the tail its drain in the middle, so that its sources stand next
+# to the taps beside it
+if {$tail eq "clocked"} {
+    lappend swap_drains tail
+}
+
+# Core rows: the tail row and the pair row face one channel, which holds
+# only the tail, the integration nodes and the trim's switch nodes. Their
+# taps reach their gate channels instead.
 switch -- $integration_reset {
     reset {
-        lappend floorplan {mixed down tail {rx_p rd_p ntap in_p ptap}}
+        lappend floorplan {n down tail {tap} {taps gate}}
     }
     equaliser {
-        lappend floorplan {n down tail {tap}} {mixed down eq {rx_p ntap in_p ptap}}
+        lappend floorplan {n down tail {tap} {taps gate}}
     }
 }
+set tail_row [expr {[llength $floorplan] - 1}]
+lappend floorplan [list n up - [concat $pair tap] {taps gate}]
 set input_row [expr {[llength $floorplan] - 1}]
 
-# Stand the varactors beyond the input pair and the latch, flipped so that
-# their gates also reach that channel. Each goes to whichever of the two
-# rows is narrower without growing taller, the widest first.
+# Stand the varactors beyond the input pair, flipped so that their gates
+# also reach that channel. Each goes to whichever of the two rows is
+# narrower without growing taller, the widest first.
 set flipped {}
 set shared {}
-set swap_drains {}
 if {$trim eq "capacitance"} {
     set flipped [concat {*}$trims]
     set ranked [lsort -real -decreasing -index 1 [lmap name $flipped {list $name [dict get $sizes $name w]}]]
-    set shared [list [list $input_row [expr {$input_row + 1}]] [lmap entry $ranked {lindex $entry 0}]]
+    set shared [list [list $tail_row $input_row] [lmap entry $ranked {lindex $entry 0}]]
 }
 
-# Add the width trim devices to the input row as further fingers of the
-# pair, the largest step nearest, so that their gates share the input track
-# and their drains the di_p track. Each switch stands straight above its
-# device in the latch row, its source on the tail track of the same
-# channel. Two rows of half the length keep di_p and tail much shorter than
-# one row of devices and switches side by side would.
-#
-# Take the members in pairs from the axis out and put both ties of a pair
-# into the one gap between them: the inner member's tie outside its switch,
-# the outer member's tie inside its device. The ties then cost one gap a
-# pair. Both ties keep their drains outward, so that their di contacts
-# face each other across the channel and only the two ws stubs need an
-# order. Source and drain of each trim device are swapped, so that its ws
-# contacts stand under those of its switch and ws crosses the channel
-# straight. With an even finger count, di_p and tail then take the fewer,
-# inner contacts.
+# Width trim: each device in the pair row beyond the pair with its tie
+# beside it, so that both reach the di track from above, and its switch
+# straight under it in the tail row. The ties of two neighbouring members
+# stand together in one gap.
 set switches {}
 set additions {}
 set aligned {}
@@ -309,33 +371,50 @@ set index 0
 foreach stack [expr {$trim eq "width" ? $trims : {}}] {
     lassign $stack device switch tie
     if {$index % 2 == 0} {
-        lappend additions $device
-        lappend switches $switch $tie
-        lappend beside $switch $tie
+        lappend additions $device $tie
+        lappend beside $device $tie
     } else {
         lappend additions $tie $device
-        lappend switches $switch
         lappend beside $tie $device
     }
+    lappend switches $switch
     lappend aligned $switch $device
     lappend swap_drains $device
     incr index
 }
 lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] $additions]
+lset floorplan $tail_row 3 [concat [lindex $floorplan $tail_row 3] $switches]
 
-# Put the helper between the latch pair, where its drain adds no length to
-# x_p, and the Nikolic pull-up beside the latch pMOS, so that its gate sits
-# on the x_p gate track
-set latch {xn_p}
-if {$helper eq "feedback"} {
-    lappend latch hx_p
+# Latch: the resets nearest the axis, where clki comes up, then the pMOS
+# pair and the nMOS pair, each with a dummy beyond it, face the channel
+# over the pair row, where di and x are made, and take x and clki on their
+# gates in the channel above, which the inverters face too
+set latch {rx_p}
+if {$integration_reset eq "reset"} {
+    lappend latch rd_p
 }
 lappend latch xp_p
 if {$output eq "nikolic"} {
     lappend latch pu_p
 }
-lappend latch ntap s1p_p s1n_p ptap {*}$switches
-lappend floorplan [list mixed up ptap $latch]
+lappend latch [dummy xp_p] ntap xn_p
+if {$helper eq "feedback"} {
+    lappend latch hx_p
+}
+lappend latch [dummy xn_p] ptap
+if {$integration_reset eq "equaliser"} {
+    lappend floorplan [list mixed up eq $latch]
+} else {
+    lappend floorplan [list mixed up - $latch]
+}
+lappend floorplan {mixed down - {ptap s1n_p ntap s1p_p}}
+
+# Stand the NOR gate of the tail cut over the inverters, where s_p and s_n
+# are made, the half driven by s_p on the left, so that only go runs down
+# to the cut
+if {$tail eq "cut"} {
+    lappend floorplan {mixed down - {ptap gn_p ntap gp_p}}
+}
 
 # Stack the output stage above the latch core, its pMOS row first
 switch -- $output {
@@ -357,21 +436,18 @@ switch -- $output {
             {n down tap {nsn_n nfn_n tap}}
     }
 }
-# Flip the NOR gate of the tail cut, so that s_p and s_n come down only as
-# far as the channel under the tail and go stays in the channel of the
-# gate of tc
 if {$tail eq "cut"} {
     lappend swap_drains tc
-    lappend flipped gn_p gp_p
 }
 
 
 # Group nets so that the router keeps a supply track between the latch core
-# and the output stage where they share a channel
+# and the output stage where they share a channel. The fast nets come in
+# the order in which they take the columns nearest the axis.
 set zones [list \
     core  {x_p x_n di_p di_n clki tail tl inp inn} \
     latch [concat $output_nets go gm]]
-set fast {x_p x_n di_p di_n clki clkb tail tl go s_p s_n}
+set fast {clki x_p x_n di_p di_n s_p s_n tail clkb tl go}
 
 set ports {vdd vss clk inp inn outp outn pd}
 for {set bit 0} {$bit < $bits} {incr bit} {
@@ -380,7 +456,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 
 # Check that the sizing, the device list and the floorplan agree
 foreach name [dict keys $sizes] {
-    if {![dict exists $devices $name] && $name ni $buffer_sizes} {
+    if {![dict exists $devices $name] && $name ni $buffer_sizes && $name ni $split_devices} {
         layout_error "the sizing has device $name, which the layout does not place"
     }
 }
@@ -412,7 +488,7 @@ snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
     tap_nets {n vss p vdd} mirror $mirror fast $fast swap_drains $swap_drains zones $zones \
-    flipped $flipped shared $shared aligned $aligned beside $beside sided $lines quiet {di_p di_n}]
+    flipped $flipped shared $shared aligned $aligned beside $beside sided $lines tied $tied lone {go}]
 if {[catch {rows::build comparator $spec} message]} {
     layout_error $message
 }

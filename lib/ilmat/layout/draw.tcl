@@ -114,6 +114,8 @@ proc rows::draw {top} {
         set previous [dict get $row kind]
     }
 
+    draw_ties
+
     # Draw one n-well over each group of pMOS rows and each run of pMOS members
     foreach well $wells {
         paint_box nwell {*}$well

@@ -7,6 +7,7 @@ proc rows::collect_pins {} {
     variable design
     set tap_nets [dict get $design tap_nets]
     set pins {}
+    set ::rows::ties {}
     set count [llength $rows]
     for {set index 0} {$index < $count} {incr index} {
         set row [lindex $rows $index]
@@ -21,9 +22,17 @@ proc rows::collect_pins {} {
         foreach member [dict get $row members] {
             set x [dict get $member x]
             if {[dict get $member kind] eq "tap"} {
-                lappend pins [dict create net [dict get $tap_nets [dict get $member type]] \
-                    x $x channel $sd_channel row $index depth $::rows::tap_overlap \
-                    far [expr {[dict get $member height] - $::rows::tap_overlap}] far_channel $gate_channel]
+                set far [expr {[dict get $member height] - $::rows::tap_overlap}]
+                set net [dict get $tap_nets [dict get $member type]]
+                if {[dict exists $row options taps] && [dict get $row options taps] eq "gate"} {
+                    lappend pins [dict create net $net x $x channel $gate_channel row $index depth $far]
+                } else {
+                    lappend pins [dict create net $net x $x channel $sd_channel row $index \
+                        depth $::rows::tap_overlap far $far far_channel $gate_channel]
+                }
+                continue
+            }
+            if {[tied [dict get $member name]]} {
                 continue
             }
             set geometry [dict get $member geometry]
@@ -45,10 +54,17 @@ proc rows::collect_pins {} {
                 continue
             }
             set k 0
-            foreach cx [dict get $geometry sd] {
+            set contacts [dict get $geometry sd]
+            foreach cx $contacts {
                 set net [expr {$k % 2 ? $source : $drain}]
-                lappend pins [dict create net $net x [expr {$x + $cx}] channel $sd_channel \
-                    row $index depth $::rows::stub_overlap]
+                set end [expr {$k == 0 ? -1 : $k == [llength $contacts] - 1 ? 1 : 0}]
+                set tap [neighbour_tap $row $member $end]
+                if {$tap ne "" && $net eq [dict get $tap_nets [dict get $tap type]]} {
+                    lappend ::rows::ties [list $index [expr {$x + $cx}] [dict get $tap x]]
+                } else {
+                    lappend pins [dict create net $net x [expr {$x + $cx}] channel $sd_channel \
+                        row $index depth $::rows::stub_overlap]
+                }
                 incr k
             }
             lassign [dict get $geometry body] bx0 by0 bx1 by1
@@ -60,6 +76,27 @@ proc rows::collect_pins {} {
             }
         }
     }
+}
+
+# Give the tap that stands right beside a member on one end (-1 left, 1
+# right), serving the member's own type, or nothing
+proc rows::neighbour_tap {row member end} {
+    if {$end == 0} {
+        return ""
+    }
+    set x [dict get $member x]
+    set nearest ""
+    foreach other [dict get $row members] {
+        set distance [expr {$end * ([dict get $other x] - $x)}]
+        if {$distance > 0 && ($nearest eq "" || $distance < $best)} {
+            set nearest $other
+            set best $distance
+        }
+    }
+    if {$nearest ne "" && [dict get $nearest kind] eq "tap" && [dict get $nearest type] eq [dict get $member type]} {
+        return $nearest
+    }
+    return ""
 }
 
 # List the pins of a turned device: the diffusion contact nearer the row

@@ -218,7 +218,7 @@ proc rows::place_rows {} {
     set rows {}
     set index 0
     foreach spec [share_members] {
-        lassign $spec kind gates center left
+        lassign $spec kind gates center left options
         set members [tapped_members $index $kind $gates $center $left]
 
         # Make each tap as tall as the devices that it serves, a well tap
@@ -243,7 +243,7 @@ proc rows::place_rows {} {
             }
             lappend placed $member
         }
-        lappend rows [dict create kind $kind gates $gates members $placed]
+        lappend rows [dict create kind $kind gates $gates members $placed options $options]
         incr index
     }
 }

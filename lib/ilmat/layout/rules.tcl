@@ -22,7 +22,7 @@ namespace eval rows {
     variable column_pitch 130
     variable column_min_length 146
     variable edge_clear 28
-    variable fast_space 28
+    variable fast_space 100
     variable element_gap 60
     variable row_gap 60
     variable well_gap 80
@@ -32,6 +32,10 @@ namespace eval rows {
     # that are not merged by the n-well spacing
     variable well_space 108
     variable well_spacing 254
+
+    # A supply part that stops this far short of the supply's widest pins
+    # is tied to the nearest trunk channel instead of reaching out to it
+    variable local_reach 1000
 
     variable tap_half 29
     variable tap_min_height 84
@@ -61,4 +65,5 @@ namespace eval rows {
     variable turns {}
     variable pads {}
     variable anchors {}
+    variable ties {}
 }

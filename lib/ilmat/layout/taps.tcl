@@ -193,3 +193,75 @@ proc rows::draw_tap {kind x y0 y1} {
     paint_box mcon [expr {$x - 17}] [expr {$y0 + 24}] [expr {$x + 17}] [expr {$y1 - 24}]
     paint_box m1 [expr {$x - 23}] [expr {$y0 + 12}] [expr {$x + 23}] [expr {$y1 - 12}]
 }
+
+# Tell whether a member is a dummy tied to the tap beyond it
+proc rows::tied {name} {
+    variable design
+    if {![dict exists $design tied]} {
+        return 0
+    }
+    return [expr {$name in [dict get $design tied] || [mirror_name $name] in [dict get $design tied]}]
+}
+
+# Tie each supply contact that stands next to a tap to that tap, and each
+# dummy's contacts and gate to the tap beyond it, in metal1 inside the row,
+# so that none of those pins reaches a channel
+proc rows::draw_ties {} {
+    variable rows
+    variable stub_width
+    variable ties
+    set half [expr {$stub_width / 2}]
+
+    # Tie supply contacts to the tap beside them
+    foreach tie $ties {
+        lassign $tie index x tx
+        set row [lindex $rows $index]
+        set sd_y [dict get $row sd_y]
+        set sign [expr {[dict get $row gates] eq "up" ? 1 : -1}]
+        set y0 [expr {$sd_y + $sign * 23}]
+        set y1 [expr {$sd_y + $sign * 69}]
+        paint_box m1 [expr {min($x, $tx) - $half}] [expr {min($y0, $y1)}] [expr {max($x, $tx) + $half}] [expr {max($y0, $y1)}]
+    }
+
+    foreach row $rows {
+        set sd_y [dict get $row sd_y]
+        set sign [expr {[dict get $row gates] eq "up" ? 1 : -1}]
+        set members [dict get $row members]
+        foreach member $members {
+            if {[dict get $member kind] ne "device" || ![tied [dict get $member name]]} {
+                continue
+            }
+            set x [dict get $member x]
+            set out [expr {$x < 0 ? -1 : 1}]
+            set tap ""
+            foreach other $members {
+                set ox [dict get $other x]
+                if {[dict get $other kind] eq "tap" && [dict get $other type] eq [dict get $member type]
+                        && $out * ($ox - $x) > 0 && ($tap eq "" || abs($ox - $x) < abs([dict get $tap x] - $x))} {
+                    set tap $other
+                }
+            }
+            if {$tap eq ""} {
+                error_out "dummy [dict get $member name] has no tap of its own type beyond it"
+            }
+            set tx [dict get $tap x]
+            set geometry [dict get $member geometry]
+            set xs [concat $tx [lmap cx [dict get $geometry sd] {expr {$x + $cx}}]]
+            set y0 [expr {$sd_y + $sign * 23}]
+            set y1 [expr {$sd_y + $sign * 69}]
+            paint_box m1 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {min($y0, $y1)}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {max($y0, $y1)}]
+
+            # Take the gate across to the tap and down its metal1
+            lassign [dict get $geometry body] bx0 by0 bx1 by1
+            set gy [dict get $geometry gate_y]
+            set depth [expr {[dict get $row gates] eq "up" ? $gy - $by0 : $by1 - $gy}]
+            set y [expr {$sd_y + $sign * $depth}]
+            set gxs [concat $tx [lmap gx [dict get $geometry gates] {expr {$x + $gx}}]]
+            paint_box m1 [expr {[tcl::mathfunc::min {*}$gxs] - $half}] [expr {$y - $half}] \
+                [expr {[tcl::mathfunc::max {*}$gxs] + $half}] [expr {$y + $half}]
+            set end [expr {$sd_y + $sign * ([dict get $tap height] - 12)}]
+            paint_box m1 [expr {$tx - $half}] [expr {min($y, $end)}] [expr {$tx + $half}] [expr {max($y, $end)}]
+        }
+    }
+}

@@ -105,16 +105,30 @@ proc rows::stub_clashes {ends} {
     return $clashes
 }
 
-# Choose which twin of each crossing takes the lower track left of the axis,
-# or return the nets whose stubs leave no choice
-proc rows::orient_crossings {items clashes} {
+# Choose which twin of each crossing takes the lower track left of the
+# axis, or return the nets whose stubs leave no choice
+proc rows::orient_crossings {items clashes ends} {
     set item_of [item_index $items]
     set stuck {}
     set index 0
     foreach item $items {
         if {[dict get $item kind] eq "cross"} {
-            set low ""
+            # Try first the twin whose stubs then land more often on the
+            # track nearer their own row
+            set ranked {}
             foreach candidate [dict get $item parts] {
+                dict set item low $candidate
+                set near 0
+                foreach end $ends {
+                    lassign $end part x below
+                    if {$part in [dict get $item parts] && [item_level $item $part $x] != $below} {
+                        incr near
+                    }
+                }
+                lappend ranked [list $near $candidate]
+            }
+            set low ""
+            foreach candidate [lmap entry [lsort -integer -decreasing -index 0 $ranked] {lindex $entry 1}] {
                 dict set item low $candidate
                 set clash 0
                 foreach pair $clashes {
@@ -281,8 +295,8 @@ proc rows::order_items {channel items ends clashes} {
     return $best
 }
 
-# Rate each item 0, 1 or 2 as its stubs and columns come from below, from
-# both sides or from above
+# Rate each item from 0 to 100 by the share of its stubs and columns that
+# come from above
 proc rows::item_leans {channel items ends} {
     variable columns
     set leans {}
@@ -299,16 +313,20 @@ proc rows::item_leans {channel items ends} {
             if {[dict exists $columns [base_net $part]]} {
                 foreach column [dict get $columns [base_net $part]] {
                     lassign $column x first last
-                    if {$first < $channel && $channel <= $last} {
+                    if {![column_lands $column $channel]} {
+                        continue
+                    }
+                    if {$first < $channel} {
                         incr from_below
                     }
-                    if {$first <= $channel && $channel < $last} {
+                    if {$channel < $last} {
                         incr from_above
                     }
                 }
             }
         }
-        lappend leans [expr {$from_above == 0 ? 0 : $from_below == 0 ? 2 : 1}]
+        set total [expr {$from_above + $from_below}]
+        lappend leans [expr {$total ? round(100.0 * $from_above / $total) : 50}]
     }
     return $leans
 }

@@ -410,3 +410,49 @@ test "layout without Magic leaves no GDS" {
     check {$status != 0 && [string match "*Magic is not on PATH*" $output]} $output
     check {![file exists [layout_gds $out]]} "GDS written"
 }
+
+# Write an extracted netlist with the given lines
+proc extracted {name lines} {
+    set path [file join [scratch wiring_$name] comparator.spice]
+    ilmat::write_file $path "* comparator, extracted\n.subckt comparator vdd vss\n[join $lines \n]\n.ends comparator\n"
+    return $path
+}
+
+test "wiring sums every capacitor that touches a net, in fF" {
+    set path [extracted sums {
+        "X0 xcore_di_p inp xcore_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35"
+        "Cw0 xcore_di_p vss 1.5e-15"
+        "Cw1 xcore_di_p xcore_tail 0.25f"
+        "Cw2 x_p vss 2e-16"
+        "Cw3 x_p x_p 1e-15"
+    }]
+    set wiring [ilmat::layout::wiring $path]
+    foreach {net value} {di_p 1.75 tail 0.25 x_p 0.2 vss 1.7} {
+        check {abs([dict get $wiring $net] - $value) < 1e-9} "$net: [dict get $wiring $net] fF, not $value"
+    }
+}
+
+test "wiring rows put the largest excess first in either order of the nets" {
+    set allowance {clki 3.0 * 1.5}
+    foreach wiring {{x_p 3.5 clki 4.9 s_p 2.0} {s_p 2.0 clki 4.9 x_p 3.5}} {
+        set nets [lmap row [ilmat::layout::wiring_rows $wiring $allowance] {lindex $row 0}]
+        check {$nets eq {x_p clki s_p}} "order $nets from $wiring"
+    }
+}
+
+test "wiring table counts a net at its allowance within and one just past it over" {
+    set path [extracted limit {"Cw0 xcore_di_p vss 1.5e-15" "Cw1 xcore_di_n vss 1.51e-15"}]
+    set table [ilmat::layout::wiring_table comparator [file join $root designs comparator sizing.tcl] $path]
+    check {[regexp -line {^di_p +1\.50 +1\.50 +within$} $table]} $table
+    check {[regexp -line {^di_n +1\.51 +1\.50 +over$} $table]} $table
+    check {![regexp -line {^vss } $table]} "a row for the port vss: $table"
+}
+
+test "wiring refuses a missing, garbled or empty netlist with one line" {
+    fails_with {ilmat::layout::wiring [file join [scratch wiring_missing] nothere.spice]} "*nothere.spice: no such file"
+    fails_with {ilmat::layout::wiring [extracted garbled {"Cw0 xcore_di_p vss 1e-15" "Cw1 xcore_di_p 2e-15"}]} \
+        "*comparator.spice: line 4 is not a capacitor with two nets and a value: Cw1 xcore_di_p 2e-15"
+    fails_with {ilmat::layout::wiring [extracted negative {"Cw0 xcore_di_p vss -1e-15"}]} "*line 3 is not a capacitor*"
+    fails_with {ilmat::layout::wiring [extracted empty {"X0 a b c vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35"}]} \
+        "*comparator.spice: holds no capacitors, so it is no extraction with wiring"
+}

@@ -85,3 +85,73 @@ proc ilmat::layout::write {design sizing_path out_dir} {
     }
     return $target
 }
+
+# Wiring of every net of an extracted netlist in fF, as the sum of the
+# capacitors that touch it. A net keeps the schematic's name without the
+# part instance that flattening puts in front (xcore_di_p is di_p).
+proc ilmat::layout::wiring {path} {
+    set text [ilmat::read_file $path]
+    set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set wiring {}
+    set count 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match {[Cc]*} $line]} {
+            continue
+        }
+        if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpnum]?)\s*$} $line -> first second value unit]
+                || ![string is double -strict $value] || $value < 0} {
+            ilmat::fail $path "line $number is not a capacitor with two nets and a value: [string range $line 0 59]"
+        }
+        set femtofarads [expr {$value * ($unit eq "" ? 1.0 : [dict get $scales $unit]) * 1e15}]
+        incr count
+        if {$first eq $second} {
+            continue
+        }
+        foreach net [list $first $second] {
+            regsub {^x[a-z]+_} $net {} net
+            dict set wiring $net [expr {([dict exists $wiring $net] ? [dict get $wiring $net] : 0.0) + $femtofarads}]
+        }
+    }
+    if {$count == 0} {
+        ilmat::fail $path "holds no capacitors, so it is no extraction with wiring"
+    }
+    return $wiring
+}
+
+# Set each net's wiring against its allowance, the largest excess first:
+# rows of net, wiring and allowance in fF. ALLOWANCE maps a net to fF with
+# "*" for every other net; the nets in SKIP, such as ports, have none.
+proc ilmat::layout::wiring_rows {wiring allowance {skip {}}} {
+    set rows {}
+    dict for {net value} $wiring {
+        if {$net in $skip} {
+            continue
+        }
+        if {[dict exists $allowance $net]} {
+            set limit [dict get $allowance $net]
+        } elseif {[dict exists $allowance *]} {
+            set limit [dict get $allowance *]
+        } else {
+            continue
+        }
+        lappend rows [list $net $value $limit [expr {$value - $limit}]]
+    }
+    return [lmap row [lsort -real -decreasing -index 3 [lsort -index 0 $rows]] {lrange $row 0 2}]
+}
+
+# Print each net's wiring in an extracted netlist of DESIGN against the
+# sizing's allowance, ports left out, the largest excess first
+proc ilmat::layout::wiring_table {design sizing_path extracted} {
+    set sizing [ilmat::sizing::load $sizing_path $design]
+    set rows [wiring_rows [wiring $extracted] $ilmat::size::allowance \
+        [ilmat::topology::ports [dict get $sizing trim]]]
+    set text [format "%-10s %8s %10s\n" net "wiring" "allowance"]
+    foreach row $rows {
+        lassign $row net value limit
+        set verdict [expr {$value > $limit + 1e-9 ? "over" : "within"}]
+        append text [format "%-10s %8.2f %10.2f  %s\n" $net $value $limit $verdict]
+    }
+    return $text
+}

@@ -150,23 +150,12 @@ proc rows::choose_columns {} {
 # trunk, joined by columns just beyond the widest pins.
 proc rows::supply_columns {net} {
     variable pins
+    variable design
     variable local_reach
-    set spans {}
-    foreach pin $pins {
-        if {[dict get $pin net] eq $net} {
-            set channel [dict get $pin channel]
-            set x [expr {abs([dict get $pin x])}]
-            if {[dict exists $spans $channel]} {
-                lassign [dict get $spans $channel] lo hi
-                dict set spans $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set spans $channel [list $x $x]
-            }
-        }
-    }
+    set spans [pin_spans $net 1]
     set signals {}
     foreach pin $pins {
-        if {[dict get $pin net] ni [dict values [dict get $::rows::design tap_nets]]} {
+        if {[dict get $pin net] ni [dict values [dict get $design tap_nets]]} {
             dict lappend signals [dict get $pin channel] [expr {abs([dict get $pin x])}]
         }
     }
@@ -282,23 +271,34 @@ proc rows::find_whole {} {
     }
 }
 
-# Find where a column adds the least track to the channels that it joins,
-# which is inside the pins of every channel where those overlap
-proc rows::column_place {net} {
+# Map each channel where a net has pins to the extent of those pins along
+# x, or along |x| where FOLDED
+proc rows::pin_spans {net {folded 0}} {
     variable pins
     set spans {}
     foreach pin $pins {
-        if {[dict get $pin net] eq $net} {
-            set channel [dict get $pin channel]
-            set x [dict get $pin x]
-            if {[dict exists $spans $channel]} {
-                lassign [dict get $spans $channel] lo hi
-                dict set spans $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set spans $channel [list $x $x]
-            }
+        if {[dict get $pin net] ne $net} {
+            continue
+        }
+        set channel [dict get $pin channel]
+        set x [dict get $pin x]
+        if {$folded} {
+            set x [expr {abs($x)}]
+        }
+        if {[dict exists $spans $channel]} {
+            lassign [dict get $spans $channel] lo hi
+            dict set spans $channel [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set spans $channel [list $x $x]
         }
     }
+    return $spans
+}
+
+# Find where a column adds the least track to the channels that it joins,
+# which is inside the pins of every channel where those overlap
+proc rows::column_place {net} {
+    set spans [pin_spans $net]
     set best ""
     foreach candidate [concat {*}[dict values $spans]] {
         set cost 0

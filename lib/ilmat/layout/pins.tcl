@@ -5,9 +5,10 @@ proc rows::collect_pins {} {
     variable rows
     variable pins
     variable design
+    variable ties
     set tap_nets [dict get $design tap_nets]
     set pins {}
-    set ::rows::ties {}
+    set ties {}
     set count [llength $rows]
     for {set index 0} {$index < $count} {incr index} {
         set row [lindex $rows $index]
@@ -53,6 +54,8 @@ proc rows::collect_pins {} {
                 lappend pins {*}[flipped_pins $member $index $gates $sd_channel $gate_channel $drain $gate $source]
                 continue
             }
+            # Tie an end contact on the supply of the tap beside it to that
+            # tap inside the row, and send every other contact to the channel
             set k 0
             set contacts [dict get $geometry sd]
             foreach cx $contacts {
@@ -60,7 +63,7 @@ proc rows::collect_pins {} {
                 set end [expr {$k == 0 ? -1 : $k == [llength $contacts] - 1 ? 1 : 0}]
                 set tap [neighbour_tap $row $member $end]
                 if {$tap ne "" && $net eq [dict get $tap_nets [dict get $tap type]]} {
-                    lappend ::rows::ties [list $index [expr {$x + $cx}] [dict get $tap x]]
+                    lappend ties [list $index [expr {$x + $cx}] [dict get $tap x]]
                 } else {
                     lappend pins [dict create net $net x [expr {$x + $cx}] channel $sd_channel \
                         row $index depth $::rows::stub_overlap]

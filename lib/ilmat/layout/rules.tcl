@@ -37,6 +37,13 @@ namespace eval rows {
     # is tied to the nearest trunk channel instead of reaching out to it
     variable local_reach 1000
 
+    # The kit's generators put the metal1 pad of a diffusion contact from
+    # 17 to 75 units inside the source and drain edge, and a tap's metal1
+    # stops this far short of its ends
+    variable pad_near 23
+    variable pad_far 69
+    variable tap_inset 12
+
     variable tap_half 29
     variable tap_min_height 84
 

@@ -180,6 +180,7 @@ proc rows::move_taps {} {
 
 # Draw a substrate or well tap as a column of contacts up to metal1
 proc rows::draw_tap {kind x y0 y1} {
+    variable tap_inset
     if {$kind eq "n"} {
         set diffusion psd
         set contact psc
@@ -191,7 +192,7 @@ proc rows::draw_tap {kind x y0 y1} {
     paint_box $contact [expr {$x - 17}] [expr {$y0 + 24}] [expr {$x + 17}] [expr {$y1 - 24}]
     paint_box li [expr {$x - 17}] [expr {$y0 + 8}] [expr {$x + 17}] [expr {$y1 - 8}]
     paint_box mcon [expr {$x - 17}] [expr {$y0 + 24}] [expr {$x + 17}] [expr {$y1 - 24}]
-    paint_box m1 [expr {$x - 23}] [expr {$y0 + 12}] [expr {$x + 23}] [expr {$y1 - 12}]
+    paint_box m1 [expr {$x - 23}] [expr {$y0 + $tap_inset}] [expr {$x + 23}] [expr {$y1 - $tap_inset}]
 }
 
 # Tell whether a member is a dummy tied to the tap beyond it
@@ -210,6 +211,9 @@ proc rows::draw_ties {} {
     variable rows
     variable stub_width
     variable ties
+    variable pad_near
+    variable pad_far
+    variable tap_inset
     set half [expr {$stub_width / 2}]
 
     # Tie supply contacts to the tap beside them
@@ -218,8 +222,8 @@ proc rows::draw_ties {} {
         set row [lindex $rows $index]
         set sd_y [dict get $row sd_y]
         set sign [expr {[dict get $row gates] eq "up" ? 1 : -1}]
-        set y0 [expr {$sd_y + $sign * 23}]
-        set y1 [expr {$sd_y + $sign * 69}]
+        set y0 [expr {$sd_y + $sign * $pad_near}]
+        set y1 [expr {$sd_y + $sign * $pad_far}]
         paint_box m1 [expr {min($x, $tx) - $half}] [expr {min($y0, $y1)}] [expr {max($x, $tx) + $half}] [expr {max($y0, $y1)}]
     }
 
@@ -247,8 +251,8 @@ proc rows::draw_ties {} {
             set tx [dict get $tap x]
             set geometry [dict get $member geometry]
             set xs [concat $tx [lmap cx [dict get $geometry sd] {expr {$x + $cx}}]]
-            set y0 [expr {$sd_y + $sign * 23}]
-            set y1 [expr {$sd_y + $sign * 69}]
+            set y0 [expr {$sd_y + $sign * $pad_near}]
+            set y1 [expr {$sd_y + $sign * $pad_far}]
             paint_box m1 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {min($y0, $y1)}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {max($y0, $y1)}]
 
@@ -260,7 +264,7 @@ proc rows::draw_ties {} {
             set gxs [concat $tx [lmap gx [dict get $geometry gates] {expr {$x + $gx}}]]
             paint_box m1 [expr {[tcl::mathfunc::min {*}$gxs] - $half}] [expr {$y - $half}] \
                 [expr {[tcl::mathfunc::max {*}$gxs] + $half}] [expr {$y + $half}]
-            set end [expr {$sd_y + $sign * ([dict get $tap height] - 12)}]
+            set end [expr {$sd_y + $sign * ([dict get $tap height] - $tap_inset)}]
             paint_box m1 [expr {$tx - $half}] [expr {min($y, $end)}] [expr {$tx + $half}] [expr {max($y, $end)}]
         }
     }

@@ -1,0 +1,249 @@
+# Comparator floorplan
+
+# Mirror each bit's first inverter on the left into its second inverter on
+# the right, so that t<k>n lies left and t<k>b right wherever the drains
+# land, as the trim devices have them
+set mirror {inp inn inn inp outp outn outn outp}
+set lines {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend mirror t${bit}n t${bit}b t${bit}b t${bit}n
+    lappend lines t${bit}n t${bit}b
+    foreach type {n p} {
+        lappend mirror bi${bit}_$type bo${bit}_$type bo${bit}_$type bi${bit}_$type
+    }
+}
+
+# Give the bits with two trim devices a side, both of whose lines cross the
+# axis, to the lower buffer row. Walk out from the axis in runs of two
+# devices of one type around a tap, each bit's pMOS and nMOS side by side
+# or a tap apart.
+proc buffer_members {bits type} {
+    set other [dict create p n n p]
+    set taps [dict create p ntap n ptap]
+    set members {}
+    foreach bit $bits {
+        lappend members bi${bit}_$type [dict get $taps $type] bi${bit}_[dict get $other $type]
+        set type [dict get $other $type]
+    }
+    return [lappend members [dict get $taps $type]]
+}
+set ordered {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend ordered [list [dict exists $sizes [dict get $prefixes $trim]${bit}_p] $bit]
+}
+set ordered [lmap entry [lsort -integer -index 0 $ordered] {lindex $entry 1}]
+set half_bits [expr {($bits + 1) / 2}]
+set buffer_bits [list [lrange $ordered 0 $half_bits-1] [lrange $ordered $half_bits end]]
+
+# Stack rows from the bottom, each as its well (n, p, or mixed with ptap and
+# ntap as its taps), gate side, member on the axis ("-" for none), left
+# half from the axis out (the right half is its mirror image, with twins
+# named in the mirror list or by their _p and _n ends) and options, where
+# {taps gate} joins the row's taps to the supply in its gate channel. The
+# bit buffers take the two lowest rows, away from the clock, and their
+# lines climb to the trim devices in columns. The first buffer stage and
+# the pd inverter share one row, each split across the axis, and the
+# second stage stands on the axis of the two rows above.
+set floorplan {}
+if {$bits > 0} {
+    foreach row_bits $buffer_bits {
+        lappend floorplan [list mixed down - [buffer_members $row_bits n]]
+    }
+}
+lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {p down ck2_p {tap}} {n down ck2_n {tap}}
+
+# Stand the tail cut on the axis right under the tail. tl takes the middle
+# contact of tc and of the tail, so that it runs straight up past the
+# tail's gates.
+if {$tail eq "cut"} {
+    lappend floorplan {n down tc {tap}}
+}
+
+# Add a dummy of one finger of a device, or of the size given, and its
+# mirror image. Every terminal of a dummy is tied to the tap beyond it.
+set tied {}
+proc dummy {name {size ""}} {
+    global sizes devices tied
+    if {$size eq ""} {
+        set size [dict get $sizes $name]
+        set size [dict replace $size nf 1 w [expr {double([dict get $size w]) / [dict get $size nf]}]]
+    }
+    set supply [expr {[string match "*_pfet_*" [dict get $size type]] ? "vdd" : "vss"}]
+    regsub {_p$} $name {} stem
+    foreach side {p n} {
+        dict set sizes dummy_${stem}_$side $size
+        dict set devices dummy_${stem}_$side [list $supply $supply $supply]
+    }
+    lappend tied dummy_${stem}_p
+    return dummy_${stem}_p
+}
+
+# Split the input pair into single fingers, interleaved from the axis out.
+# With an even finger count each half holds half the fingers of both
+# devices, the n finger nearest the axis, so that the row reads p n n p and
+# each device has its centroid on the axis. With an odd count the fingers
+# alternate across the axis too, each finger's twin standing mirrored,
+# which leaves the centroids two thirds of a finger apart at three fingers.
+# The finger nearest the axis turns its tail contact to the axis, and from
+# there each drain faces a drain of the other side across the gap between
+# fingers and each tail contact a tail contact, so that di_p and di_n see
+# the same neighbours. A dummy of one finger ends the row on each side.
+set pair_nf [dict get $sizes in_p nf]
+set finger [dict replace [dict get $sizes in_p] nf 1 w [expr {double([dict get $sizes in_p w]) / $pair_nf}]]
+set pair {}
+set split_devices {}
+set swap_drains {}
+if {$pair_nf > 1 && [dict get $sizes in_p] eq [dict get $sizes in_n]} {
+    set split_devices {in_p in_n}
+    if {$pair_nf % 2 == 0} {
+        for {set index 1} {$index <= $pair_nf} {incr index 2} {
+            foreach side {n p} {
+                lappend pair in_${side}_$index
+                set twin in_${side}_[expr {$index + 1}]
+                lappend mirror in_${side}_$index $twin $twin in_${side}_$index
+            }
+        }
+    } else {
+        set count [dict create p 0 n 0]
+        foreach side [lrange [lrepeat $pair_nf p n] 0 $pair_nf-1] {
+            set other [expr {$side eq "p" ? "n" : "p"}]
+            dict incr count $side
+            set name in_${side}_[dict get $count $side]
+            set twin in_${other}_[expr {$pair_nf + 1 - [dict get $count $side]}]
+            lappend pair $name
+            lappend mirror $name $twin $twin $name
+        }
+    }
+    foreach side {p n} {
+        for {set index 1} {$index <= $pair_nf} {incr index} {
+            dict set sizes in_${side}_$index $finger
+            dict set devices in_${side}_$index [dict get $devices in_$side]
+        }
+        dict unset devices in_$side
+    }
+    foreach {inner outer} $pair {
+        lappend swap_drains $outer
+    }
+} else {
+    set pair {in_p}
+}
+lappend pair [dummy in_p $finger]
+
+# Give the tail its drain in the middle, so that its sources stand next
+# to the taps beside it
+if {$tail eq "clocked"} {
+    lappend swap_drains tail
+}
+
+# Core rows: the tail row and the pair row face one channel, which holds
+# only the tail, the integration nodes and the trim's switch nodes. Their
+# taps reach their gate channels instead.
+lappend floorplan {n down tail {tap} {taps gate}}
+set tail_row [expr {[llength $floorplan] - 1}]
+lappend floorplan [list n up - [concat $pair tap] {taps gate}]
+set input_row [expr {[llength $floorplan] - 1}]
+
+# Stand the varactors beyond the input pair, flipped so that their gates
+# also reach that channel. Each goes to whichever of the two rows is
+# narrower without growing taller, the widest first.
+set flipped {}
+set shared {}
+if {$trim eq "capacitance"} {
+    set flipped [concat {*}$trims]
+    set ranked [lsort -real -decreasing -index 1 [lmap name $flipped {list $name [dict get $sizes $name w]}]]
+    set shared [list [list $tail_row $input_row] [lmap entry $ranked {lindex $entry 0}]]
+}
+
+# Width trim: each device in the pair row beyond the pair with its tie
+# beside it, so that both reach the di track from above, and its switch
+# straight under it in the tail row. The ties of two neighbouring members
+# stand together in one gap.
+set switches {}
+set additions {}
+set aligned {}
+set beside {}
+set index 0
+foreach stack [expr {$trim eq "width" ? $trims : {}}] {
+    lassign $stack device switch tie
+    if {$index % 2 == 0} {
+        lappend additions $device $tie
+        lappend beside $device $tie
+    } else {
+        lappend additions $tie $device
+        lappend beside $tie $device
+    }
+    lappend switches $switch
+    lappend aligned $switch $device
+    lappend swap_drains $device
+    incr index
+}
+lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] $additions]
+lset floorplan $tail_row 3 [concat [lindex $floorplan $tail_row 3] $switches]
+
+# Latch: the resets nearest the axis, where clki comes up, then the pMOS
+# pair and the nMOS pair, each with a dummy beyond it, face the channel
+# over the pair row, where di and x are made, and take x and clki on their
+# gates in the channel above, which the inverters face too
+set latch {rx_p}
+if {$integration_reset eq "reset"} {
+    lappend latch rd_p
+}
+lappend latch xp_p
+if {$output eq "nikolic"} {
+    lappend latch pu_p
+}
+lappend latch [dummy xp_p] ntap xn_p
+if {$helper eq "feedback"} {
+    lappend latch hx_p
+}
+lappend latch [dummy xn_p] ptap
+if {$integration_reset eq "equaliser"} {
+    lappend floorplan [list mixed up eq $latch]
+} else {
+    lappend floorplan [list mixed up - $latch]
+}
+lappend floorplan {mixed down - {ptap s1n_p ntap s1p_p}}
+
+# Stand the NOR gate of the tail cut over the inverters, where s_p and s_n
+# are made, the half driven by s_p on the left, so that only go runs down
+# to the cut
+if {$tail eq "cut"} {
+    lappend floorplan {mixed down - {ptap gn_p ntap gp_p}}
+}
+
+# Stack the output stage above the latch core, its pMOS row first
+switch -- $output {
+    nand {
+        lappend floorplan \
+            {p up   tap {s2p_p gip_p gfp_p tap}} \
+            {n down tap {s2n_p gin_p gfn_p tap}}
+    }
+    nikolic - pulldown {
+        lappend floorplan \
+            {p up   tap {kp_p tap}} \
+            {n down tap {kn_p pd_p tap}}
+    }
+    nor {
+        # Put the devices driven by s_p on the left, where s_p is made, so
+        # that only outp and outn cross the axis
+        lappend floorplan \
+            {p up   tap {nsp_n nfp_n tap}} \
+            {n down tap {nsn_n nfn_n tap}}
+    }
+}
+if {$tail eq "cut"} {
+    lappend swap_drains tc
+}
+
+# Group nets so that the router keeps a supply track between the latch core
+# and the output stage where they share a channel. The fast nets come in
+# the order in which they take the columns nearest the axis.
+set zones [list \
+    core  {x_p x_n di_p di_n clki tail tl inp inn} \
+    latch [concat $output_nets go gm]]
+set fast {clki x_p x_n di_p di_n s_p s_n tail clkb tl go}
+
+set ports {vdd vss clk inp inn outp outn pd}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend ports trim$bit
+}

@@ -2,8 +2,6 @@
 
 # Find free column slots for a net near x, mirrored for twins
 proc rows::find_slots {net span preferred} {
-    variable taken
-    variable reserved
     variable column_pitch
     variable reach
     variable design
@@ -41,26 +39,58 @@ proc rows::find_slots {net span preferred} {
             lappend candidates [list $k [expr {-$k}]]
         }
     }
+    # Prefer slots whose neighbours carry no column along the same span,
+    # if they lie at most three candidates further out, so that a signal
+    # column runs beside no other
+    set supply [expr {$net in [dict values [dict get $design tap_nets]]}]
+    set fallback ""
+    set index 0
     foreach slots $candidates {
-        set free 1
-        foreach k $slots {
-            set others {}
-            foreach source [list $taken $reserved] {
-                if {[dict exists $source $k]} {
-                    lappend others {*}[dict get $source $k]
+        if {$fallback ne "" && $index > $fallback_index + 3} {
+            break
+        }
+        if {[slots_free $slots $span]} {
+            if {$fallback eq ""} {
+                set fallback $slots
+                set fallback_index $index
+            }
+            set beside {}
+            foreach k $slots {
+                foreach neighbour [list [expr {$k - 1}] [expr {$k + 1}]] {
+                    if {$neighbour ni $slots} {
+                        lappend beside $neighbour
+                    }
                 }
             }
-            foreach other $others {
-                if {[lindex $other 0] <= [lindex $span 1] && [lindex $span 0] <= [lindex $other 1]} {
-                    set free 0
-                }
+            if {$supply || [slots_free $beside $span]} {
+                return $slots
             }
         }
-        if {$free} {
-            return $slots
+        incr index
+    }
+    if {$fallback eq ""} {
+        error_out "no free metal3 column for net $net"
+    }
+    return $fallback
+}
+
+# Tell whether no column takes any of some slots along a span of channels
+proc rows::slots_free {slots span} {
+    variable taken
+    variable reserved
+    foreach k $slots {
+        foreach source [list $taken $reserved] {
+            if {![dict exists $source $k]} {
+                continue
+            }
+            foreach other [dict get $source $k] {
+                if {[lindex $other 0] <= [lindex $span 1] && [lindex $span 0] <= [lindex $other 1]} {
+                    return 0
+                }
+            }
         }
     }
-    error_out "no free metal3 column for net $net"
+    return 1
 }
 
 # Add a column, and its mirror image for the net's twin

@@ -45,6 +45,7 @@ set buffer_bits [list [lrange $ordered 0 $half_bits-1] [lrange $ordered $half_bi
 # the pd inverter share one row, each split across the axis, and the
 # second stage stands on the axis of the two rows above.
 set floorplan {}
+set swap_drains {}
 if {$bits > 0} {
     foreach row_bits $buffer_bits {
         lappend floorplan [list mixed down - [buffer_members $row_bits n]]
@@ -57,6 +58,7 @@ lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {p down ck2_p {tap}
 # tail's gates.
 if {$tail eq "cut"} {
     lappend floorplan {n down tc {tap}}
+    lappend swap_drains tc
 }
 
 # Add a dummy of one finger of a device, or of the size given, and its
@@ -92,7 +94,6 @@ set pair_nf [dict get $sizes in_p nf]
 set finger [dict replace [dict get $sizes in_p] nf 1 w [expr {double([dict get $sizes in_p w]) / $pair_nf}]]
 set pair {}
 set split_devices {}
-set swap_drains {}
 if {$pair_nf > 1 && [dict get $sizes in_p] eq [dict get $sizes in_n]} {
     set split_devices {in_p in_n}
     if {$pair_nf % 2 == 0} {
@@ -136,8 +137,8 @@ if {$tail eq "clocked"} {
 }
 
 # Core rows: the tail row and the pair row face one channel, which holds
-# only the tail, the integration nodes and the trim's switch nodes. Their
-# taps reach their gate channels instead.
+# only the tail, the integration nodes, the trim's switch nodes and, with a
+# tail cut, tl. Their taps reach their gate channels instead.
 lappend floorplan {n down tail {tap} {taps gate}}
 set tail_row [expr {[llength $floorplan] - 1}]
 lappend floorplan [list n up - [concat $pair tap] {taps gate}]
@@ -231,10 +232,6 @@ switch -- $output {
             {n down tap {nsn_n nfn_n tap}}
     }
 }
-if {$tail eq "cut"} {
-    lappend swap_drains tc
-}
-
 # Group nets so that the router keeps a supply track between the latch core
 # and the output stage where they share a channel. The fast nets come in
 # the order in which they take the columns nearest the axis.

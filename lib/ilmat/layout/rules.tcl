@@ -22,7 +22,6 @@ namespace eval rows {
     variable column_pitch 130
     variable column_min_length 146
     variable edge_clear 28
-    variable fast_space 100
     variable element_gap 60
     variable row_gap 60
     variable well_gap 80
@@ -33,8 +32,14 @@ namespace eval rows {
     variable well_space 108
     variable well_spacing 254
 
-    # A supply part that stops this far short of the supply's widest pins
-    # is tied to the nearest trunk channel instead of reaching out to it
+    # A fast net's track keeps half a micron more from the other signal
+    # tracks beside it, which costs less in the stubs that cross the gap
+    # than it saves in side coupling
+    variable fast_space 100
+
+    # A supply part that stops this far short of the supply's widest pins,
+    # in a channel whose signals reach this far beyond it, is tied to the
+    # nearest joined channel instead of reaching out to the trunk
     variable local_reach 1000
 
     # The kit's generators put the metal1 pad of a diffusion contact from

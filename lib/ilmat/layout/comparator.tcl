@@ -1,7 +1,9 @@
 # Comparator layout
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here rows.tcl]
+foreach part {rules cells place taps pins columns tracks channels stack draw build} {
+    source [file join $here $part.tcl]
+}
 
 # Report a problem to ilmat and leave Magic
 proc layout_error {message} {
@@ -197,188 +199,12 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     }
 }
 
-# Mirror each bit's first inverter on the left into its second inverter on
-# the right, so that t<k>n lies left and t<k>b right wherever the drains
-# land, as the trim devices have them
-set mirror {inp inn inn inp outp outn outn outp}
-set lines {}
-for {set bit 0} {$bit < $bits} {incr bit} {
-    lappend mirror t${bit}n t${bit}b t${bit}b t${bit}n
-    lappend lines t${bit}n t${bit}b
-    foreach type {n p} {
-        lappend mirror bi${bit}_$type bo${bit}_$type bo${bit}_$type bi${bit}_$type
-    }
-}
-
-# Give the bits with two trim devices a side, both of whose lines cross the
-# axis, to the lower buffer row. Walk out from the axis in runs of two
-# devices of one type around a tap, each bit's pMOS and nMOS side by side
-# or a tap apart.
-proc buffer_members {bits type} {
-    set other [dict create p n n p]
-    set taps [dict create p ntap n ptap]
-    set members {}
-    foreach bit $bits {
-        lappend members bi${bit}_$type [dict get $taps $type] bi${bit}_[dict get $other $type]
-        set type [dict get $other $type]
-    }
-    return [lappend members [dict get $taps $type]]
-}
-set ordered {}
-for {set bit 0} {$bit < $bits} {incr bit} {
-    lappend ordered [list [dict exists $sizes [dict get $prefixes $trim]${bit}_p] $bit]
-}
-set ordered [lmap entry [lsort -integer -index 0 $ordered] {lindex $entry 1}]
-set half_bits [expr {($bits + 1) / 2}]
-set buffer_bits [list [lrange $ordered 0 $half_bits-1] [lrange $ordered $half_bits end]]
-
-# Stack rows from the bottom, each as its well (n, p, or mixed with ptap and
-# ntap as its taps), gate side, member on the axis ("-" for none) and left
-# half from the axis out (the right half is its mirror image, with twins
-# named in the mirror list or by their _p and _n ends). The bit buffers
-# take the two lowest rows, away from the clock, and their lines climb to
-# the trim devices in columns. The first buffer stage and the pd inverter
-# share one row, each split across the axis, and the second stage stands
-# on the axis of the two rows above.
-set floorplan {}
-if {$bits > 0} {
-    foreach row_bits $buffer_bits {
-        lappend floorplan [list mixed down - [buffer_members $row_bits n]]
-    }
-}
-lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {p down ck2_p {tap}} {n down ck2_n {tap}}
-
-# Stand the tail cut on the axis right under the tail, with the NOR gate
-# that drives it on either side, the half driven by s_p on the left. tl
-# takes the middle contact of tc and of the tail, so that it runs straight
-# up past the tail's gates.
-if {$tail eq "cut"} {
-    lappend floorplan {mixed down tc {ptap gn_p gp_p ntap}}
-}
-
-# Face the input pair and the reset devices across one channel from the
-# cross-coupled pair, so that di_p and di_n stay in that channel, with the
-# clock on the gates of the lower core row. The equaliser takes the axis of
-# that row, so the tail moves to a row of its own just below, where its
-# gate shares the channel of the buffer's clki drain.
-switch -- $integration_reset {
-    reset {
-        lappend floorplan {mixed down tail {rx_p rd_p ntap in_p ptap}}
-    }
-    equaliser {
-        lappend floorplan {n down tail {tap}} {mixed down eq {rx_p ntap in_p ptap}}
-    }
-}
-set input_row [expr {[llength $floorplan] - 1}]
-
-# Stand the varactors beyond the input pair and the latch, flipped so that
-# their gates also reach that channel. Each goes to whichever of the two
-# rows is narrower without growing taller, the widest first.
-set flipped {}
-set shared {}
-set swap_drains {}
-if {$trim eq "capacitance"} {
-    set flipped [concat {*}$trims]
-    set ranked [lsort -real -decreasing -index 1 [lmap name $flipped {list $name [dict get $sizes $name w]}]]
-    set shared [list [list $input_row [expr {$input_row + 1}]] [lmap entry $ranked {lindex $entry 0}]]
-}
-
-# Add the width trim devices to the input row as further fingers of the
-# pair, the largest step nearest, so that their gates share the input track
-# and their drains the di_p track. Each switch stands straight above its
-# device in the latch row, its source on the tail track of the same
-# channel. Two rows of half the length keep di_p and tail much shorter than
-# one row of devices and switches side by side would.
-#
-# Take the members in pairs from the axis out and put both ties of a pair
-# into the one gap between them: the inner member's tie outside its switch,
-# the outer member's tie inside its device. The ties then cost one gap a
-# pair. Both ties keep their drains outward, so that their di contacts
-# face each other across the channel and only the two ws stubs need an
-# order. Source and drain of each trim device are swapped, so that its ws
-# contacts stand under those of its switch and ws crosses the channel
-# straight. With an even finger count, di_p and tail then take the fewer,
-# inner contacts.
-set switches {}
-set additions {}
-set aligned {}
-set beside {}
-set index 0
-foreach stack [expr {$trim eq "width" ? $trims : {}}] {
-    lassign $stack device switch tie
-    if {$index % 2 == 0} {
-        lappend additions $device
-        lappend switches $switch $tie
-        lappend beside $switch $tie
-    } else {
-        lappend additions $tie $device
-        lappend switches $switch
-        lappend beside $tie $device
-    }
-    lappend aligned $switch $device
-    lappend swap_drains $device
-    incr index
-}
-lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] $additions]
-
-# Put the helper between the latch pair, where its drain adds no length to
-# x_p, and the Nikolic pull-up beside the latch pMOS, so that its gate sits
-# on the x_p gate track
-set latch {xn_p}
-if {$helper eq "feedback"} {
-    lappend latch hx_p
-}
-lappend latch xp_p
-if {$output eq "nikolic"} {
-    lappend latch pu_p
-}
-lappend latch ntap s1p_p s1n_p ptap {*}$switches
-lappend floorplan [list mixed up ptap $latch]
-
-# Stack the output stage above the latch core, its pMOS row first
-switch -- $output {
-    nand {
-        lappend floorplan \
-            {p up   tap {s2p_p gip_p gfp_p tap}} \
-            {n down tap {s2n_p gin_p gfn_p tap}}
-    }
-    nikolic - pulldown {
-        lappend floorplan \
-            {p up   tap {kp_p tap}} \
-            {n down tap {kn_p pd_p tap}}
-    }
-    nor {
-        # Put the devices driven by s_p on the left, where s_p is made, so
-        # that only outp and outn cross the axis
-        lappend floorplan \
-            {p up   tap {nsp_n nfp_n tap}} \
-            {n down tap {nsn_n nfn_n tap}}
-    }
-}
-# Flip the NOR gate of the tail cut, so that s_p and s_n come down only as
-# far as the channel under the tail and go stays in the channel of the
-# gate of tc
-if {$tail eq "cut"} {
-    lappend swap_drains tc
-    lappend flipped gn_p gp_p
-}
-
-
-# Group nets so that the router keeps a supply track between the latch core
-# and the output stage where they share a channel
-set zones [list \
-    core  {x_p x_n di_p di_n clki tail tl inp inn} \
-    latch [concat $output_nets go gm]]
-set fast {x_p x_n di_p di_n clki clkb tail tl go s_p s_n}
-
-set ports {vdd vss clk inp inn outp outn pd}
-for {set bit 0} {$bit < $bits} {incr bit} {
-    lappend ports trim$bit
-}
+# Lay out the rows of the block
+source [file join $here floorplan.tcl]
 
 # Check that the sizing, the device list and the floorplan agree
 foreach name [dict keys $sizes] {
-    if {![dict exists $devices $name] && $name ni $buffer_sizes} {
+    if {![dict exists $devices $name] && $name ni $buffer_sizes && $name ni $split_devices} {
         layout_error "the sizing has device $name, which the layout does not place"
     }
 }
@@ -405,12 +231,14 @@ foreach name [dict keys $devices] {
     }
 }
 
-# Plan and draw the block
+# Plan and draw the block. clki holds the column on the axis, so go, which
+# only ends the tail current once the output stage has decided, may take a
+# single column beside it.
 snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
     tap_nets {n vss p vdd} mirror $mirror fast $fast swap_drains $swap_drains zones $zones \
-    flipped $flipped shared $shared aligned $aligned beside $beside sided $lines quiet {di_p di_n}]
+    flipped $flipped shared $shared aligned $aligned beside $beside sided $lines tied $tied lone {go}]
 if {[catch {rows::build comparator $spec} message]} {
     layout_error $message
 }

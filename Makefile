@@ -47,7 +47,8 @@ $(BUILD)/netlist/$(DESIGN).spice: $(SIZING) lib/ilmat/*.tcl
 $(BUILD)/benches/decision.sp: $(SIZING) lib/ilmat/*.tcl templates/benches/*
 	$(ILMAT) benches $(DESIGN)
 
-$(BUILD)/gds/$(DESIGN).gds: $(SIZING) lib/ilmat/*.tcl templates/layout/*
+# The layout's wiring report extracts it against the schematic netlist
+$(BUILD)/gds/$(DESIGN).gds: $(SIZING) lib/ilmat/*.tcl lib/ilmat/layout/* $(BUILD)/netlist/$(DESIGN).spice
 	$(ILMAT) layout $(DESIGN)
 
 signoff: setup netlist benches layout tables-rebuilt

@@ -59,6 +59,7 @@ proc ilmat::run {argv} {
         }
         layout {
             set path [layout::write $design $sizing [file join $out gds]]
+            layout::report $design $sizing $out
         }
         parts {
             parts::run $design $sizing

@@ -6,6 +6,6 @@ namespace eval ilmat {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {util sizing topology netlist benches layout wiring parts kit tables pelgrom characterise simulate model varactor captail search trim size trim_step sizing_step sizing_report cli} {
+foreach part {util sizing topology netlist benches layout parts kit tables pelgrom characterise simulate model varactor captail search trim size trim_step sizing_step sizing_report cli} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -148,10 +148,43 @@ proc ilmat::layout::wiring_table {design sizing_path extracted} {
     set rows [wiring_rows [wiring $extracted] $ilmat::size::allowance \
         [ilmat::topology::ports [dict get $sizing trim]]]
     set text [format "%-10s %8s %10s\n" net "wiring" "allowance"]
+    set over {}
     foreach row $rows {
         lassign $row net value limit
         set verdict [expr {$value > $limit + 1e-9 ? "over" : "within"}]
         append text [format "%-10s %8.2f %10.2f  %s\n" $net $value $limit $verdict]
+        if {$verdict eq "over"} {
+            lappend over $net
+        }
+    }
+    if {[llength $over]} {
+        append text "[llength $over] nets over their allowance: [join $over {, }]\n"
+    } else {
+        append text "every net within its allowance\n"
     }
     return $text
+}
+
+# Extract the layout that sign-off reads and print its wiring report. The
+# extraction reads the configured GDS and schematic, so a layout drawn into
+# another folder gets no report, and says so.
+proc ilmat::layout::report {design sizing_path out} {
+    set config [ilmat::project_path signoff $design.toml]
+    if {[file normalize $out] ne [file normalize [ilmat::project_path build $design]]} {
+        puts "ilmat layout $design: no wiring report, since signoff extract reads build/$design alone"
+        return
+    }
+    if {[auto_execok signoff] eq ""} {
+        ilmat::fail $config "signoff is not on PATH, so the layout cannot be extracted for its wiring report"
+    }
+    set here [pwd]
+    cd [ilmat::project_path]
+    set status [catch {exec signoff extract [shown $config] $design 2>@1} log]
+    cd $here
+    set extracted [ilmat::project_path build extracted $design.spice]
+    if {$status || ![file exists $extracted]} {
+        ilmat::fail $config "signoff extract failed, so there is no wiring report: [lindex [split [string trim $log] \n] end]"
+    }
+    puts "ilmat layout $design: wiring of each net in fF against the sizing's allowance"
+    puts -nonewline [wiring_table $design $sizing_path $extracted]
 }

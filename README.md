@@ -66,7 +66,7 @@ Every step reads files and writes files, so you can rerun any step alone.
 | size | `bin/ilmat size comparator` | `tables/`, the corners of the limits | `designs/comparator/sizing.tcl`, `doc/sizing_front.tsv`, `doc/sizing.rst` |
 | netlist | `bin/ilmat netlist comparator` | `designs/comparator/sizing.tcl` | `build/comparator/netlist/comparator.spice` |
 | benches | `bin/ilmat benches comparator` | the sizing, `templates/benches/` | `build/comparator/benches/*.sp` |
-| layout | `bin/ilmat layout comparator` | the sizing, `templates/layout/` | `build/comparator/gds/comparator.gds` |
+| layout | `bin/ilmat layout comparator` | the sizing, `lib/ilmat/layout/` | `build/comparator/gds/comparator.gds` |
 | sign-off | `signoff run signoff/comparator.toml` | all of the above | `build/signoff/comparator/report.json` |
 
 The make targets `tables`, `size`, `netlist`, `benches`, `layout` and
@@ -124,9 +124,10 @@ device in_p sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 nf 2
 
 | Variant choice | Values |
 |---|---|
-| `output` | `nand` (inverters and a NAND latch), `nikolic` (each output pulled up by its own latch node, down through an inverter on the other), `pulldown` (inverters on the latch nodes set a cross-coupled pair through nMOS pull-downs) |
+| `output` | `nand` (inverters and a NAND latch), `nikolic` (each output pulled up by its own latch node, down through an inverter on the other), `pulldown` (inverters on the latch nodes set a cross-coupled pair through nMOS pull-downs), `nor` (inverters on the latch nodes set a NOR latch, which no device fights) |
 | `integration_reset` | `reset` (a pMOS reset switch on each integration node), `equaliser` (one pMOS joins the two integration nodes during reset) |
 | `helper` | `none`, `feedback` (an nMOS from each latch node to ground, driven by the inverter on that node) |
+| `tail` | `clocked`, `cut` (a device in series with the tail, turned off by the NOR of the two inverter outputs once the output stage has decided) |
 
 The `trim` line gives the kind, the number of bits and the unit, the width
 in um that the least significant bit moves, and the length of the DAC's

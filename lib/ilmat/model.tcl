@@ -567,6 +567,31 @@ proc ilmat::model::regeneration {context corner sizing caps integration} {
 # Sources of the width trim devices switched off at a code: their
 # capacitance in fF on each side in the mean, and the level in V at which
 # the tie holds them while their integration node is high
+# Capacitance in fF that the ties of switched-off trim devices hang on the
+# heavier integration node in reset, at the lowest or the highest code,
+# the largest single source node, and a tie's name
+proc ilmat::model::held_side {context corner sizing caps} {
+    set members [trim_members $sizing]
+    if {![llength $members]} {
+        return {0.0 0.0 {}}
+    }
+    set worst 0.0
+    set largest 0.0
+    foreach name {low high} {
+        set number [code_number $sizing $name]
+        set sides {p 0.0 n 0.0}
+        foreach member $members {
+            lassign $member ws side line tw ts tk
+            if {![line_high $line $number]} {
+                dict set sides $side [expr {[dict get $sides $side] + [dict get $caps $ws]}]
+                set largest [expr {max($largest, [dict get $caps $ws])}]
+            }
+        }
+        set worst [expr {max($worst, [dict get $sides p], [dict get $sides n])}]
+    }
+    return [list $worst $largest [lindex $members 0 5]]
+}
+
 proc ilmat::model::trim_held {context corner sizing caps {name mid}} {
     set members [trim_members $sizing]
     if {![llength $members]} {
@@ -1277,7 +1302,16 @@ proc ilmat::model::rules {context sizing allowance} {
         lappend switches reset_integration eq di_p
     }
     foreach {rule device net} $switches {
-        set tau [settling $context $corner [size $sizing $device] [dict get $caps $net]]
+        set load [dict get $caps $net]
+        set tie 0.0
+        if {$rule eq "reset_integration"} {
+            lassign [held_side $context $corner $sizing $caps] held largest tk
+            set load [expr {$load + $held}]
+            if {$tk ne ""} {
+                set tie [settling $context $corner [size $sizing $tk] $largest]
+            }
+        }
+        set tau [expr {[settling $context $corner [size $sizing $device] $load] + $tie}]
         dict set rules $rule [expr {($edge + 10 * $tau) / ($phase * 4 / 5)}]
     }
     set cut [expr {[dict get $variant tail] eq "cut"}]

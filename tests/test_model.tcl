@@ -159,14 +159,16 @@ test "every code turns one member of each trim pair on, so the trim charge is th
     check {abs($low - $high) < 1e-9 && abs($low - $mid) < 1e-9} "low $low, middle $mid, high $high fJ"
 }
 
-test "a trim member takes its tail's swing when on and its tie's when off, counted by hand" {
+test "a trim member takes its tail's swing when on and the supply through its tie when off, counted by hand" {
     # Two bits of one device a side: code 1 turns ws0_n and ws1_p on
     set sizing [ilmat::trim::with_trim [case_sizing sizing_nor_cut] {kind width bits 2 unit 0.5 l 0.35}]
     set caps [ilmat::model::net_caps $model_context ff_hot $sizing $wiring]
     set vdd 1.26
     set vcm 0.75
     set swing [expr {$vcm - [ilmat::model::threshold $model_context ff_hot [dict get $sizing devices in_p]]}]
-    set held [expr {$vdd - [ilmat::model::threshold $model_context ff_hot [dict get $sizing devices tk0_p] 0.2]}]
+    # A pMOS tie passes the whole supply that the integration node holds in reset
+    check {[string match *pfet* [dict get $sizing devices tk0_p type]]} "the tie is not a pMOS"
+    set held $vdd
     proc on_cap {name gate} {
         global model_context sizing
         set size [dict get $sizing devices $name]

@@ -20,11 +20,14 @@ namespace eval ilmat::search {
     variable fault_sets 100
     variable row_sets 400
 
-    # LSB interval of the bounds and its bisection. The interval starts where
-    # the code range reaches 4.5 sigma of the die offset on either side,
-    # because below that saturation raises every 3sigma again.
+    # Range of the clamped code in untrimmed offset sigmas, and the LSB
+    # interval of the bounds with its bisection
     variable range_sigmas 4.5
-    variable bisection_steps 10
+    variable least_lsb 0.25
+    variable bisection_steps 6
+
+    # Best splits already chosen, by their arguments
+    variable split_cache [dict create]
 
     # Unit Gaussians by seed and count
     variable normals_cache [dict create]
@@ -69,6 +72,30 @@ proc ilmat::search::window {bits split budget} {
         error "search: split $split of $bits bits leaves $window of $budget decisions to average, under 2"
     }
     return $window
+}
+
+# Bits, lowest and highest code of a clamp that keeps CODES codes centred
+# on the full code. The count is even, because the full code's middle lies
+# between two codes.
+proc ilmat::search::clamp {codes} {
+    whole codes $codes 2 [expr {1 << 30}]
+    if {$codes % 2} {
+        error "search: codes $codes is odd, so they cannot lie centred on the full code"
+    }
+    set bits 2
+    while {(1 << $bits) < $codes} {
+        incr bits
+    }
+    set low [expr {((1 << $bits) - $codes) / 2}]
+    return [dict create bits $bits low $low high [expr {(1 << $bits) - 1 - $low}]]
+}
+
+# Fewest codes whose clamp reaches REACH mV on either side at LSB
+proc ilmat::search::covering {lsb reach} {
+    number lsb $lsb 0 1
+    number reach $reach 0
+    set codes [expr {int(ceil(2.0 * $reach / $lsb * (1 - 1e-12))) + 1}]
+    return [expr {max(2, $codes + $codes % 2)}]
 }
 
 proc ilmat::search::numbers {name values} {
@@ -134,8 +161,14 @@ proc ilmat::search::offsets {sigma count seed {shift 0.0}} {
 
 # Search
 
-# Residual trip point of each die, drawing BUDGET normals per die in order
-proc ilmat::search::settle {lsb bits noise split budget offsets normals} {
+# Residual trip point of each die, drawing BUDGET normals per die in order.
+# The DAC takes every trial code within the clamp, so a code beyond it
+# acts as the clamp's end.
+proc ilmat::search::settle {lsb codes noise split budget offsets normals} {
+    set space [clamp $codes]
+    set bits [dict get $space bits]
+    set low [dict get $space low]
+    set high [dict get $space high]
     set top [expr {(1 << $bits) - 1}]
     set centre [expr {$top / 2.0}]
     set lower [expr {$bits - $split}]
@@ -151,12 +184,13 @@ proc ilmat::search::settle {lsb bits noise split budget offsets normals} {
         set code 0
         for {set bit [expr {$bits - 1}]} {$bit >= $lower} {incr bit -1} {
             set trial [expr {$code | (1 << $bit)}]
-            if {0.0 > $offset + $lsb * ($trial - $centre) + $noise * [lindex $normals $index]} {
+            set applied [expr {min(max($trial, $low), $high)}]
+            if {0.0 > $offset + $lsb * ($applied - $centre) + $noise * [lindex $normals $index]} {
                 set code $trial
             }
             incr index
         }
-        set code [expr {$code | $middle}]
+        set code [expr {min(max($code | $middle, $low), $high)}]
 
         # Track one code a step and average the codes at which the last decisions were taken
         set sum 0
@@ -165,10 +199,10 @@ proc ilmat::search::settle {lsb bits noise split budget offsets normals} {
                 incr sum $code
             }
             if {0.0 > $offset + $lsb * ($code - $centre) + $noise * [lindex $normals $index]} {
-                if {$code < $top} {
+                if {$code < $high} {
                     incr code
                 }
-            } elseif {$code > 0} {
+            } elseif {$code > $low} {
                 incr code -1
             }
             incr index
@@ -179,13 +213,13 @@ proc ilmat::search::settle {lsb bits noise split budget offsets normals} {
     return $residuals
 }
 
-proc ilmat::search::run {lsb bits noise split budget offsets seed} {
+proc ilmat::search::run {lsb codes noise split budget offsets seed} {
     number lsb $lsb 0 1
     number noise $noise 0
-    window $bits $split $budget
+    window [dict get [clamp $codes] bits] $split $budget
     numbers offsets $offsets
     set normals [normals [expr {[llength $offsets] * $budget}] $seed]
-    return [settle $lsb $bits $noise $split $budget $offsets $normals]
+    return [settle $lsb $codes $noise $split $budget $offsets $normals]
 }
 
 # Figures
@@ -222,14 +256,14 @@ proc ilmat::search::median {values} {
 }
 
 # Residuals of the dies of seed set INDEX
-proc ilmat::search::sample {lsb bits noise split budget spread shift index} {
+proc ilmat::search::sample {lsb codes noise split budget spread shift index} {
     variable dies
     lassign [seeds $index] offset_seed noise_seed
     set offsets [lmap z [normals $dies $offset_seed] {expr {$shift + $spread * $z}}]
-    return [settle $lsb $bits $noise $split $budget $offsets [normals [expr {$dies * $budget}] $noise_seed]]
+    return [settle $lsb $codes $noise $split $budget $offsets [normals [expr {$dies * $budget}] $noise_seed]]
 }
 
-proc ilmat::search::predict {lsb bits noise split budget sigma sets {shift 0.0} {extra 0.0}} {
+proc ilmat::search::predict {lsb codes noise split budget sigma sets {shift 0.0} {extra 0.0}} {
     variable limit_mv
     number lsb $lsb 0 1
     number noise $noise 0
@@ -237,7 +271,7 @@ proc ilmat::search::predict {lsb bits noise split budget sigma sets {shift 0.0} 
     number shift $shift -Inf
     number "extra sigma" $extra 0
     whole sets $sets 1
-    window $bits $split $budget
+    window [dict get [clamp $codes] bits] $split $budget
     set spread [expr {hypot($sigma, $extra)}]
 
     # Score each seed set against both rows
@@ -246,7 +280,7 @@ proc ilmat::search::predict {lsb bits noise split budget sigma sets {shift 0.0} 
     set worsts {}
     set passes {three_sigma 0 worst 0 both 0}
     for {set index 1} {$index <= $sets} {incr index} {
-        set residuals [sample $lsb $bits $noise $split $budget $spread $shift $index]
+        set residuals [sample $lsb $codes $noise $split $budget $spread $shift $index]
         lappend pooled {*}$residuals
         set figures [statistics $residuals]
         set three_sigma [dict get $figures three_sigma]
@@ -303,110 +337,152 @@ proc ilmat::search::choose {candidates} {
     return [lindex [lsort -command ilmat::search::rank $candidates] 0]
 }
 
-proc ilmat::search::best_split {lsb bits noise budget sigma} {
+proc ilmat::search::best_split {lsb codes noise budget sigma} {
     variable split_sets
-    whole bits $bits 2 30
+    variable split_cache
+    set key [list $lsb $codes $noise $budget $sigma]
+    if {[dict exists $split_cache $key]} {
+        return [dict get $split_cache $key]
+    }
+    set bits [dict get [clamp $codes] bits]
     set candidates {}
     for {set split 1} {$split <= $bits} {incr split} {
         if {[catch {window $bits $split $budget}]} {
             continue
         }
-        set prediction [predict $lsb $bits $noise $split $budget $sigma $split_sets]
+        set prediction [predict $lsb $codes $noise $split $budget $sigma $split_sets]
         lappend candidates [dict create split $split prediction $prediction]
     }
     if {[llength $candidates] == 0} {
         error "search: no split of $bits bits leaves 2 of $budget decisions to average"
     }
-    return [choose $candidates]
+    set best [choose $candidates]
+    dict set split_cache $key $best
+    return $best
 }
 
-# LSB bounds
+# LSB bounds. The clamp follows the LSB: at every LSB tried, the search
+# keeps the fewest codes that reach the range.
 
 # Best split at LSB, and whether the doubled-LSB fault is caught with it
-proc ilmat::search::floor_met {lsb bits noise budget sigma} {
+proc ilmat::search::floor_met {lsb noise budget sigma reach} {
     variable fault_sets
     variable caught_mv
-    set split [dict get [best_split $lsb $bits $noise $budget $sigma] split]
-    set prediction [predict [expr {2.0 * $lsb}] $bits $noise $split $budget $sigma $fault_sets]
+    set codes [covering $lsb $reach]
+    set split [dict get [best_split $lsb $codes $noise $budget $sigma] split]
+    set prediction [predict [expr {2.0 * $lsb}] $codes $noise $split $budget $sigma $fault_sets]
     return [list [expr {[dict get $prediction pooled_three_sigma] >= $caught_mv}] $split]
 }
 
 # Best split at LSB, and whether the trimmed offset keeps both rows with margin
-proc ilmat::search::ceiling_met {lsb bits noise budget sigma} {
+proc ilmat::search::ceiling_met {lsb noise budget sigma reach} {
     variable row_sets
     variable limit_mv
     variable margin
     variable worst_share
-    set split [dict get [best_split $lsb $bits $noise $budget $sigma] split]
-    set prediction [predict $lsb $bits $noise $split $budget $sigma $row_sets]
+    set codes [covering $lsb $reach]
+    set split [dict get [best_split $lsb $codes $noise $budget $sigma] split]
+    set prediction [predict $lsb $codes $noise $split $budget $sigma $row_sets]
     set met [expr {[dict get $prediction pooled_three_sigma] <= $limit_mv / $margin
         && [dict get $prediction worst_pass] >= $worst_share}]
     return [list $met $split]
 }
 
-# Bisect for the bound of TEST between LOW and HIGH, where MET_AT names the
-# end at which TEST is met; return the last LSB found met and its split
-proc ilmat::search::bisect {test low high met_at arguments} {
-    variable bisection_steps
-    lassign [$test $low {*}$arguments] low_met low_split
-    lassign [$test $high {*}$arguments] high_met high_split
-    if {$met_at eq "high"} {
-        if {$low_met} {
-            return [list $low $low_split]
-        }
-        if {!$high_met} {
-            return [list Inf {}]
-        }
-    } else {
-        if {!$low_met} {
-            return [list 0.0 {}]
-        }
-        if {$high_met} {
-            return [list $high $high_split]
-        }
+# LSBs at which the bounds are looked for, from the highest down, a
+# quarter of an octave apart
+proc ilmat::search::ladder {} {
+    variable least_lsb
+    variable limit_mv
+    set rungs {}
+    set lsb [expr {2.0 * $limit_mv}]
+    while {$lsb >= $least_lsb * (1 - 1e-9)} {
+        lappend rungs $lsb
+        set lsb [expr {$lsb / pow(2.0, 0.25)}]
     }
-    for {set step 0} {$step < $bisection_steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        lassign [$test $middle {*}$arguments] met split
-        if {$met == ($met_at eq "high")} {
-            set high $middle
-            set high_split $split
-        } else {
-            set low $middle
-            set low_split $split
-        }
-    }
-    return [expr {$met_at eq "high" ? [list $high $high_split] : [list $low $low_split]}]
+    return $rungs
 }
 
-proc ilmat::search::bounds {bits noise budget sigma} {
+# Walk TEST down the ladder to the first rung whose verdict differs from
+# the top's, and bisect between that rung and the one above it. Returns
+# the top's verdict and the LSB and split at the met side of the turn, or
+# no LSB where the verdict never turns. A small LSB takes more bits and
+# leaves fewer decisions to average, so the rows can be missed again
+# below the ceiling, and a walk from the top finds the upper turn.
+proc ilmat::search::edge {test arguments} {
+    variable bisection_steps
+    set rungs [ladder]
+    set upper [lindex $rungs 0]
+    lassign [$test $upper {*}$arguments] top_met upper_split
+    foreach lower [lrange $rungs 1 end] {
+        lassign [$test $lower {*}$arguments] lower_met lower_split
+        if {$lower_met != $top_met} {
+            for {set step 0} {$step < $bisection_steps} {incr step} {
+                set middle [expr {sqrt($lower * $upper)}]
+                lassign [$test $middle {*}$arguments] met split
+                if {$met == $lower_met} {
+                    set lower $middle
+                    set lower_split $split
+                } else {
+                    set upper $middle
+                    set upper_split $split
+                }
+            }
+            if {$top_met} {
+                return [list $top_met $upper $upper_split]
+            }
+            return [list $top_met $lower $lower_split]
+        }
+        set upper $lower
+        set upper_split $lower_split
+    }
+    return [list $top_met "" {}]
+}
+
+# Floor and ceiling of the LSB at one corner, where the clamp must reach
+# REACH mV on either side, by default the range's sigmas of SIGMA
+proc ilmat::search::bounds {noise budget sigma {reach ""}} {
     variable range_sigmas
-    variable limit_mv
-    whole bits $bits 2 30
+    variable least_lsb
     whole budget $budget 1
     number noise $noise 0
     number sigma $sigma 0 1
-    set low [expr {2.0 * $range_sigmas * $sigma / ((1 << $bits) - 1)}]
-    set high [expr {2.0 * $limit_mv}]
-    set arguments [list $bits $noise $budget $sigma]
-
-    if {$low >= $high} {
-        return [dict create floor Inf ceiling 0.0 floor_split {} ceiling_split {} interval [list $low $high] \
-            reason "$bits bits cover $range_sigmas sigma of $sigma mV only with an LSB of [format %.3f $low] mV or more"]
+    if {$reach eq ""} {
+        set reach [expr {$range_sigmas * $sigma}]
     }
-    lassign [bisect floor_met $low $high high $arguments] floor floor_split
-    lassign [bisect ceiling_met $low $high low $arguments] ceiling ceiling_split
+    number reach $reach 0 1
+    set arguments [list $noise $budget $sigma $reach]
+    set rungs [ladder]
+    set top [lindex $rungs 0]
+    set least [lindex $rungs end]
+
+    # Doubled-LSB fault caught from the floor up
+    lassign [edge floor_met $arguments] met floor floor_split
+    if {!$met} {
+        set floor Inf
+    } elseif {$floor eq ""} {
+        set floor $least
+        set floor_split [lindex [floor_met $least {*}$arguments] 1]
+    }
+
+    # Both rows kept with margin up to the ceiling
+    lassign [edge ceiling_met $arguments] met ceiling ceiling_split
+    if {$met} {
+        set ceiling $top
+        set ceiling_split [lindex [ceiling_met $top {*}$arguments] 1]
+    } elseif {$ceiling eq ""} {
+        set ceiling 0.0
+    }
 
     set reason {}
     if {$floor == Inf} {
-        set reason "the doubled-LSB fault stays under its catch up to an LSB of [format %.3f $high] mV"
+        set reason "the doubled-LSB fault stays under its catch up to an LSB of [format %.3f $top] mV"
     } elseif {$ceiling == 0.0} {
-        set reason "the trimmed offset misses its margin already at an LSB of [format %.3f $low] mV"
+        set reason "the trimmed offset misses its margin at every LSB from [format %.3f $least] to [format %.3f $top] mV"
     } elseif {$floor > $ceiling} {
         set reason "no LSB meets both: the floor [format %.3f $floor] mV is over the ceiling [format %.3f $ceiling] mV"
     }
     return [dict create floor $floor ceiling $ceiling floor_split $floor_split ceiling_split $ceiling_split \
-        interval [list $low $high] reason $reason]
+        interval [list $least $top] reach $reach reason $reason]
 }
 
 proc ilmat::search::check_lsb {lsb floor ceiling} {
@@ -426,10 +502,12 @@ proc ilmat::search::check_lsb {lsb floor ceiling} {
 
 # Planted faults
 
-proc ilmat::search::faults {lsb bits noise split budget sigma halved_shift halved_extra} {
+proc ilmat::search::faults {lsb codes noise split budget sigma halved_shift halved_extra} {
     variable row_sets
     variable limit_mv
     number lsb $lsb 0 1
+    number "halved-width shift" $halved_shift -Inf
+    number "halved-width extra sigma" $halved_extra 0
     set doubled [expr {2.0 * $lsb}]
     set cases [list \
         nominal [list $lsb 0.0 0.0] \
@@ -438,9 +516,9 @@ proc ilmat::search::faults {lsb bits noise split budget sigma halved_shift halve
     set result {}
     foreach {name case} $cases {
         lassign $case step shift extra
-        set prediction [predict $step $bits $noise $split $budget $sigma $row_sets $shift $extra]
+        set prediction [predict $step $codes $noise $split $budget $sigma $row_sets $shift $extra]
         set spread [expr {hypot($sigma, $extra)}]
-        set figures [statistics [sample $step $bits $noise $split $budget $spread $shift 1]]
+        set figures [statistics [sample $step $codes $noise $split $budget $spread $shift 1]]
         set three_sigma [dict get $figures three_sigma]
         set worst [dict get $figures worst]
         set entry [dict create three_sigma $three_sigma worst $worst]

@@ -79,16 +79,29 @@ proc ilmat::simulate::figures {log} {
     return $figures
 }
 
-# A corner by name from CORNERS; one written name@temperature runs at that
-# temperature
+# A corner by name from CORNERS. A name may add a supply after "^" and a
+# temperature after "@", in that order (ss_cold^1.26@125), to run the
+# corner's process at that supply or temperature.
 proc ilmat::simulate::corner_at {corners name limits} {
-    set temperature ""
-    regexp {^(.*)@(-?[0-9.]+)$} $name -> name temperature
-    if {![dict exists $corners $name]} {
-        error "no corner '$name' in $limits"
+    if {![regexp {^([^@^]+)(\^[^@]*)?(@.*)?$} $name -> base supply temperature]} {
+        error "corner '$name' is not written as name, name^supply or name@temperature"
     }
-    set corner [dict get $corners $name]
+    if {![dict exists $corners $base]} {
+        error "no corner '$base' in $limits"
+    }
+    set corner [dict get $corners $base]
+    if {$supply ne ""} {
+        set vdd [string range $supply 1 end]
+        if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 2.0} {
+            error "corner '$name': supply '$vdd' is not a voltage from 0 to 2 V"
+        }
+        dict set corner vdd $vdd
+    }
     if {$temperature ne ""} {
+        set temperature [string range $temperature 1 end]
+        if {![string is double -strict $temperature] || $temperature < -273.15} {
+            error "corner '$name': temperature '$temperature' is not in degrees Celsius"
+        }
         dict set corner temp $temperature
     }
     return $corner

@@ -20,6 +20,7 @@ namespace eval ilmat::trim {
     # 2026-12-22 sizing run, which found 0.40 to 0.44 over the corners.
     variable width_share 0.42
     variable reference_share [expr {0.7 / 1.2}]
+    variable supply_ends {1.14 1.26}
     # Bit buffers and power-down devices, which switch only when the code
     # or pd changes, so their pMOS are long to leak less
     variable fixed {
@@ -94,7 +95,9 @@ proc ilmat::trim::pair_bias {context corner sizing allowance vcm} {
 # Predicted LSB in mV of one kind for a unit (um of varactor or width, or
 # mV of trim voltage) at one corner and common mode. Every kind is driven
 # in opposite senses on the two sides, so one step moves twice the unit.
-proc ilmat::trim::lsb_per_unit {context corner sizing allowance vcm kind} {
+# VDD moves the reference kind's trim voltage to another supply; the pair's
+# bias stays that of the corner's own tables.
+proc ilmat::trim::lsb_per_unit {context corner sizing allowance vcm kind {vdd ""}} {
     variable reference_w
     variable reference_share
     set pair [ilmat::model::size $sizing in_p]
@@ -110,7 +113,9 @@ proc ilmat::trim::lsb_per_unit {context corner sizing allowance vcm kind} {
         }
         reference {
             set bias [pair_bias $context $corner $sizing $allowance $vcm]
-            set vdd [ilmat::model::corner $context $corner vdd]
+            if {$vdd eq ""} {
+                set vdd [ilmat::model::corner $context $corner vdd]
+            }
             set vdd_half [expr {$vdd / 2}]
             set aux [dict create type [dict get $pair type] w $reference_w l [dict get $pair l] nf 1]
             set vgs [expr {$reference_share * $vdd - [dict get $bias source]}]
@@ -124,14 +129,30 @@ proc ilmat::trim::lsb_per_unit {context corner sizing allowance vcm kind} {
     error "trim kind '$kind' is not one of capacitance, width, reference"
 }
 
+# Predicted LSB of the reference kind at both ends of the supply at each
+# corner, {corner {vdd lsb ...}}
+proc ilmat::trim::supply_lsb {context sizing allowance unit} {
+    variable corners
+    variable supply_ends
+    set table {}
+    foreach corner $corners {
+        foreach vdd $supply_ends {
+            dict set table $corner $vdd [expr {$unit * [lsb_per_unit $context $corner $sizing $allowance 0.7 reference $vdd]}]
+        }
+    }
+    return $table
+}
+
 # Untrimmed offset sigma in mV at one corner
 proc ilmat::trim::sigma {context corner sizing allowance} {
     return [dict get [ilmat::model::offset $context $sizing $allowance 0.7 $corner] sigma_mv]
 }
 
-# Unit of one kind for BITS: the range is the set number of sigmas where it
-# is smallest, and the LSB there is the range over 2^(bits-1). Widths go on
-# the 10 nm grid, trim voltages on a 0.1 mV step.
+# Unit of one kind for BITS in the comparison of kinds, where the whole
+# code spans the range: the range is the set number of sigmas where it is
+# smallest, and the LSB there is the range over 2^(bits-1). The chosen
+# kind's own unit comes from the search model's window instead. Widths go
+# on the 10 nm grid, trim voltages on a 0.1 mV step.
 proc ilmat::trim::unit {context sizing allowance kind bits {factors {}}} {
     variable corners
     variable range_sigmas
@@ -178,39 +199,72 @@ proc ilmat::trim::predicted_lsb {context sizing allowance kind unit} {
     return $table
 }
 
-# Order of two kinds by their keys {fails out time_ns shift spread}: a kind
-# that could not be sized or simulated ranks last; then one whose worst code
-# shift lies beyond the band above the best kind's; then the shorter
-# decision time at the extreme codes, since that row binds; then the
-# smaller code shift and the smaller LSB spread
+# Design targets that a kind's decision time and energy are scored
+# against, read when the kind is chosen
+proc ilmat::trim::targets {} {
+    if {![info exists ::ilmat::size::targets]} {
+        error "trim: no design targets in ilmat::size::targets to score the kinds against"
+    }
+    set targets $::ilmat::size::targets
+    if {[catch {dict size $targets}]} {
+        error "trim: the design targets '$targets' are not a dict"
+    }
+    foreach key {time_ns energy_fj} {
+        if {![dict exists $targets $key]} {
+            error "trim: the design targets name no $key"
+        }
+        set value [dict get $targets $key]
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "trim: the design target $key '$value' is not a positive number"
+        }
+    }
+    return $targets
+}
+
+# Score of a kind: its decision time or its energy, whichever lies further
+# up its target
+proc ilmat::trim::score {time energy targets} {
+    return [expr {max($time / [dict get $targets time_ns], $energy / [dict get $targets energy_fj])}]
+}
+
 proc ilmat::trim::ranks_before {first second} {
     return [ilmat::ranks_before $first $second]
 }
 
-# The chosen kind among scored kinds, {kind {fails shift time_ns spread} ...}.
-# Code shifts within the band of the best one count as equal, because every
-# kind moves with the input pair's bias and small differences between them
-# follow the sizing rather than the kind.
-proc ilmat::trim::choose {scored} {
+# The chosen kind among scored kinds, {kind {fails shift time_ns spread
+# energy_fj} ...}. A kind that could not be sized or simulated ranks last;
+# then one whose worst code shift lies beyond the band above the best
+# kind's; then the smaller score against the targets; then the smaller
+# code shift and the smaller LSB spread. Code shifts within the band count
+# as equal, because every kind moves with the input pair's bias and small
+# differences between them follow the sizing rather than the kind.
+proc ilmat::trim::choose {scored {targets ""}} {
     variable shift_band
+    if {$targets eq ""} {
+        set targets [targets]
+    }
     set least Inf
-    dict for {kind score} $scored {
-        lassign $score fails shift
+    dict for {kind entry} $scored {
+        if {[llength $entry] != 5} {
+            error "trim: the score of the $kind kind is not {fails shift time spread energy}: $entry"
+        }
+        lassign $entry fails shift
         if {!$fails} {
             set least [expr {min($least, $shift)}]
         }
     }
     set best ""
-    dict for {kind score} $scored {
-        lassign $score fails shift time spread
-        set key [list $fails [expr {$shift > $shift_band * $least}] $time $shift $spread]
+    dict for {kind entry} $scored {
+        lassign $entry fails shift time spread energy
+        set score [expr {$fails ? Inf : [score $time $energy $targets]}]
+        set key [list $fails [expr {$shift > $shift_band * $least}] $score $shift $spread]
         if {$best eq "" || [ranks_before $key $best_key]} {
             set best $kind
             set best_key $key
         }
     }
     if {$best eq ""} {
-        error "no trim kind was scored"
+        error "trim: no kind was scored"
     }
     return $best
 }

@@ -89,13 +89,13 @@ test "trim kind: the score is the time or the energy over its target, whichever 
 
 test "trim energy: the own part, the charge added to the core and the block" {
     set context [ilmat::size::context [file join $root tables] [file join $root signoff comparator.limits.toml]]
-    set figures {total_fj 160.0 trim_fj 1.5 code high}
+    set figures {total_fj 160.0 trim_fj 1.5}
     set parts [ilmat::size::trim_energy $context width $figures 140.0]
     foreach {key value} {own_fj 1.5 added_fj 18.5 block_fj 160.0} {
         check {abs([dict get $parts $key] - $value) < 1e-9} "width $key [dict get $parts $key], not $value"
     }
     # A 1 uA string at 1.26 V for 10 ns draws 12.6 fJ
-    set parts [ilmat::size::trim_energy $context reference {total_fj 150.0 trim_fj 0.0 code low} 140.0]
+    set parts [ilmat::size::trim_energy $context reference {total_fj 150.0 trim_fj 0.0} 140.0]
     check {abs([dict get $parts string_fj] - 12.6) < 1e-9} "string [dict get $parts string_fj] fJ"
     check {[dict get $parts buffers_fj] > 0 && [dict get $parts buffers_fj] < 5} "bit buffers [dict get $parts buffers_fj] fJ"
     check {abs([dict get $parts added_fj] - 10.0) < 1e-9} "added [dict get $parts added_fj] fJ"

@@ -2,13 +2,17 @@
 
 namespace eval ilmat::size {
     # Conditions of the trim comparison at 0.70 V unless named: each
-    # corner's own, both ends of the common mode at ss_cold and ff_hot, and
-    # the other temperature end and the other supply end of those two. The
-    # ends at tt lie between theirs, so they decide nothing and are not run.
+    # corner's own, both ends of the common mode at ss_cold, and the other
+    # temperature end and the other supply end of ss_cold and ff_hot. The
+    # ends at tt lie between those of ss_cold and ff_hot, and the common
+    # mode moves the LSB most at ss_cold, where the pair runs below
+    # threshold (7 % against 2 % for the width kind and 122 % against 41 %
+    # for the reference kind on the first sized block), so those decide
+    # nothing and are not run.
     variable trim_conditions {
         {tt 0.7}
         {ss_cold 0.65} {ss_cold 0.7} {ss_cold 0.75}
-        {ff_hot 0.65} {ff_hot 0.7} {ff_hot 0.75}
+        {ff_hot 0.7}
         {ss_cold@125 0.7} {ff_hot@-40 0.7}
         {ss_cold^1.26 0.7} {ff_hot^1.14 0.7}
     }
@@ -378,8 +382,7 @@ proc ilmat::size::trim_stage {context core options} {
         dict set sized $kind $item
     }
 
-    # Compare the sized kinds under every condition, with the energy at both
-    # ends of the code
+    # Compare the sized kinds under every condition, with their energy
     set planned {}
     dict for {kind item} $sized {
         if {[dict exists $item reason]} {
@@ -389,10 +392,15 @@ proc ilmat::size::trim_stage {context core options} {
         if {$kind eq "reference"} {
             lappend conditions {*}$reference_conditions
         }
+        # The two ends mirror each other, each turning on the same devices
+        # on the other side, so the lowest code's energy stands for both
+        # (432.5 and 432.4 fJ for the width kind when both were run)
         foreach code {low high} {
             set text [kind_text $core $kind $code [dict get $item unit] $bits $allowance]
             set these [lmap condition $conditions {concat decision $condition}]
-            lappend these {energy ff_hot 0.75}
+            if {$code eq "low"} {
+                lappend these {energy ff_hot 0.75}
+            }
             dict set planned ${kind}_$code [text_runs ${kind}_$code $text $these $options]
         }
     }
@@ -426,7 +434,6 @@ proc ilmat::size::trim_stage {context core options} {
                 dict set lsb $condition $value
             }
             set time 0.0
-            set costliest ""
             foreach code {low high} {
                 set found [dict get $results ${kind}_$code]
                 foreach vcm {0.65 0.75} {
@@ -436,17 +443,14 @@ proc ilmat::size::trim_stage {context core options} {
                         set fails 1
                     }
                 }
-                if {![dict exists $found {energy ff_hot 0.75} total_fj]} {
-                    set fails 1
-                } elseif {$costliest eq "" || [dict get $found {energy ff_hot 0.75} total_fj] > [dict get $costliest total_fj]} {
-                    set costliest [dict get $found {energy ff_hot 0.75}]
-                    dict set costliest code $code
-                }
             }
-            if {$costliest ne ""} {
-                set parts [trim_energy $context $kind $costliest $untrimmed]
+            set found [dict get $results ${kind}_low]
+            if {[dict exists $found {energy ff_hot 0.75} total_fj]} {
+                set parts [trim_energy $context $kind [dict get $found {energy ff_hot 0.75}] $untrimmed]
                 dict set item energy_parts $parts
                 set energy [dict get $parts block_fj]
+            } else {
+                set fails 1
             }
         }
         if {$fails} {
@@ -526,7 +530,7 @@ proc ilmat::size::trim_stage {context core options} {
         factors $factors choice $choice sigma $sigma noise $noise per_unit $per_unit shifts $shifts]
 }
 
-# Energy of a kind at its costliest code, from that run's figures: its own
+# Energy of a kind at the ends of its code, from that run's figures: its own
 # part (the bit buffers, and the reference kind's string and the bit
 # buffers that its text leaves out, from the model), the charge that it
 # adds to the core over the untrimmed core's energy, and the whole block
@@ -551,11 +555,11 @@ proc ilmat::size::trim_energy {context kind figures untrimmed} {
         set own [expr {$string + $buffers}]
         set added [expr {$total - $untrimmed}]
         set block [expr {$total + $own}]
-        return [dict create code [dict get $figures code] own_fj $own string_fj $string buffers_fj $buffers \
+        return [dict create own_fj $own string_fj $string buffers_fj $buffers \
             added_fj $added block_fj $block simulated 0]
     }
     set own [dict get $figures trim_fj]
-    return [dict create code [dict get $figures code] own_fj $own buffers_fj $own \
+    return [dict create own_fj $own buffers_fj $own \
         added_fj [expr {$total - $own - $untrimmed}] block_fj $total simulated 1]
 }
 
@@ -565,8 +569,9 @@ proc ilmat::size::trim_energy {context kind figures untrimmed} {
 # the unit is found again from the checks so far (next_unit), up to a set
 # number of checks. The checked DAC whose LSB lies inside the window, or nearest
 # its middle, is kept, and its clamp follows from its simulated LSB at
-# every corner. The window is the search model's at the first check's
-# corner of the largest LSB, found again only if that corner changes.
+# every corner. The window found on the model's LSB ratios is kept while
+# its corner stays that of the largest simulated LSB, because the ratios
+# move only the number of codes that the model searches with.
 proc ilmat::size::hold_range {trim options} {
     variable unit_checks
     set sizing [dict get $trim sizing]
@@ -575,13 +580,13 @@ proc ilmat::size::hold_range {trim options} {
     set noise [dict get $trim noise]
     set grid 0.01
     set checks {}
-    set window ""
+    set window [dict remove [dict get $trim choice] unit middle codes bits clamp lsb reason tried]
     for {set pass 1} {$pass <= $unit_checks} {incr pass} {
         set unit [dict get $final unit]
         set check [trim_check $sizing $options ends]
         set per_unit [simulated_per_unit $check $unit]
         set largest [lindex [lsort -real -decreasing -stride 2 -index 1 $per_unit] 0]
-        if {$window eq "" || [dict get $window corner] ne $largest} {
+        if {[dict get $window corner] ne $largest} {
             set window [trim_window $per_unit $sigma $noise]
         }
         if {$pass == 1} {

@@ -60,24 +60,24 @@ test "trim kind: missing or garbled targets and scores fail with one line" {
     set scored {width {0 0.50 2.29 1.75 100}}
     fails_with {ilmat::trim::choose {width {0 0.50 2.29 1.75}} $trim_targets} "trim: the score of the width kind is not *"
     set saved $ilmat::size::targets
-    set failures {}
-    foreach {targets pattern} {
+    set problems {}
+    foreach {targets expected} {
         {time_ns 2.4} "trim: the design targets name no energy_fj"
         {time_ns 2.4 energy_fj -130} "trim: the design target energy_fj '-130' is not a positive number"
         {time_ns x energy_fj 130} "trim: the design target time_ns 'x' is not a positive number"
         {time_ns} "trim: the design targets 'time_ns' are not a dict"
     } {
         set ilmat::size::targets $targets
-        if {[catch {fails_with {ilmat::trim::choose $scored} $pattern} message]} {
-            lappend failures "$targets: $message"
+        if {[catch {fails_with {ilmat::trim::choose $scored} $expected} message]} {
+            lappend problems "$targets: $message"
         }
     }
     unset ilmat::size::targets
     if {[catch {fails_with {ilmat::trim::choose $scored} "trim: no design targets in ilmat::size::targets*"} message]} {
-        lappend failures "no targets: $message"
+        lappend problems "no targets: $message"
     }
     set ilmat::size::targets $saved
-    check {$failures eq ""} [join $failures "; "]
+    check {$problems eq ""} [join $problems "; "]
 }
 
 test "trim kind: the score is the time or the energy over its target, whichever is further" {
@@ -567,14 +567,14 @@ test "no width trim source floats: off it follows its drain, on it stays at the 
     set dir [scratch trim_sources]
     # Two complementary codes turn every member both on and off
     set code [expr {0x55555555 & ((1 << $bits) - 1)}]
-    set failures {}
+    set problems {}
     foreach code [list $code [expr {$code ^ ((1 << $bits) - 1)}]] {
         set found [trim_sources $sizing $code $dir]
         set worst {}
         dict for {nodes distance} $found {
             lassign $nodes source target
             if {$distance eq ""} {
-                lappend failures "code $code: no figure for $source"
+                lappend problems "code $code: no figure for $source"
                 continue
             }
             set state [expr {$target eq "tail" ? "on" : "off"}]
@@ -582,14 +582,14 @@ test "no width trim source floats: off it follows its drain, on it stays at the 
                 dict set worst $state [list $source $distance]
             }
             if {$distance > 5.0} {
-                lappend failures [format "code %d: %s %.1f mV from %s" $code $source $distance $target]
+                lappend problems [format "code %d: %s %.1f mV from %s" $code $source $distance $target]
             }
         }
         dict for {state item} $worst {
             puts -nonewline [format "(code %d, %s: %s at most %.1f mV) " $code $state {*}$item]
         }
     }
-    check {$failures eq ""} "[llength $failures] sources beyond 5 mV, first [lindex $failures 0]"
+    check {$problems eq ""} "[llength $problems] sources beyond 5 mV, first [lindex $problems 0]"
 }
 
 test "the committed sizing with its ties keeps its memory within the limit at 0.75 V" {
@@ -600,17 +600,17 @@ test "the committed sizing with its ties keeps its memory within the limit at 0.
         {{memory ss_cold 0.75} {memory ff_hot 0.75}} $dir $limits]
     set logs [ilmat::characterise::execute $runs 2 memory 0]
     set results [ilmat::simulate::collect $runs $logs]
-    set failures {}
+    set problems {}
     dict for {request figures} $results {
         if {![dict exists $figures memory_mv]} {
-            lappend failures "[lrange $request 1 2]: [expr {[dict exists $figures problem] ? [dict get $figures problem] : "no figure"}]"
+            lappend problems "[lrange $request 1 2]: [expr {[dict exists $figures problem] ? [dict get $figures problem] : "no figure"}]"
             continue
         }
         set memory [dict get $figures memory_mv]
         puts -nonewline [format "(%s %s V: %.3f mV) " {*}[lrange $request 1 2] $memory]
         if {abs($memory) > $ilmat::size::memory_limit_mv} {
-            lappend failures [format "%s %s V: %.3f mV" {*}[lrange $request 1 2] $memory]
+            lappend problems [format "%s %s V: %.3f mV" {*}[lrange $request 1 2] $memory]
         }
     }
-    check {$failures eq ""} "beyond $ilmat::size::memory_limit_mv mV: [join $failures {; }]"
+    check {$problems eq ""} "beyond $ilmat::size::memory_limit_mv mV: [join $problems {; }]"
 }

@@ -309,7 +309,7 @@ foreach line $report {
 
 # Keep the pair comparisons for the sizing report
 if {$table ne ""} {
-    set header "# Written by tclsh tests/noise_check.tcl on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $cycles cycles a level; rerun it rather than editing this file\n"
+    set header "# Written by tclsh tests/noise_check.tcl on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], $cycles cycles a level, judged within a factor of $noise_agreement; rerun it rather than editing this file\n"
     append header "case\tcorner\tpredicted_mv\tsimulated_mv\terror_mv\tratio\n"
     ilmat::write_file $results $header$table
     puts "noise check: wrote $results"

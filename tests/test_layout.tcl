@@ -441,10 +441,17 @@ test "wiring rows put the largest excess first in either order of the nets" {
 }
 
 test "wiring table counts a net at its allowance within and one just past it over" {
-    set path [extracted limit {"Cw0 xcore_di_p vss 1.5e-15" "Cw1 xcore_di_n vss 1.51e-15"}]
-    set table [ilmat::layout::wiring_table comparator [file join $root designs comparator sizing.tcl] $path]
-    check {[regexp -line {^di_p +1\.50 +1\.50 +within$} $table]} $table
-    check {[regexp -line {^di_n +1\.51 +1\.50 +over$} $table]} $table
+    set sizing_path [file join $root designs comparator sizing.tcl]
+    set terminals [ilmat::netlist::terminals [ilmat::sizing::load $sizing_path comparator]]
+    set limit [ilmat::netlist::allowance_of $ilmat::size::allowance di_p $terminals]
+    set under [format %.2f [expr {$limit - 0.01}]]
+    set over [format %.2f [expr {$limit + 0.01}]]
+    set path [extracted limit [list "Cw0 xcore_di_p vss ${under}f" "Cw1 xcore_di_n vss ${over}f"]]
+    set table [ilmat::layout::wiring_table comparator $sizing_path $path]
+    set shown [format %.2f $limit]
+    check {[regexp -line "^di_p +$under +$shown +within\$" $table]} $table
+    check {[regexp -line "^di_n +$over +$shown +over\$" $table]} $table
+    check {[string match "*nets over their allowance: di_n*" $table]} $table
     check {![regexp -line {^vss } $table]} "a row for the port vss: $table"
 }
 

@@ -112,6 +112,22 @@ test "allowance puts one wiring capacitor on each net" {
     check {![regexp {Cwire} [ilmat::netlist::text comparator $sizing]]} "allowance without asking"
 }
 
+test "an allowance per terminal grows with the device fingers on the net, counted by hand" {
+    set sizing [ilmat::sizing::load $case_file comparator]
+    set terminals [ilmat::netlist::terminals $sizing]
+    # x_p: drains of xn_p, xp_p and rx_p, gates of xn_n, xp_n, s1n_p and s1p_p, one finger each here
+    set hand 0
+    foreach {device role} {xn_p drain xp_p drain rx_p drain xn_n gate xp_n gate s1n_p gate s1p_p gate} {
+        incr hand [dict get $sizing devices $device nf]
+    }
+    check {[dict get $terminals x_p] == $hand} "x_p: [dict get $terminals x_p] terminals, by hand $hand"
+    set value [ilmat::netlist::allowance_of {clki {4.0 0.3} * {2.5 0.3}} x_p $terminals]
+    check {abs($value - (2.5 + 0.3 * $hand)) < 1e-9} "x_p allowance $value fF"
+    set text [ilmat::netlist::text comparator $sizing {clki {4.0 0.3} * {2.5 0.3}}]
+    check {[regexp -line "^Cwire_x_p x_p vss [format %.4g $value]f\$" $text]} "no x_p capacitor of $value fF"
+    check {[ilmat::netlist::allowance_of {clki 3.0} x_p $terminals] eq ""} "an allowance for a net that has none"
+}
+
 test "multi-finger junctions" {
     lassign [ilmat::netlist::junctions 3.0 3] ad as pd ps
     check {abs($ad - 2 * 1.0 * 0.29) < 1e-9} "ad $ad"

@@ -81,15 +81,21 @@ proc ilmat::benches::fill {template values} {
 }
 
 # Trim codes that the benches run: the lowest, middle and highest
-proc ilmat::benches::codes {bits} {
+proc ilmat::benches::codes {span} {
+    lassign $span bits low high
     if {$bits == 0} {
         return {mid 0}
     }
-    return [list low 0 mid [expr {1 << ($bits - 1)}] high [expr {(1 << $bits) - 1}]]
+    if {$low eq ""} {
+        set low 0
+        set high [expr {(1 << $bits) - 1}]
+    }
+    return [list low $low mid [expr {1 << ($bits - 1)}] high $high]
 }
 
 # Trim ports, their sources and the lines that set one code
-proc ilmat::benches::trim_values {bits} {
+proc ilmat::benches::trim_values {span} {
+    set bits [lindex $span 0]
     set ports {}
     set sources {}
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -99,7 +105,8 @@ proc ilmat::benches::trim_values {bits} {
     return [dict create TRIM_PORTS [join $ports] TRIM_SOURCES [join $sources \n]]
 }
 
-proc ilmat::benches::set_code {bits code} {
+proc ilmat::benches::set_code {span code} {
+    set bits [lindex $span 0]
     set lines {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? {$&supply} : 0}]
@@ -158,7 +165,7 @@ proc ilmat::benches::code_values {bench bits {names {}} {extra {}}} {
 proc ilmat::benches::write {design sizing_path out_dir} {
     set sizing [ilmat::sizing::load $sizing_path $design]
     set trim [dict get $sizing trim]
-    set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+    set bits [ilmat::sizing::span $trim]
     set written {}
     set texts {}
     foreach bench {decision energy} {

@@ -123,17 +123,14 @@ proc ilmat::layout::wiring {path} {
 # Set each net's wiring against its allowance, the largest excess first:
 # rows of net, wiring and allowance in fF. ALLOWANCE maps a net to fF with
 # "*" for every other net; the nets in SKIP, such as ports, have none.
-proc ilmat::layout::wiring_rows {wiring allowance {skip {}}} {
+proc ilmat::layout::wiring_rows {wiring allowance {skip {}} {terminals {}}} {
     set rows {}
     dict for {net value} $wiring {
         if {$net in $skip} {
             continue
         }
-        if {[dict exists $allowance $net]} {
-            set limit [dict get $allowance $net]
-        } elseif {[dict exists $allowance *]} {
-            set limit [dict get $allowance *]
-        } else {
+        set limit [ilmat::netlist::allowance_of $allowance $net $terminals]
+        if {$limit eq ""} {
             continue
         }
         lappend rows [list $net $value $limit [expr {$value - $limit}]]
@@ -146,7 +143,7 @@ proc ilmat::layout::wiring_rows {wiring allowance {skip {}}} {
 proc ilmat::layout::wiring_table {design sizing_path extracted} {
     set sizing [ilmat::sizing::load $sizing_path $design]
     set rows [wiring_rows [wiring $extracted] $ilmat::size::allowance \
-        [ilmat::topology::ports [dict get $sizing trim]]]
+        [ilmat::topology::ports [dict get $sizing trim]] [ilmat::netlist::terminals $sizing]]
     set text [format "%-10s %8s %10s\n" net "wiring" "allowance"]
     set over {}
     foreach row $rows {

@@ -193,18 +193,13 @@ proc ilmat::model::count_caps {context corner sizing allowance} {
         }
     }
     set ports [concat {vdd vss clk inp inn pd} [lindex [ilmat::topology::trim_ports [trim $sizing]] 0]]
+    set terminals [expr {[dict size $allowance] ? [ilmat::netlist::terminals $sizing] : {}}]
     dict for {net value} $caps {
         if {$net in $ports} {
             continue
         }
-        if {[dict exists $allowance $net]} {
-            set extra [dict get $allowance $net]
-        } elseif {[dict exists $allowance *]} {
-            set extra [dict get $allowance *]
-        } else {
-            set extra 0.0
-        }
-        dict set caps $net [expr {$value + $extra}]
+        set extra [ilmat::netlist::allowance_of $allowance $net $terminals]
+        dict set caps $net [expr {$value + ($extra eq "" ? 0.0 : $extra)}]
     }
     return $caps
 }
@@ -249,9 +244,9 @@ proc ilmat::model::size {sizing name} {
 # Trim code number of a code name
 proc ilmat::model::code_number {sizing name} {
     set trim [trim $sizing]
-    set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+    set bits [ilmat::sizing::span $trim]
     set codes [ilmat::benches::codes $bits]
-    if {$bits == 0} {
+    if {[lindex $bits 0] == 0} {
         set codes [list low 0 mid 0 high 0]
     }
     if {![dict exists $codes $name]} {

@@ -67,7 +67,7 @@ proc ilmat::netlist::text {design sizing {allowance {}}} {
             }
         }
         if {[dict size $allowance]} {
-            append text [wiring $nets $allowance]
+            append text [wiring $nets $allowance [terminals $sizing]]
         }
         append text ".ends $cell\n"
     }
@@ -81,15 +81,47 @@ proc ilmat::netlist::text {design sizing {allowance {}}} {
     return $text
 }
 
+# Device terminals on each net of a sizing, a finger counting as one
+# terminal for each of its drain, gate and source
+proc ilmat::netlist::terminals {sizing} {
+    set counts {}
+    dict for {part rows} [ilmat::topology::comparator_devices [dict get $sizing variant] [dict get $sizing trim]] {
+        foreach row $rows {
+            lassign $row device drain gate source bulk sized_as
+            set nf [dict get [ilmat::sizing::device $sizing [expr {$sized_as eq "" ? $device : $sized_as}]] nf]
+            foreach net [list $drain $gate $source] {
+                dict incr counts $net $nf
+            }
+        }
+    }
+    return $counts
+}
+
+# Wiring allowance of one net in fF. An entry of ALLOWANCE is a fixed value
+# or {base per-terminal}, since a net's wire grows with the devices that it
+# joins; "*" stands for every other net.
+proc ilmat::netlist::allowance_of {allowance net terminals} {
+    if {[dict exists $allowance $net]} {
+        set entry [dict get $allowance $net]
+    } elseif {[dict exists $allowance *]} {
+        set entry [dict get $allowance *]
+    } else {
+        return ""
+    }
+    lassign $entry base each
+    if {$each eq ""} {
+        return $base
+    }
+    set count [expr {[dict exists $terminals $net] ? [dict get $terminals $net] : 0}]
+    return [expr {$base + $each * $count}]
+}
+
 # Wiring capacitors on the nets that a cell is the first to name
-proc ilmat::netlist::wiring {nets allowance} {
+proc ilmat::netlist::wiring {nets allowance terminals} {
     set text ""
     foreach net $nets {
-        if {[dict exists $allowance $net]} {
-            set value [dict get $allowance $net]
-        } elseif {[dict exists $allowance *]} {
-            set value [dict get $allowance *]
-        } else {
+        set value [allowance_of $allowance $net $terminals]
+        if {$value eq ""} {
             continue
         }
         if {$value > 0} {

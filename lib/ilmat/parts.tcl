@@ -147,7 +147,7 @@ proc ilmat::parts::run {design sizing_path} {
 
     set sizing [ilmat::sizing::load $sizing_path $design]
     set trim [dict get $sizing trim]
-    set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+    set bits [ilmat::sizing::span $trim]
     set deck [deck [file normalize $::env(SIGNOFF_HEADER)] parts_netlist.spice $bits]
     ilmat::write_file [file join $dir parts.sp] $deck
 

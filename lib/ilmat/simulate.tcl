@@ -139,7 +139,7 @@ proc ilmat::simulate::plan {design sizing allowance requests work limits} {
         set corner [corner_at $corners $name $limits]
         set id [join [concat ${bench}_${name}_$vcm $codes] _]
         set trim [dict get $sizing trim]
-        set bits [expr {[dict size $trim] ? [dict get $trim bits] : 0}]
+        set bits [ilmat::sizing::span $trim]
         set deck [deck $kit $corner $vcm $bench [expr {$bench eq "energy" ? $split : $netlist}] $bits $codes]
         lappend runs [dict create id [file tail $work]/$id dir [file join $work $id] deck $deck \
             request $request]

@@ -28,9 +28,12 @@ namespace eval ilmat::size {
         leakage 15.0
     }
 
-    # Wiring allowance in fF on every net that the layout draws, the clock
-    # net longer than the rest since it reaches the tail and every reset switch
-    variable allowance {clki 3.0 * 1.5}
+    # Wiring allowance in fF on every net that the layout draws, a base and
+    # a share for each device terminal on the net, from the extraction of
+    # the interleaved layout (di 16.7 fF on 43 terminals, tail 22.6 on 64,
+    # x 5.7 on 7, s 3.7 on 3); the clock net is longer than the rest, since
+    # it runs up the axis from the tail to the reset switches
+    variable allowance {clki {4.0 0.3} * {2.5 0.3}}
 
     # Coordinate passes of each search, and its fixed seed
     variable passes 5

@@ -136,14 +136,25 @@ proc ilmat::sizing::cmd_trim {kind args} {
     if {$kind ni {capacitance width reference}} {
         error "trim kind '$kind' is not capacitance, width or reference"
     }
-    if {[llength $args] % 2} {
-        error "trim: values must come as name value pairs"
-    }
     set trim [dict create kind $kind l $min_l]
-    foreach {key value} $args {
+    set rest $args
+    while {[llength $rest]} {
+        set rest [lassign $rest key]
+        if {$key eq "codes"} {
+            if {[llength $rest] < 2} {
+                error "trim: codes needs its lowest and highest code"
+            }
+            set rest [lassign $rest low high]
+            dict set trim codes [list $low $high]
+            continue
+        }
         if {$key ni {bits unit l}} {
             error "trim: unknown value '$key'"
         }
+        if {![llength $rest]} {
+            error "trim: values must come as name value pairs"
+        }
+        set rest [lassign $rest value]
         dict set trim $key $value
     }
     foreach key {bits unit} {
@@ -154,6 +165,15 @@ proc ilmat::sizing::cmd_trim {kind args} {
     set bits [dict get $trim bits]
     if {![string is integer -strict $bits] || $bits < 2 || $bits > 10} {
         error "trim: bits '$bits' is not a whole number from 2 to 10"
+    }
+    # The search keeps the codes within a range centred on the middle of the full code
+    if {[dict exists $trim codes]} {
+        lassign [dict get $trim codes] low high
+        set top [expr {(1 << $bits) - 1}]
+        if {![string is integer -strict $low] || ![string is integer -strict $high] || $low < 0 || $high > $top
+                || $low >= $high || $low + $high != $top} {
+            error "trim: codes '$low $high' are not a range of 0 to $top centred on its middle"
+        }
     }
     number "trim unit" [dict get $trim unit]
     number "trim l" [dict get $trim l]
@@ -271,4 +291,16 @@ proc ilmat::sizing::device {sizing name} {
         ilmat::fail [dict get $sizing file] "no size for device $name"
     }
     return [dict get $sizing devices $name]
+}
+
+# Trim code span as the benches take it: the bits, and the lowest and
+# highest code that the search keeps where the trim line gives them
+proc ilmat::sizing::span {trim} {
+    if {![dict size $trim]} {
+        return 0
+    }
+    if {[dict exists $trim codes]} {
+        return [concat [dict get $trim bits] [dict get $trim codes]]
+    }
+    return [dict get $trim bits]
 }

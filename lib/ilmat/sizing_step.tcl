@@ -164,7 +164,11 @@ proc ilmat::size::sizing_text {sizing} {
     append text "design comparator\nkit [dict get $sizing kit]\nvdd [dict get $sizing vdd]\n"
     append text "variant [dict get $sizing variant]\n"
     set trim [dict get $sizing trim]
-    append text "trim [dict get $trim kind] bits [dict get $trim bits] unit [dict get $trim unit] l [dict get $trim l]\n\n"
+    append text "trim [dict get $trim kind] bits [dict get $trim bits] unit [dict get $trim unit] l [dict get $trim l]"
+    if {[dict exists $trim codes]} {
+        append text " codes [join [dict get $trim codes]]"
+    }
+    append text "\n\n"
     set derived [ilmat::sizing::varactors $trim]
     dict for {name size} [dict get $sizing devices] {
         if {[dict exists $derived $name]} {
@@ -388,7 +392,13 @@ proc ilmat::size::run {argv} {
         set trim [trim_stage $context $core $options]
         set trim [hold_range $trim $options]
         dict set trim model [predict_faults $context $trim]
-        set final [dict get $trim sizing]
+
+        # Keep the search's code range on the trim line
+        set line [dict get $trim trim]
+        dict set line codes [list [dict get $trim clamp low] [dict get $trim clamp high]]
+        set final [ilmat::trim::with_trim [ilmat::trim::with_trim [dict get $trim sizing] {}] $line]
+        dict set trim trim $line
+        dict set trim sizing $final
         set final_points [dict create chosen [list $final chosen] core [list [ilmat::trim::with_trim $final {}] core] \
             bare [list $final bare]]
         set final_results [simulate $final_points $options]

@@ -20,7 +20,7 @@ proc integration_ramps {vdd rate_p rate_n current} {
 test "integration tables: whole grid at every corner, every drop reached" {
     foreach corner $integration_corners {
         set table [committed_table integration $corner]
-        check {[dict get $table grid] && [llength [dict get $table rows]] == 768} "$corner: not a 768-row grid"
+        check {[dict get $table grid] && [llength [dict get $table rows]] == 960} "$corner: not a 960-row grid"
         set missing [llength [lsearch -all -index 5 [dict get $table rows] -]]
         puts -nonewline "\[$corner: $missing missing\] "
         check {$missing == 0} "$corner: $missing drops not reached"
@@ -142,17 +142,17 @@ test "missing vector, wrong plot count, lost run and garbled raw file fail" {
     fails_with {ilmat::sweeps::integration::tables sky130A $corner $logs} "*'1.x2' is not a number*"
 }
 
-test "deck: fingers of at most 2 um, under 400 instances, one run a common mode" {
+test "deck: fingers of at most 2 um, under 500 instances, one run a common mode" {
     set corner {name tt process tt vdd 1.2 temp 27 res nom cap nom}
     set runs [ilmat::sweeps::integration::runs sky130A $corner]
     check {[dict keys $runs] eq "integration"} "runs [dict keys $runs]"
     set deck [dict get $runs integration]
     set widths [lmap {line width} [regexp -all -inline -line {^X\S* .* W=([0-9.]+) } $deck] {set width}]
-    check {[llength $widths] == 384} "[llength $widths] instances"
+    check {[llength $widths] == 480} "[llength $widths] instances"
     check {[tcl::mathfunc::max {*}$widths] <= 2.0} "a finger wider than 2 um"
     check {[regexp -line {^set num_threads=1$} $deck] && [regexp -line {^echo sweep finished$} $deck]} "control block"
     check {[regexp -all -line {^tran } $deck] == 3 && [regexp -all -line {^alter vinp dc = 0\.7005$} $deck] == 1} "runs by common mode"
-    check {[regexp -all -line {^Xt64_\d} $deck] == 4} "8 um tail not drawn as four fingers"
+    check {[regexp -all -line {^Xt80_\d} $deck] == 4} "8 um tail not drawn as four fingers"
 }
 
 test "corner without a stop time and kit nokit are refused" {

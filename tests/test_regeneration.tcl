@@ -26,7 +26,7 @@ proc regeneration_samples {times tau {sign 1}} {
 test "regeneration tables: whole grid at every corner, tau grows with the load" {
     dict for {corner vdd} $regeneration_corners {
         set table [committed_table regeneration $corner]
-        check {[dict get $table grid] && [llength [dict get $table rows]] == 36} "$corner: not a 36-row grid"
+        check {[dict get $table grid] && [llength [dict get $table rows]] == 48} "$corner: not a 48-row grid"
         set missing 0
         set falls 0
         foreach wn {0.42 1 2 4} {
@@ -90,7 +90,7 @@ test "hand check: tau at tt, 1 um nMOS and pMOS on 3 fF, against C over gm" {
 test "StrongARM table: decision after the growth, missing figures only at ss_cold" {
     dict for {corner vdd} $regeneration_corners {
         set table [committed_table regeneration_strongarm $corner]
-        check {[dict get $table grid] && [llength [dict get $table rows]] == 108} "$corner: not a 108-row grid"
+        check {[dict get $table grid] && [llength [dict get $table rows]] == 144} "$corner: not a 144-row grid"
         set missing {}
         foreach row [dict get $table rows] {
             lassign $row wn wp load source tau decision common
@@ -176,16 +176,16 @@ test "missing vector, lost run and garbled raw file fail" {
     fails_with {ilmat::sweeps::regeneration::tables sky130A $corner $logs} "*'abc' is not a number*"
 }
 
-test "decks: fingers of at most 2 um, under 400 instances, one thread" {
+test "decks: fingers of at most 2 um, under 500 instances, one thread" {
     set corner {name tt process tt vdd 1.2 temp 27 res nom cap nom}
     set runs [ilmat::sweeps::regeneration::runs sky130A $corner]
     check {[dict keys $runs] eq {regeneration_metastable regeneration_strongarm}} "runs [dict keys $runs]"
     dict for {id deck} $runs {
         set widths [lmap {line width} [regexp -all -inline -line {^X\S* .* W=([0-9.]+) } $deck] {set width}]
-        check {[llength $widths] == 162} "$id: [llength $widths] instances"
+        check {[llength $widths] == 216} "$id: [llength $widths] instances"
         check {[tcl::mathfunc::max {*}$widths] <= 2.0} "$id: a finger wider than 2 um"
         check {[regexp -line {^set num_threads=1$} $deck] && [regexp -line {^echo sweep finished$} $deck]} "$id: control block"
-        check {[regexp -all -line {^Xnp36_\d} $deck] == 2 && [regexp {Xnp36_2 \S+ \S+ \S+ \S+ \S+ W=2 } $deck]} "$id: 4 um not drawn as two 2 um fingers"
+        check {[regexp -all -line {^Xnp48_\d} $deck] == 2 && [regexp {Xnp48_2 \S+ \S+ \S+ \S+ \S+ W=2 } $deck]} "$id: 4 um not drawn as two 2 um fingers"
     }
     check {[regexp -all -line {^tran } [dict get $runs regeneration_strongarm]] == 3} "StrongARM runs"
 }

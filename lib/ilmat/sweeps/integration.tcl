@@ -4,7 +4,7 @@ namespace eval ilmat::sweeps::integration {
     variable length 0.35
     variable input_widths {1 2 4 8}
     variable tail_widths {1 2 4 8}
-    variable loads {2 5 10 20}
+    variable loads {2 5 10 20 40}
     variable common_modes {0.65 0.70 0.75}
     variable drops {0.1 0.2 0.4 0.6}
     variable input 1e-3
@@ -14,14 +14,14 @@ namespace eval ilmat::sweeps::integration {
     variable clock_edge 50e-12
 
     # Stop times in ns by corner, about 1.5 times the slowest drop seen
-    # there (1 um pair and tail on 20 fF at 0.65 V)
-    variable stops {tt 5 ss_cold 15 ff_hot 3}
+    # there (1 um pair and tail on 40 fF at 0.65 V)
+    variable stops {tt 10 ss_cold 30 ff_hot 6}
 
     # The maximum step is the stop time over this count, too coarse for the
     # widest pairs on 2 fF, which reach their first drop within about 100 ps
     # of the edge. The clock waveform therefore has a vertex every
     # dense_step up to dense_end, and each vertex forces a time point.
-    variable points 200
+    variable points 400
     variable dense_step 5e-12
     variable dense_end 300e-12
 

@@ -4,14 +4,14 @@ namespace eval ilmat::sweeps::regeneration {
     variable length 0.35
     variable nmos_widths {0.42 1 2 4}
     variable pmos_widths {0.42 1 2}
-    variable loads {1 3 10}
+    variable loads {1 3 10 20}
     variable sources {0 0.25 0.5}
 
     # The maximum step of a run is its stop time over this count. Each
     # growth from 4 to 40 mV must then hold at least resolution time points,
     # so a stop time set too long for a corner fails instead of giving a
     # coarse figure.
-    variable points 600
+    variable points 1200
     variable resolution 20
     variable growth {0.004 0.04}
 
@@ -23,12 +23,12 @@ namespace eval ilmat::sweeps::regeneration {
     variable grid_end 500e-12
 
     # Stop times in ns by corner, 1.3 to 2 times the latest crossing seen
-    # there. At ss_cold with the sources at 0.5 V no latch decides within
+    # there, on 20 fF. At ss_cold with the sources at 0.5 V no latch decides within
     # 200 ns, because the nMOS pair stays below threshold.
     variable stops {
-        tt {metastable 3 strongarm {0 2.5 0.25 6 0.5 40}}
-        ss_cold {metastable 12 strongarm {0 6 0.25 32 0.5 200}}
-        ff_hot {metastable 2 strongarm {0 2 0.25 3 0.5 8}}
+        tt {metastable 6 strongarm {0 5 0.25 12 0.5 80}}
+        ss_cold {metastable 24 strongarm {0 12 0.25 64 0.5 400}}
+        ff_hot {metastable 4 strongarm {0 4 0.25 6 0.5 16}}
     }
 
     # Kick of about 1 mV: a current pulse of 10 ps area on xp at 20 ps,

@@ -15,6 +15,13 @@ namespace eval ilmat::size {
     # Standard error of a probit noise figure, by which every noise margin
     # is reduced
     variable noise_scatter 0.10
+
+    # Latest decision that still leaves the output stage settled before the
+    # benches read it, 4.8 ns into the 5 ns evaluation phase; a point slower
+    # than this does not work at all, so it is a design rule, and a design
+    # rule's excess weighs this many times a row's
+    variable evaluation_ns 4.0
+    variable rule_weight 10.0
     variable noise_vcm 0.75
 
     # Energy budget by part at ff_hot, fJ, summing to the energy target:
@@ -221,6 +228,8 @@ proc ilmat::size::predict_trimmed {context sizing} {
     dict set figures offset [ilmat::model::offset $context $sizing $allowance 0.7]
     dict set figures rules [ilmat::model::rules $context $sizing $allowance]
     variable correction
+    variable evaluation_ns
+    dict set figures rules evaluation [expr {$time * [dict get $correction time_ns] / $evaluation_ns}]
     dict set figures model_time_ns $time
     dict set figures model_energy_fj $energy
     dict set figures time_ns [expr {$time * [dict get $correction time_ns]}]
@@ -258,7 +267,8 @@ proc ilmat::size::margins {figures} {
 }
 
 # Score of a point: {excess least limiting}. The excess sums every row's
-# relative excess over its target and every design rule's over its bound;
+# relative excess over its target and every design rule's over its bound,
+# weighted, since a broken rule is a failure rather than a miss;
 # the least margin is that of the row nearest its target, which is the
 # limiting row.
 proc ilmat::size::score {figures} {
@@ -273,10 +283,11 @@ proc ilmat::size::score {figures} {
             set limiting $row
         }
     }
+    variable rule_weight
     if {[dict exists $figures rules]} {
         dict for {rule ratio} [dict get $figures rules] {
             if {$ratio > 1.0} {
-                set excess [expr {$excess + $ratio - 1.0}]
+                set excess [expr {$excess + $rule_weight * ($ratio - 1.0)}]
                 if {$least >= 0} {
                     set limiting $rule
                 }

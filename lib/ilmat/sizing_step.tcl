@@ -249,16 +249,22 @@ proc ilmat::size::simulated {results} {
 }
 
 # Factors by which the model's time and energy of a point must be scaled
-# to meet its simulation; 1 where the simulation gave no figure
+# to meet its simulation, the larger of the two ends of the common mode
+# where a run gave a figure, and 1 where neither did
 proc ilmat::size::calibration {figures results} {
-    set simulated [simulated $results]
-    if {$simulated eq ""} {
-        return {time_ns 1.0 energy_fj 1.0}
-    }
-    set factors {}
-    foreach key {time_ns energy_fj} {
-        set model [dict get $figures [expr {$key eq "time_ns" ? "model_time_ns" : "model_energy_fj"}]]
-        dict set factors $key [format %.4f [expr {[dict get $simulated $key] / $model}]]
+    set factors {time_ns 1.0 energy_fj 1.0}
+    foreach {key bench corner figure} {time_ns decision ss_cold time_ns energy_fj energy ff_hot total_fj} {
+        set ratios {}
+        foreach vcm {0.65 0.75} {
+            set run [list $bench $corner $vcm]
+            if {[dict exists $results $run $figure]} {
+                set model [expr {$key eq "time_ns" ? [dict get $figures decision $vcm low time_ns] : [dict get $figures energy $vcm total_fj]}]
+                lappend ratios [expr {[dict get $results $run $figure] / $model}]
+            }
+        }
+        if {[llength $ratios]} {
+            dict set factors $key [format %.4f [tcl::mathfunc::max {*}$ratios]]
+        }
     }
     return $factors
 }

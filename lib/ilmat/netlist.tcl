@@ -97,15 +97,19 @@ proc ilmat::netlist::terminals {sizing} {
     return $counts
 }
 
-# Wiring allowance of one net in fF. An entry of ALLOWANCE is a fixed value
-# or {base per-terminal}, since a net's wire grows with the devices that it
-# joins; "*" stands for every other net.
+# Wiring allowance of one net in fF. ALLOWANCE holds patterns of net names
+# in order, the first that matches giving the net's entry ("*" last, for
+# every other net); an entry is a fixed value or {base per-terminal}, since
+# a net's wire grows with the devices that it joins.
 proc ilmat::netlist::allowance_of {allowance net terminals} {
-    if {[dict exists $allowance $net]} {
-        set entry [dict get $allowance $net]
-    } elseif {[dict exists $allowance *]} {
-        set entry [dict get $allowance *]
-    } else {
+    set entry ""
+    foreach {pattern value} $allowance {
+        if {[string match $pattern $net]} {
+            set entry $value
+            break
+        }
+    }
+    if {$entry eq ""} {
         return ""
     }
     lassign $entry base each

@@ -38,9 +38,11 @@ namespace eval ilmat::size {
     # Wiring allowance in fF on every net that the layout draws, a base and
     # a share for each device terminal on the net, from the extraction of
     # the interleaved layout (di 16.7 fF on 43 terminals, tail 22.6 on 64,
-    # x 5.7 on 7, s 3.7 on 3); the clock net is longer than the rest, since
-    # it runs up the axis from the tail to the reset switches
-    variable allowance {clki {4.0 0.3} * {2.5 0.3}}
+    # x 5.7 on 7, s 3.7 on 3). The clock net is longer than the rest, since
+    # it runs up the axis from the tail to the reset switches; a trim
+    # device's source joins it to its switch straight below (4.3 fF on 17
+    # terminals, 1.0 on 3).
+    variable allowance {clki {4.0 0.3} ws* {0.5 0.22} * {2.5 0.3}}
 
     # Coordinate passes of each search, and its fixed seed
     variable passes 5

@@ -42,6 +42,18 @@ proc ilmat::size::variant_name {variant} {
     return $name
 }
 
+# Words for a row or rule of the score
+proc ilmat::size::row_name {row} {
+    if {[regexp {^noise_(.*)$} $row -> corner]} {
+        return "the noise at ``$corner``"
+    }
+    set names {time "the decision time" energy "the energy"}
+    if {[dict exists $names $row]} {
+        return [dict get $names $row]
+    }
+    return "the design rule ``$row``"
+}
+
 # A figure or the reason that a run gave none
 proc ilmat::size::figure {format results key name} {
     if {[dict exists $results $key $name]} {
@@ -196,11 +208,11 @@ proc ilmat::size::report_text {context state options} {
         incr index
         set figures [dict get $front figures]
         set factor [dict get $factors [dict get $front variant]]
-        set results [dict get $probed probe_$index]
-        set simulated [simulated $results]
+        set probe [dict get $probed probe_$index]
+        set simulated [simulated $probe]
         lappend rows [list [variant_name [dict get $front variant]] \
             [format %.2f [dict get $figures model_time_ns]] \
-            [expr {$simulated eq "" ? [figure %.2f $results {decision ss_cold 0.65} time_ns] : [format %.2f [dict get $simulated time_ns]]}] \
+            [expr {$simulated eq "" ? [figure %.2f $probe {decision ss_cold 0.65} time_ns] : [format %.2f [dict get $simulated time_ns]]}] \
             [dict get $factor time_ns] [format %.0f [dict get $figures model_energy_fj]] \
             [expr {$simulated eq "" ? "-" : [format %.0f [dict get $simulated energy_fj]]}] [dict get $factor energy_fj]]
     }
@@ -212,8 +224,8 @@ proc ilmat::size::report_text {context state options} {
     foreach item $candidates {
         set front [dict get $item front]
         set figures [dict get $front figures]
-        set results [dict get $state results [dict get $item name]]
-        set simulated [simulated $results]
+        set found [dict get $results [dict get $item name]]
+        set simulated [simulated $found]
         lassign [dict get $item score] excess least limiting
         set variant [dict get $item variant]
         set verdict [expr {$variant eq [dict get $chosen variant] ? "chosen" : ($variant in $rejected ? "rejected" : "kept")}]
@@ -226,15 +238,15 @@ proc ilmat::size::report_text {context state options} {
         foreach corner {ss_cold ff_hot} {
             foreach vcm {0.65 0.75} {
                 set key [list memory $corner $vcm {low high}]
-                if {![dict exists $results $key]} {
+                if {![dict exists $found $key]} {
                     lappend cells "no run"
                     continue
                 }
-                set found [dict get $results $key]
-                if {[dict exists $found memory_mv]} {
-                    lappend cells [format %.3f [dict get $found memory_mv]]
+                set run [dict get $found $key]
+                if {[dict exists $run memory_mv]} {
+                    lappend cells [format %.3f [dict get $run memory_mv]]
                 } else {
-                    lappend cells "no figure: [expr {[dict exists $found problem] ? [dict get $found problem] : {none printed}}]"
+                    lappend cells "no figure: [expr {[dict exists $run problem] ? [dict get $run problem] : {none printed}}]"
                 }
             }
         }
@@ -255,14 +267,14 @@ proc ilmat::size::report_text {context state options} {
     set misses {}
     dict for {row margin} [margins [dict merge $predicted $simulated]] {
         if {$margin < 0} {
-            lappend misses [format "%s by %.0f %%" [string map {_ " at "} $row] [expr {-100 * $margin}]]
+            lappend misses [format "%s by %.0f %%" [row_name $row] [expr {-100 * $margin}]]
         }
     }
     if {$excess > 0} {
         append line [format "No point meets every target. This one was taken as the point of least total relative excess (%.2f), and it misses %s against the targets above; %s limits it most. It is drawn and signed off as a recorded attempt. " \
-            $excess [join $misses ", "] [string map {_ " at "} $limiting]]
+            $excess [join $misses ", "] [row_name $limiting]]
     } else {
-        append line [format "It meets every target, with a least margin of %.0f %% on %s. " [expr {100 * $least}] [string map {_ " at "} $limiting]]
+        append line [format "It meets every target, with a least margin of %.0f %% on %s. " [expr {100 * $least}] [row_name $limiting]]
     }
     append line [format "Its untrimmed offset sigma is predicted at %.1f mV with an integration gain of %.1f." \
         [dict get $predicted offset sigma_mv] [dict get $predicted offset gain]]
@@ -282,13 +294,13 @@ proc ilmat::size::report_text {context state options} {
 
     # Predicted beside simulated
     set rows {}
-    dict for {name item} $points {
+    dict for {point item} $points {
         lassign $item point_sizing kind
         if {$kind ni {chosen attempt}} {
             continue
         }
-        set label [expr {$kind eq "chosen" ? "chosen block" : [dict get $attempts [string range $name 8 end]]}]
-        set found [dict get $results $name]
+        set label [expr {$kind eq "chosen" ? "chosen block" : [dict get $attempts [string range $point 8 end]]}]
+        set found [dict get $results $point]
         foreach vcm {0.65 0.75} {
             set p [ilmat::model::decision $context ss_cold $point_sizing $allowance $vcm]
             set key [list decision ss_cold $vcm]
@@ -330,7 +342,7 @@ proc ilmat::size::report_text {context state options} {
     }
     lappend rows [list total [format %.0f $total_budget] [format %.1f $total_predicted] [format %.1f $total_simulated]]
     dict set values ENERGY_PARTS [rst_table {Part {Budget (fJ)} {Predicted (fJ)} {Simulated (fJ)}} $rows]
-    lassign $limiting_part part ratio
+    lassign [dict get $state limiting] part ratio
     dict set values LIMITING_PART [format "The trim adds %.1f fJ to the core in simulation. The part furthest over its budget is the %s, at %.1f times it." \
         $trim_added [string map {_ " and "} $part] $ratio]
 
@@ -471,9 +483,10 @@ proc ilmat::size::trim_values {trim results} {
     set choice [dict get $trim choice]
     set final [dict get $trim trim]
     set bounds [dict get $choice bounds]
+    set middle [expr {[dict exists $choice middle] ? [dict get $choice middle] : [dict get $trim model_choice middle]}]
     set text [format "The LSB is largest at ``%s``, and the range binds at ``%s``, where the clamped codes must reach %.1f mV scaled to ``%s``. The search model's window there is %s to %s mV, whose geometric middle is %.3f mV. " \
         [dict get $choice corner] [dict get $choice binding] [dict get $choice reach] [dict get $choice corner] \
-        [f %.3f [dict get $bounds floor]] [f %.3f [dict get $bounds ceiling]] [dict get $choice middle]]
+        [f %.3f [dict get $bounds floor]] [f %.3f [dict get $bounds ceiling]] $middle]
     if {[dict exists $choice checks]} {
         set tries [lmap check [dict get $choice checks] {
             lassign $check unit count lsb

@@ -82,9 +82,10 @@ proc ilmat::size::worker {argv} {
     puts "run finished"
 }
 
-# Best point of every variant, one worker each. In the second round each
-# variant starts from its first point, with the model scaled by that
-# point's simulated over predicted figures.
+# Best point of every variant. In the first round each start of each
+# variant is a worker of its own, and the best of a variant's starts is
+# kept; in the second each variant starts from its first point, with the
+# model scaled by that point's simulated over predicted figures.
 proc ilmat::size::fronts {options {round 1} {first {}} {factors {}}} {
     dict with options {}
     set runs {}
@@ -92,18 +93,38 @@ proc ilmat::size::fronts {options {round 1} {first {}} {factors {}}} {
     foreach variant [variants] {
         incr index
         set dir [file normalize [file join ${-work} round${round}_$index]]
-        set out [file join $dir front.tcl]
-        set command [list [info nameofexecutable] [ilmat::project_path bin ilmat] size-front \
-            $variant [file normalize ${-tables}] [file normalize ${-limits}] $out]
+        set base [list [info nameofexecutable] [ilmat::project_path bin ilmat] size-front \
+            $variant [file normalize ${-tables}] [file normalize ${-limits}]]
         if {$round > 1} {
-            lappend command [dict get $factors $variant] [dict get [lindex $first $index-1] point]
+            set out [file join $dir front.tcl]
+            set command [concat $base [list $out [dict get $factors $variant] [dict get [lindex $first $index-1] point]]]
+            lappend runs [dict create id [join [dict values $variant] -] dir $dir command $command out $out index $index]
+            continue
         }
-        lappend runs [dict create id [join [dict values $variant] -] dir $dir command $command out $out]
+        set number 0
+        foreach start [starts $variant] {
+            incr number
+            set out [file join $dir start_$number front.tcl]
+            set command [concat $base [list $out {} $start]]
+            lappend runs [dict create id [join [dict values $variant] -]/$number dir [file dirname $out] \
+                command $command out $out index $index]
+        }
     }
     ilmat::characterise::execute $runs ${-jobs} size
-    set fronts {}
+
+    # Keep each variant's best start where the saved fronts are read
+    set best {}
     foreach run $runs {
-        lappend fronts {*}[ilmat::read_file [dict get $run out]]
+        set front [lindex [ilmat::read_file [dict get $run out]] 0]
+        set index [dict get $run index]
+        if {![dict exists $best $index] || [better [dict get $front score] [dict get $best $index score]]} {
+            dict set best $index $front
+        }
+    }
+    set fronts {}
+    dict for {index front} $best {
+        ilmat::write_file [file join ${-work} round${round}_$index front.tcl] "[list $front]\n"
+        lappend fronts $front
     }
     return $fronts
 }

@@ -10,16 +10,18 @@ Variations* (Sections IV.2 and VI.2).
 
 The first block is `comparator`: a clock buffer with a power-down gate, a
 StrongARM latch with a binary trim DAC, and a set-reset output stage whose
-kind the sizing step chooses. The sizing step also chooses the kind of trim
-and sizes its DAC; the trim search that sets the code comes later. The
-specification is `signoff/comparator.limits.toml`.
+kind the sizing step chooses. The sizing step also chooses the kind of trim,
+sizes its DAC and sets the range of codes that the start-up search keeps.
+The specification is `signoff/comparator.limits.toml`.
 
 Ilmat characterises both devices with its own ngspice sweeps and keeps the
 results in `tables/`. The user guide *Characterisation tables* in `doc/`
-describes each table. The sizing step reads them, chooses the circuit variant
-and every size, and predicts the figures before any layout is drawn; the
-user guide *Sizing the comparator* (`doc/sizing.rst`, written by the step)
-gives the model, the front of every variant and the predictions beside
+describes each table. The sizing step reads them, holds every row of the
+specification as a bound at the corner where it binds, chooses the circuit
+variant and every size, and simulates the chosen point on the schematic
+before any layout is drawn; the user guide *Sizing the comparator*
+(`doc/sizing.rst`, written by the step) gives the targets, the energy budget
+by part, the model, every variant's point and the predictions beside
 schematic simulations.
 
 The block is drawn with its trim DAC and power-down gate and passes DRC, LVS
@@ -77,13 +79,14 @@ and commit the tables that it writes. `bin/ilmat characterise` takes `-jobs N`
 (default: the number of cores), `-out DIR`, `-limits FILE` and `-only
 SWEEPS`; each ngspice run uses one thread and its own folder under
 `build/characterise/`. Run `make size` after a change to the tables, the
-model or the variants, and commit the three files that it writes (it takes
-about 90 minutes on eight cores, and also redraws the plots). `bin/ilmat size
+model or the variants, and commit the three files that it writes (the
+report gives the time of the run that wrote it; the step also redraws the
+plots). `bin/ilmat size
 comparator` takes `-jobs N`, `-tables DIR`, `-limits FILE` and `-out`,
 `-report` and `-front` for its three files. With `-fronts DIR` it reads the
-fronts that an earlier run left in its work folder DIR (copy the folder
-first, since the step empties its own work folder) and goes straight to the
-simulations and the trim, which takes about 15 minutes. The design steps take `-sizing FILE` and
+searched points that an earlier run left in its work folder DIR (copy the
+folder first, since the step empties its own work folder) and goes straight
+to the simulations and the trim. The design steps take `-sizing FILE` and
 `-out DIR` to work on another sizing file or into another folder. Bad input
 gives a one-line error that names the file and the problem, a non-zero exit
 status and no output file.
@@ -117,8 +120,8 @@ design, the PDK, the nominal supply, the circuit variant and the trim, and
 holds one line for each transistor that is not part of the trim DAC:
 
 ```
-variant output pulldown integration_reset reset helper none
-trim width bits 7 unit 0.1 l 0.35
+variant output pulldown integration_reset reset helper none tail clocked
+trim width bits 7 unit 0.06 l 0.35 codes 21 106
 device in_p sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 nf 2
 ```
 
@@ -130,15 +133,17 @@ device in_p sky130_fd_pr__nfet_01v8_lvt w 8 l 0.35 nf 2
 | `tail` | `clocked`, `cut` (a device in series with the tail, turned off by the NOR of the two inverter outputs once the output stage has decided) |
 
 The `trim` line gives the kind, the number of bits and the unit, the width
-in um that the least significant bit moves, and the length of the DAC's
-devices. Ilmat derives the DAC's devices from it, so the netlist writer and
+in um that the least significant bit moves, the length of the DAC's devices
+and, after `codes`, the lowest and highest code that the start-up search
+keeps, a range centred on the middle of the full code. The benches take
+those two as the lowest and highest code. Ilmat derives the DAC's devices from it, so the netlist writer and
 the layout generator draw the same DAC. A step of 0.42 um or more is one
 device on each side; a smaller step is the difference of two devices on each
 side, driven in opposite senses.
 
 | Trim kind | DAC devices |
 |---|---|
-| `width` | nMOS devices beside the input pair, gates on `inp` and `inn`, each switched to the tail by its bit line |
+| `width` | nMOS devices beside the input pair, gates on `inp` and `inn`, each switched to the tail by its bit line, with a pMOS tie on the same line that holds the device's source at its integration node while the switch is off |
 | `capacitance` | nMOS varactors on the integration nodes, their drains and sources on the bit lines |
 
 Each bit has two inverters (`bi_n`, `bi_p`, `bo_n`, `bo_p`, one size for every
@@ -154,8 +159,8 @@ interpreter, so it can contain comments but no other commands. Ilmat refuses
 a length below 0.35 um, a finger narrower than 0.42 um, a size off the 10 nm
 grid that the PDK's device generators draw, an unknown variant or trim kind
 and a device or PDK that it does not place. `designs/comparator/attempts/`
-keeps two hand sizings that the sizing report simulates beside its own
-points.
+keeps the earlier attempts (two hand sizings and the first sized block) that
+the sizing report simulates beside its own point.
 
 ## Benches
 
@@ -171,9 +176,18 @@ common mode `vcm`.
 
 A bench that sees a decision against its input or a missing crossing prints
 no figure, so the row fails. The sizing step also runs a `memory` bench on
-the schematic (`templates/benches/memory.sp`): two decisions with +20 mV, then
-the third cycle's trip point by bisection, the same after -20 mV, printing
-`after_positive_mv`, `after_negative_mv` and their difference `memory_mv`.
+the schematic (`templates/benches/memory.sp`): at each code asked for, the
+trip point by bisection, then two decisions 20 mV above it and the third
+cycle's trip point by bisection within 5 mV of it, the same 20 mV below,
+printing `after_positive_CODE_mv`, `after_negative_CODE_mv` and their
+difference `memory_CODE_mv` for each code, and `memory_mv`, the largest in
+magnitude.
+
+`ilmat layout comparator` draws the block into `build/comparator/gds`,
+extracts it with `signoff extract` (which needs the netlist of `ilmat
+netlist`) and prints each net's extracted wiring against the sizing's
+allowance, a base and a share for each device terminal on the net, naming
+every net over it.
 
 To time ngspice on the extracted block at one thread, for the CI budget, run
 `make cycle-cost`. It simulates 0 and 400 clock cycles and prints the wall

@@ -237,7 +237,7 @@ proc ilmat::size::report_text {context state options} {
         set cells [list [variant_name $variant]]
         foreach corner {ss_cold ff_hot} {
             foreach vcm {0.65 0.75} {
-                set key [list memory $corner $vcm {low high}]
+                set key [list memory $corner $vcm low]
                 if {![dict exists $found $key]} {
                     lappend cells "no run"
                     continue

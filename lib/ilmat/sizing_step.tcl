@@ -203,14 +203,16 @@ proc ilmat::size::sizing_text {sizing} {
 
 # Simulation requests of each kind of point: a candidate is timed at both
 # ends of the common mode, its energy taken at both, and its memory at both
-# ends of the trim at both corners and ends; the chosen block repeats that
-# at the middle code as well
+# corners and ends at the lowest code; the chosen block repeats the memory
+# at the middle and highest code. The schematic is a mirror image about its
+# axis and the highest code is the lowest with every bit turned, so a
+# candidate's highest code would repeat its lowest with the sides swapped.
 proc ilmat::size::requests {kind} {
     set timing {{decision ss_cold 0.65} {decision ss_cold 0.75} {energy ff_hot 0.65} {energy ff_hot 0.75}}
     set memory {}
     foreach corner {ss_cold ff_hot} {
         foreach vcm {0.65 0.75} {
-            lappend memory [list memory $corner $vcm [expr {$kind eq "chosen" ? {low mid high} : {low high}}]]
+            lappend memory [list memory $corner $vcm [expr {$kind eq "chosen" ? {low mid high} : {low}}]]
         }
     }
     switch -- $kind {

@@ -350,17 +350,18 @@ test "layout draws the devices and nets of the schematic for a NOR case with a t
     }
 }
 
-test "layout stands the tail cut on the axis right under the tail and its NOR gate over the inverters" {
+test "layout stands the tail cut's fingers on each side of the tail and its NOR gate over the inverters" {
     set out [drawn_ok layout_pulldown_cut [file join $tests_dir cases sizing_layout_pulldown_cut.tcl]]
     set instances [gds_instances [layout_gds $out] comparator]
     lassign [dict get $instances tail] tail_x tail_y
-    lassign [dict get $instances tc] cut_x cut_y
-    check {$tail_x == 0 && $cut_x == 0 && $cut_y < $tail_y} "tail at $tail_x $tail_y, tc at $cut_x $cut_y"
-    dict for {name place} $instances {
-        lassign $place x y
-        check {$x != 0 || $y <= $cut_y || $y >= $tail_y} "$name stands on the axis between tc and the tail"
-    }
+    lassign [dict get $instances tc_1] left_x left_y
+    lassign [dict get $instances tc_2] right_x right_y
+    check {$tail_x == 0 && $left_x == -$right_x && $left_x < 0 && $left_y == $tail_y && $right_y == $tail_y} \
+        "tail at $tail_x $tail_y, tc_1 at $left_x $left_y, tc_2 at $right_x $right_y"
     set rows [layout_rows $out]
+    set row [lindex $rows [lsearch -glob $rows "*tail*"]]
+    set at [lsearch $row tail]
+    check {[lindex $row $at-1] eq "tc_1" && [lindex $row $at+1] eq "tc_2"} "the tail row reads $row"
     set inverters [lsearch -glob $rows "*s1n_p*"]
     set gate [lindex $rows $inverters+1]
     foreach name {gn_p gn_n gp_p gp_n} {
@@ -368,23 +369,56 @@ test "layout stands the tail cut on the axis right under the tail and its NOR ga
     }
 }
 
-test "layout stands each width trim tie beside its device" {
+# Map the instance names of one cell in a GDS file to the cells they place
+proc gds_children {path cell} {
+    set children {}
+    set current ""
+    foreach {type body} [gds_records $path] {
+        switch -- $type {
+            6 {
+                set current [string trimright $body \0]
+            }
+            18 {
+                set child [string trimright $body \0]
+            }
+            44 {
+                if {$current eq $cell} {
+                    dict set children [string trimright $body \0] $child
+                }
+            }
+        }
+    }
+    return $children
+}
+
+test "layout stands each width trim tie as a pMOS in a row of its own, under its device and over its switch" {
     foreach name {layout_nor_clocked layout_nand_cut} {
         set out [drawn_ok $name [file join $tests_dir cases sizing_$name.tcl]]
+        set gds [layout_gds $out]
+        set instances [gds_instances $gds comparator]
+        set children [gds_children $gds comparator]
         set ties 0
-        foreach row [layout_rows $out] {
-            set index 0
-            foreach member $row {
-                if {[regsub {^tk} $member {} stem]} {
-                    incr ties
-                    set neighbours [list [lindex $row $index-1] [lindex $row $index+1]]
-                    check {"tw$stem" in $neighbours} "$name: $member stands between [join $neighbours { and }]"
-                }
-                incr index
+        dict for {tie place} $instances {
+            if {![regsub {^tk} $tie {} stem]} {
+                continue
             }
+            incr ties
+            check {[string match *pfet* [dict get $children $tie]]} "$name: $tie is drawn as [dict get $children $tie]"
+            lassign $place tie_x tie_y
+            lassign [dict get $instances tw$stem] device_x device_y
+            lassign [dict get $instances ts$stem] switch_x switch_y
+            check {$switch_y < $tie_y && $tie_y < $device_y} \
+                "$name: $tie at y $tie_y, not between ts$stem at $switch_y and tw$stem at $device_y"
+            check {abs($tie_x - $device_x) < 1000} "$name: $tie at x $tie_x, tw$stem at $device_x"
         }
         # Seven bits on each side, the three lowest as two members
         check {$ties == 20} "$name: $ties ties drawn, not 20"
+        foreach row [layout_rows $out] {
+            if {[lsearch -glob $row tk*] >= 0} {
+                set others [lmap member $row {expr {[string match tk* $member] || $member eq "tap" ? [continue] : $member}}]
+                check {$others eq ""} "$name: the tie row also holds $others"
+            }
+        }
     }
 }
 
@@ -396,6 +430,19 @@ test "layout refuses a tail-cut sizing without the cut device" {
     check {$status != 0} "accepted: $output"
     check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
     check {[string match "*layout failed: no size for device tc;*" $output]} "unexpected message: $output"
+    check {![file exists [layout_gds $out]]} "GDS written"
+}
+
+test "layout refuses a tail cut of other than two fingers" {
+    set path [file join [scratch layout_cut_fingers] sizing.tcl]
+    ilmat::write_file $path [regsub -line {^device tc .*$} [ilmat::read_file $seven_bits] \
+        "device tc    sky130_fd_pr__nfet_01v8_lvt w 6 l 0.35 nf 3"]
+    set out [file join [file dirname $path] out]
+    lassign [ilmat_cli layout comparator -sizing $path -out $out] status output
+    check {$status != 0} "accepted: $output"
+    check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
+    check {[string match "*layout failed: the tail cut tc must have two fingers, one on each side of the tail, not 3;*" $output]} \
+        "unexpected message: $output"
     check {![file exists [layout_gds $out]]} "GDS written"
 }
 

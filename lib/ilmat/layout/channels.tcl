@@ -28,19 +28,20 @@ proc rows::pack_channel {channel} {
         return [list stuck [lsort -unique $stuck]]
     }
     set below_of [order_items $channel $items $ends $clashes]
-    set leans [item_leans $channel $items $ends]
+    set counts [item_counts $channel $items $ends]
 
-    # Order the items from the bottom, those whose stubs come mostly from
-    # below first and, among those that lean alike, signals nearer their row
-    # than supplies and the longest first, and
-    # stack each one just over the items before it that it runs beside, so
-    # that most stubs cross few tracks. A crossing takes two tracks at once.
+    # Order the items from the bottom by how many more of their stubs come
+    # from below than from above, each stub of a fast net counting four
+    # times, of another signal twice and of a supply once, and the longest
+    # first among equals. Stack each one just over the items before it that
+    # it runs beside, so that the stubs that matter most cross the fewest
+    # tracks. A crossing takes two tracks at once.
     set order {}
     set done {}
     while {[llength $order] < [llength $items]} {
         set ready {}
         set index 0
-        foreach item $items lean $leans {
+        foreach item $items count $counts {
             if {![dict exists $done $index]} {
                 set free 1
                 if {[dict exists $below_of $index]} {
@@ -52,12 +53,10 @@ proc rows::pack_channel {channel} {
                 }
                 if {$free} {
                     lassign [lindex [dict get $item segments] 0] part x0 x1
-                    set bucket [expr {min(2, $lean / 34)}]
-                    set quiet [expr {[base_net $part] in $power}]
-                    if {$bucket == 2} {
-                        set quiet [expr {!$quiet}]
-                    }
-                    lappend ready [list [expr {3 * $bucket + $quiet}] [expr {$x0 - $x1}] $index]
+                    lassign $count above below
+                    set net [base_net [lindex [dict get $item parts] 0]]
+                    set weight [expr {$net in $power ? 1 : $net in [dict get $design fast] ? 4 : 2}]
+                    lappend ready [list [expr {$weight * ($above - $below)}] [expr {$x0 - $x1}] $index]
                 }
             }
             incr index

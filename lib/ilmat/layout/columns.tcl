@@ -5,6 +5,7 @@ proc rows::find_slots {net span preferred} {
     variable column_pitch
     variable reach
     variable design
+    variable whole
 
     set candidates {}
     if {$net in [dict values [dict get $design tap_nets]]} {
@@ -28,14 +29,19 @@ proc rows::find_slots {net span preferred} {
             }
         }
     } else {
+        # Take a twin's column where it adds the least track to the net's
+        # own channels, and then nearest the place asked for. A sided net
+        # keeps to the side asked for.
         set ranked {}
         for {set k [expr {-$reach - 4}]} {$k <= $reach + 4} {incr k} {
             if {$k != 0} {
-                lappend ranked [list [expr {abs($k * $column_pitch - $preferred)}] $k]
+                set x [expr {$k * $column_pitch}]
+                set added [expr {[dict exists $whole $net] ? 0 : [added_track $net $x]}]
+                lappend ranked [list $added [expr {abs($x - $preferred)}] $k]
             }
         }
-        foreach item [lsort -index 0 -integer $ranked] {
-            set k [lindex $item 1]
+        foreach item [lsort -index 0 -integer [lsort -index 1 -integer $ranked]] {
+            set k [lindex $item 2]
             lappend candidates [list $k [expr {-$k}]]
         }
     }
@@ -138,7 +144,9 @@ proc rows::choose_columns {} {
     set power [dict values [dict get $design tap_nets]]
 
     # Take power first, then the fast nets in the order that the design
-    # ranks them, then the longest
+    # ranks them, then the longest, and the sided nets last, since those
+    # only change with the trim code
+    set sided [expr {[dict exists $design sided] ? [dict get $design sided] : {}}]
     set order {}
     foreach net [dict keys $channels_of] {
         if {[dict size [dict get $channels_of $net]] < 2} {
@@ -147,7 +155,7 @@ proc rows::choose_columns {} {
         set used [lsort -integer [dict keys [dict get $channels_of $net]]]
         set span [list [lindex $used 0] [lindex $used end]]
         set rank [lsearch -exact [dict get $design fast] $net]
-        set weight [expr {$net in $power ? 0 : $rank >= 0 ? 1 + $rank : 1000}]
+        set weight [expr {$net in $power ? 0 : $rank >= 0 ? 1 + $rank : $net in $sided ? 2000 : 1000}]
         lappend order [list $weight [expr {[lindex $span 0] - [lindex $span 1]}] $net $span]
     }
     set order [lsort -index 1 -integer [lsort -index 2 $order]]
@@ -325,17 +333,24 @@ proc rows::pin_spans {net {folded 0}} {
     return $spans
 }
 
+# Measure how much track a column of a net at x adds to the channels
+# where the net has pins
+proc rows::added_track {net x} {
+    set cost 0
+    foreach span [dict values [pin_spans $net]] {
+        lassign $span lo hi
+        incr cost [expr {max(0, $lo - $x, $x - $hi)}]
+    }
+    return $cost
+}
+
 # Find where a column adds the least track to the channels that it joins,
 # which is inside the pins of every channel where those overlap
 proc rows::column_place {net} {
     set spans [pin_spans $net]
     set best ""
     foreach candidate [concat {*}[dict values $spans]] {
-        set cost 0
-        foreach span [dict values $spans] {
-            lassign $span lo hi
-            incr cost [expr {max(0, $lo - $candidate, $candidate - $hi)}]
-        }
+        set cost [added_track $net $candidate]
         if {$best eq "" || $cost < $best_cost || $cost == $best_cost && abs($candidate) < abs($best)} {
             set best $candidate
             set best_cost $cost

@@ -154,8 +154,9 @@ switch -- $helper {
 # Add the trim DAC: each bit drives an inverted line t<k>n and a buffered
 # line t<k>b. A step under the narrowest device is the difference of two
 # devices a side, driven in opposite senses. A width step is a trim device
-# beside the input pair in series with a switch to the tail, and a tie on
-# the other line holds the source at the drain while the switch is off.
+# beside the input pair in series with a switch to the tail, and a pMOS tie
+# on the switch's own line holds the source at the drain while the switch
+# is off.
 set prefixes [dict create capacitance tv width tw]
 set trims {}
 for {set bit 0} {$bit < $bits} {incr bit} {
@@ -168,7 +169,6 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     } else {
         layout_error "the sizing has no $trim trim device for bit $bit"
     }
-    set other [dict create t${bit}n t${bit}b t${bit}b t${bit}n]
     foreach {suffix side line} $members {
         set stem $suffix${bit}_$side
         if {$trim eq "capacitance"} {
@@ -179,7 +179,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
             lappend devices \
                 tw$stem [list di_$side $input ws$stem] \
                 ts$stem [list ws$stem $line tail] \
-                tk$stem [list di_$side [dict get $other $line] ws$stem]
+                tk$stem [list di_$side $line ws$stem]
             set stack [list tw$stem ts$stem tk$stem]
         }
         if {$side eq "p"} {
@@ -238,7 +238,7 @@ snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
     tap_nets {n vss p vdd} mirror $mirror fast $fast swap_drains $swap_drains zones $zones \
-    flipped $flipped shared $shared aligned $aligned beside $beside sided $lines tied $tied lone {go}]
+    flipped $flipped shared $shared aligned $aligned sided $lines tied $tied lone {go clkb pdb cks}]
 if {[catch {rows::build comparator $spec} message]} {
     layout_error $message
 }

@@ -36,14 +36,18 @@ set half_bits [expr {($bits + 1) / 2}]
 set buffer_bits [list [lrange $ordered 0 $half_bits-1] [lrange $ordered $half_bits end]]
 
 # Stack rows from the bottom, each as its well (n, p, or mixed with ptap and
-# ntap as its taps), gate side, member on the axis ("-" for none), left
-# half from the axis out (the right half is its mirror image, with twins
-# named in the mirror list or by their _p and _n ends) and options, where
-# {taps gate} joins the row's taps to the supply in its gate channel. The
+# ntap as its taps, or tap for a tap of the type of the device inside it),
+# gate side, member on the axis ("-" for none), left half from the axis
+# out (the right half is its mirror image, with twins named in the mirror
+# list or by their _p and _n ends) and options, where {taps gate} joins
+# the row's taps to the supply in its gate channel. The
 # bit buffers take the two lowest rows, away from the clock, and their
 # lines climb to the trim devices in columns. The first buffer stage and
-# the pd inverter share one row, each split across the axis, and the
-# second stage stands on the axis of the two rows above.
+# the pd inverter share one row, each split across the axis. The second
+# stage takes the row above, its pMOS left and its nMOS right, with its
+# gates in the channel where clkb is made and its drains in the channel of
+# the tail's gates, so that clkb needs no column and clki none below the
+# tail.
 set floorplan {}
 set swap_drains {}
 if {$bits > 0} {
@@ -51,15 +55,8 @@ if {$bits > 0} {
         lappend floorplan [list mixed down - [buffer_members $row_bits n]]
     }
 }
-lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {p down ck2_p {tap}} {n down ck2_n {tap}}
-
-# Stand the tail cut on the axis right under the tail. tl takes the middle
-# contact of tc and of the tail, so that it runs straight up past the
-# tail's gates.
-if {$tail eq "cut"} {
-    lappend floorplan {n down tc {tap}}
-    lappend swap_drains tc
-}
+lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {mixed down - {ck2_p tap}}
+lappend mirror ck2_p ck2_n ck2_n ck2_p
 
 # Add a dummy of one finger of a device, or of the size given, and its
 # mirror image. Every terminal of a dummy is tied to the tap beyond it.
@@ -130,17 +127,45 @@ if {$pair_nf > 1 && [dict get $sizes in_p] eq [dict get $sizes in_n]} {
 }
 lappend pair [dummy in_p $finger]
 
-# Give the tail its drain in the middle, so that its sources stand next
-# to the taps beside it
-if {$tail eq "clocked"} {
-    lappend swap_drains tail
+# Give the tail its drain in the middle. A clocked tail's sources then
+# stand next to the taps beside it. A cut tail's sources, on tl, face
+# the fingers of the cut device, which stand one on each side of it with
+# their drains turned to it, so that tl stays short and the cut's gates on
+# go share the channel of the tail's gates.
+lappend swap_drains tail
+set tail_members {tap}
+if {$tail eq "cut"} {
+    if {![dict exists $sizes tc]} {
+        layout_error "no size for device tc"
+    }
+    set tc_size [dict get $sizes tc]
+    if {[dict get $tc_size nf] != 2} {
+        layout_error "the tail cut tc must have two fingers, one on each side of the tail, not [dict get $tc_size nf]"
+    }
+    set tc_finger [dict replace $tc_size nf 1 w [expr {[dict get $tc_size w] / 2.0}]]
+    foreach index {1 2} {
+        dict set sizes tc_$index $tc_finger
+        dict set devices tc_$index [dict get $devices tc]
+    }
+    dict unset devices tc
+    lappend split_devices tc
+    lappend mirror tc_1 tc_2 tc_2 tc_1
+    lappend swap_drains tc_1
+    set tail_members {tc_1 tap}
 }
 
 # Core rows: the tail row and the pair row face one channel, which holds
 # only the tail, the integration nodes, the trim's switch nodes and, with a
-# tail cut, tl. Their taps reach their gate channels instead.
-lappend floorplan {n down tail {tap} {taps gate}}
+# tail cut, tl. Their taps reach their gate channels instead. A width trim
+# puts its pMOS ties in a row of their own between the two, gates down, so
+# that each tie's gate meets its switch's line under it and its drain and
+# source reach the di and ws tracks over it.
+lappend floorplan [list n down tail $tail_members {taps gate}]
 set tail_row [expr {[llength $floorplan] - 1}]
+if {$trim eq "width"} {
+    lappend floorplan {p down - {} {taps gate}}
+    set tie_row [expr {[llength $floorplan] - 1}]
+}
 lappend floorplan [list n up - [concat $pair tap] {taps gate}]
 set input_row [expr {[llength $floorplan] - 1}]
 
@@ -155,31 +180,19 @@ if {$trim eq "capacitance"} {
     set shared [list [list $tail_row $input_row] [lmap entry $ranked {lindex $entry 0}]]
 }
 
-# Width trim: each device in the pair row beyond the pair with its tie
-# beside it, so that both reach the di track from above, and its switch
-# straight under it in the tail row. The ties of two neighbouring members
-# stand together in one gap.
-set switches {}
-set additions {}
+# Width trim: each device in the pair row beyond the pair, with its tie
+# and its switch straight under it. The tie turns its source outwards as
+# the device does, so that its two contacts stand under two of the
+# device's on the same nets.
 set aligned {}
-set beside {}
-set index 0
 foreach stack [expr {$trim eq "width" ? $trims : {}}] {
     lassign $stack device switch tie
-    if {$index % 2 == 0} {
-        lappend additions $device $tie
-        lappend beside $device $tie
-    } else {
-        lappend additions $tie $device
-        lappend beside $tie $device
-    }
-    lappend switches $switch
-    lappend aligned $switch $device
-    lappend swap_drains $device
-    incr index
+    lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] [list $device]]
+    lset floorplan $tie_row 3 [concat [lindex $floorplan $tie_row 3] [list $tie]]
+    lset floorplan $tail_row 3 [concat [lindex $floorplan $tail_row 3] [list $switch]]
+    lappend aligned $switch $device $tie $device
+    lappend swap_drains $device $tie
 }
-lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] $additions]
-lset floorplan $tail_row 3 [concat [lindex $floorplan $tail_row 3] $switches]
 
 # Latch: the resets nearest the axis, where clki comes up, then the pMOS
 # pair and the nMOS pair, each with a dummy beyond it, face the channel

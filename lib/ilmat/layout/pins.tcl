@@ -37,15 +37,8 @@ proc rows::collect_pins {} {
                 continue
             }
             set geometry [dict get $member geometry]
-            lassign [dict get $member nets] drain gate source
-            set swapped [dict get $design swap_drains]
-            set name [dict get $member name]
-            if {$name in $swapped || [mirror_name $name] in $swapped} {
-                lassign [list $source $drain] drain source
-            }
-            if {[dict get $member side] eq "r" && [dict get $member nf] % 2} {
-                lassign [list $source $drain] drain source
-            }
+            lassign [dict get $member nets] - gate
+            lassign [drain_source $member] drain source
             if {[dict get $geometry turned]} {
                 lappend pins {*}[turned_pins $member $index $gates $sd_channel $gate_channel $drain $gate $source]
                 continue

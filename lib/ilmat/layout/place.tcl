@@ -43,10 +43,20 @@ proc rows::row_members {index kind gates center left} {
         lappend names [list $name l $position] [list [mirror_name $name] r $position]
     }
 
+    # A tap named tap in a mixed row serves the device just inside it on
+    # its own side, whose twin may be of the other type
     set members {}
+    set inside {}
     foreach entry $names {
         lassign $entry name side position
-        set type [tap_type $name $kind]
+        if {$kind eq "mixed" && $name eq "tap"} {
+            if {![dict exists $inside $side]} {
+                error_out "floorplan row $index has a tap with no device inside it"
+            }
+            set type [dict get $inside $side]
+        } else {
+            set type [tap_type $name $kind]
+        }
         if {$type ne ""} {
             lappend members [dict create kind tap name $name type $type side $side position $position half $tap_half]
             continue
@@ -60,6 +70,7 @@ proc rows::row_members {index kind gates center left} {
         set size [dict get $sizes $name]
         set model [dict get $size type]
         set type [expr {[string match "*_pfet_*" $model] ? "p" : "n"}]
+        dict set inside $side $type
         if {$kind ne "mixed" && $type ne $kind} {
             error_out "device $name ($model) stands in a row of ${kind}MOS devices"
         }
@@ -166,10 +177,76 @@ proc rows::anchor_of {name} {
     return ""
 }
 
+# Give a device's drain and source as they stand in its row, swapped
+# where the design swaps them and on the right of the axis where an odd
+# finger count would otherwise put them in the same order as on the left
+proc rows::drain_source {member} {
+    variable design
+    lassign [dict get $member nets] drain gate source
+    set name [dict get $member name]
+    set swapped [dict get $design swap_drains]
+    if {$name in $swapped || [mirror_name $name] in $swapped} {
+        lassign [list $source $drain] drain source
+    }
+    if {[dict get $member side] eq "r" && [dict get $member nf] % 2} {
+        lassign [list $source $drain] drain source
+    }
+    return [list $drain $source]
+}
+
+# Give the channel that a member's diffusion contacts face
+proc rows::contact_channel {member gates} {
+    set up [expr {($gates eq "up") != [dict get $member flipped]}]
+    return [expr {$up ? [dict get $member row] : [dict get $member row] + 1}]
+}
+
+# Find how much further from the axis than its partner a member must
+# stand. Where both face one channel with their contacts, each of the
+# member's contacts lands on a contact of its partner's on the same net
+# where it can, so that no stubs from the two rows meet there; otherwise
+# the centres line up.
+proc rows::alignment {member partner gates_of} {
+    set channel [contact_channel $member [dict get $gates_of [dict get $member row]]]
+    if {$channel != [contact_channel $partner [dict get $gates_of [dict get $partner row]]]
+            || [dict get $member geometry turned] || [dict get $partner geometry turned]} {
+        return 0
+    }
+    set contacts {}
+    foreach member_or_partner [list $member $partner] {
+        lassign [drain_source $member_or_partner] drain source
+        set k 0
+        set list {}
+        foreach cx [dict get $member_or_partner geometry sd] {
+            lappend list [list $cx [expr {$k % 2 ? $source : $drain}]]
+            incr k
+        }
+        lappend contacts $list
+    }
+    lassign $contacts own theirs
+    set best ""
+    foreach candidate $theirs {
+        set shift [expr {[lindex $candidate 0] - [lindex $own 0 0]}]
+        set lands 1
+        foreach contact $own {
+            lassign $contact cx net
+            if {[lsearch -exact $theirs [list [expr {$cx + $shift}] $net]] < 0} {
+                set lands 0
+            }
+        }
+        if {$lands && ($best eq "" || abs($shift) < abs($best))} {
+            set best $shift
+        }
+    }
+    if {$best eq ""} {
+        return 0
+    }
+    return [expr {[dict get $member side] eq "l" ? -$best : $best}]
+}
+
 # Place every row along x, symmetric about x = 0. Aligned partners push
-# each other out to the larger of their distances from the axis, so place
-# the rows again until no partner moves. Each half keeps its own anchors,
-# since twins of unequal size leave the halves unequal.
+# each other out until they stand over each other, so place the rows
+# again until no partner moves. Each half keeps its own anchors, since
+# twins of unequal size leave the halves unequal.
 proc rows::place_x {} {
     variable design
     variable rows
@@ -181,25 +258,50 @@ proc rows::place_x {} {
     }
     for {set tries 0} {$tries < 20} {incr tries} {
         place_rows
-        set reached {}
+        set found {}
+        set gates_of {}
+        set index 0
         foreach row $rows {
+            dict set gates_of $index [dict get $row gates]
             foreach member [dict get $row members] {
                 if {[dict get $member side] ne "c"} {
-                    dict set reached [dict get $member name] [expr {abs([dict get $member x])}]
+                    dict set found [dict get $member name] $member
                 }
             }
+            incr index
         }
+
+        # Push each member and its partner out until the member stands
+        # its offset further out, through every pair that it belongs to
+        set pairs {}
         set wanted {}
         foreach {member partner} [dict get $design aligned] {
             foreach pair [list [list $member $partner] [list [mirror_name $member] [mirror_name $partner]]] {
                 foreach name $pair {
-                    if {![dict exists $reached $name]} {
+                    if {![dict exists $found $name]} {
                         error_out "aligned member $name stands in no row, or on the axis"
                     }
+                    dict set wanted $name [expr {abs([dict get $found $name x])}]
                 }
-                set x [expr {max([dict get $reached [lindex $pair 0]], [dict get $reached [lindex $pair 1]])}]
-                dict set wanted [lindex $pair 0] $x
-                dict set wanted [lindex $pair 1] $x
+                lassign $pair first second
+                lappend pairs [list $first $second \
+                    [alignment [dict get $found $first] [dict get $found $second] $gates_of]]
+            }
+        }
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach pair $pairs {
+                lassign $pair first second offset
+                set near [dict get $wanted $second]
+                set far [dict get $wanted $first]
+                if {$far < $near + $offset} {
+                    dict set wanted $first [expr {$near + $offset}]
+                    set moved 1
+                } elseif {$near < $far - $offset} {
+                    dict set wanted $second [expr {$far - $offset}]
+                    set moved 1
+                }
             }
         }
         if {$wanted eq $anchors} {

@@ -5,9 +5,6 @@
 proc rows::tap_type {name kind} {
     switch -- $name {
         tap {
-            if {$kind eq "mixed"} {
-                error_out "a mixed row takes ptap and ntap as its taps, not tap"
-            }
             return $kind
         }
         ptap {

@@ -295,11 +295,10 @@ proc rows::order_items {channel items ends clashes} {
     return $best
 }
 
-# Rate each item from 0 to 100 by the share of its stubs and columns that
-# come from above
-proc rows::item_leans {channel items ends} {
+# Count the stubs and columns of each item that come from above and from below
+proc rows::item_counts {channel items ends} {
     variable columns
-    set leans {}
+    set counts {}
     foreach item $items {
         set from_below 0
         set from_above 0
@@ -325,8 +324,16 @@ proc rows::item_leans {channel items ends} {
                 }
             }
         }
-        set total [expr {$from_above + $from_below}]
-        lappend leans [expr {$total ? round(100.0 * $from_above / $total) : 50}]
+        lappend counts [list $from_above $from_below]
     }
-    return $leans
+    return $counts
+}
+
+# Rate each item from 0 to 100 by the share of its stubs and columns that
+# come from above
+proc rows::item_leans {channel items ends} {
+    return [lmap count [item_counts $channel $items $ends] {
+        lassign $count above below
+        expr {$above + $below ? round(100.0 * $above / ($above + $below)) : 50}
+    }]
 }

@@ -350,18 +350,23 @@ test "layout draws the devices and nets of the schematic for a NOR case with a t
     }
 }
 
-test "layout stands the tail cut's fingers on each side of the tail and its NOR gate over the inverters" {
+test "layout stands a cut tail's fingers on each side of the axis, the cut's beyond them, and its NOR gate over the inverters" {
     set out [drawn_ok layout_pulldown_cut [file join $tests_dir cases sizing_layout_pulldown_cut.tcl]]
     set instances [gds_instances [layout_gds $out] comparator]
-    lassign [dict get $instances tail] tail_x tail_y
-    lassign [dict get $instances tc_1] left_x left_y
-    lassign [dict get $instances tc_2] right_x right_y
-    check {$tail_x == 0 && $left_x == -$right_x && $left_x < 0 && $left_y == $tail_y && $right_y == $tail_y} \
-        "tail at $tail_x $tail_y, tc_1 at $left_x $left_y, tc_2 at $right_x $right_y"
+    foreach name {tail tc} {
+        lassign [dict get $instances ${name}_1] left_x left_y
+        lassign [dict get $instances ${name}_2] right_x right_y
+        check {$left_x == -$right_x && $left_x < 0 && $left_y == $right_y} \
+            "${name}_1 at $left_x $left_y, ${name}_2 at $right_x $right_y"
+        dict set xs $name $left_x
+        dict set ys $name $left_y
+    }
+    check {[dict get $xs tc] < [dict get $xs tail] && [dict get $ys tc] == [dict get $ys tail]} \
+        "tc_1 at [dict get $xs tc] [dict get $ys tc], tail_1 at [dict get $xs tail] [dict get $ys tail]"
     set rows [layout_rows $out]
-    set row [lindex $rows [lsearch -glob $rows "*tail*"]]
-    set at [lsearch $row tail]
-    check {[lindex $row $at-1] eq "tc_1" && [lindex $row $at+1] eq "tc_2"} "the tail row reads $row"
+    set row [lindex $rows [lsearch -glob $rows "*tail_1*"]]
+    set at [lsearch $row tail_1]
+    check {[lrange $row $at-1 $at+2] eq {tc_1 tail_1 tail_2 tc_2}} "the tail row reads $row"
     set inverters [lsearch -glob $rows "*s1n_p*"]
     set gate [lindex $rows $inverters+1]
     foreach name {gn_p gn_n gp_p gp_n} {
@@ -441,7 +446,7 @@ test "layout refuses a tail cut of other than two fingers" {
     lassign [ilmat_cli layout comparator -sizing $path -out $out] status output
     check {$status != 0} "accepted: $output"
     check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
-    check {[string match "*layout failed: the tail cut tc must have two fingers, one on each side of the tail, not 3;*" $output]} \
+    check {[string match "*layout failed: the tail cut tc must have two fingers, one on each side of the axis, not 3;*" $output]} \
         "unexpected message: $output"
     check {![file exists [layout_gds $out]]} "GDS written"
 }

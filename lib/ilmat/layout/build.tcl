@@ -12,6 +12,7 @@ proc rows::build {top spec} {
     set prefix $top
     place_x
     collect_pins
+    through_pins
     move_taps
     find_whole
 

@@ -83,15 +83,34 @@ proc rows::pack_channel {channel} {
         dict set done $index 1
     }
 
+    # Stack each item just over the earlier items that it meets on a
+    # track, a crossing keeping to what each of its two tracks holds, so
+    # that other items can share its tracks away from the axis
+    set layers_of {}
+    set index 0
+    foreach item $items {
+        dict set layers_of $index [item_layers $item $xs_of]
+        incr index
+    }
     set top_of {}
     set lower_of {}
     set tracks {}
     foreach index $order {
         set item [lindex $items $index]
+        set layers [dict get $layers_of $index]
         set level 0
         foreach earlier [dict keys $top_of] {
-            if {[segments_meet [dict get $item segments] [dict get [lindex $items $earlier] segments]]} {
-                set level [expr {max($level, [dict get $top_of $earlier] + 1)}]
+            set base [dict get $lower_of $earlier]
+            set own 0
+            foreach layer $layers {
+                set theirs 0
+                foreach other [dict get $layers_of $earlier] {
+                    if {[segments_meet $layer $other]} {
+                        set level [expr {max($level, $base + $theirs - $own + 1)}]
+                    }
+                    incr theirs
+                }
+                incr own
             }
         }
         if {[dict exists $below_of $index]} {
@@ -99,12 +118,14 @@ proc rows::pack_channel {channel} {
                 set level [expr {max($level, [dict get $top_of $need] + 1)}]
             }
         }
-        set top [expr {[dict get $item kind] eq "cross" ? $level + 1 : $level}]
+        set top [expr {$level + [llength $layers] - 1}]
         while {[llength $tracks] <= $top} {
             lappend tracks {}
         }
-        for {set track $level} {$track <= $top} {incr track} {
-            lset tracks $track [concat [lindex $tracks $track] [dict get $item segments]]
+        set track $level
+        foreach layer $layers {
+            lset tracks $track [concat [lindex $tracks $track] $layer]
+            incr track
         }
         dict set lower_of $index $level
         dict set top_of $index $top
@@ -133,6 +154,39 @@ proc rows::pack_channel {channel} {
         incr index
     }
     return [list tracks [list $kept $crossings]]
+}
+
+# Give what an item holds on each of its tracks from the bottom. A
+# crossing holds on its lower track the left part of its low twin and the
+# right part of the other, and on its upper track the rest, each part
+# reaching from its pins to the axis and to the bridge on its side.
+proc rows::item_layers {item xs_of} {
+    variable track_end
+    variable track_width
+    variable column_pitch
+    if {[dict get $item kind] ne "cross"} {
+        return [list [dict get $item segments]]
+    }
+    set low [dict get $item low]
+    set high [mirror_part $low]
+    set reach [expr {[dict get $item slot] * $column_pitch}]
+    set half [expr {$track_width / 2}]
+    set layers {}
+    foreach left_part [list $low $high] right_part [list $high $low] {
+        set layer {}
+        foreach part [list $left_part $right_part] sign {-1 1} {
+            set xs [list [expr {$sign * $reach}] [expr {-$sign * $half}]]
+            foreach x [dict get $xs_of $part] {
+                if {$sign * $x > 0} {
+                    lappend xs $x
+                }
+            }
+            lappend layer [list "#cross" [expr {[tcl::mathfunc::min {*}$xs] - $track_end}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $track_end}]]
+        }
+        lappend layers $layer
+    }
+    return $layers
 }
 
 # Find the nearest pair of metal3 slots that a crossing can use in a channel,

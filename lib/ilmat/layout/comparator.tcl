@@ -238,7 +238,7 @@ snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \
     tap_nets {n vss p vdd} mirror $mirror fast $fast swap_drains $swap_drains zones $zones \
-    flipped $flipped shared $shared aligned $aligned sided $lines tied $tied lone {go clkb pdb cks}]
+    flipped $flipped shared $shared aligned $aligned sided $lines tied $tied lone {go clkb pdb cks} through {tail ws*}]
 if {[catch {rows::build comparator $spec} message]} {
     layout_error $message
 }

@@ -55,7 +55,7 @@ if {$bits > 0} {
         lappend floorplan [list mixed down - [buffer_members $row_bits n]]
     }
 }
-lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {mixed down - {ck2_p tap}}
+lappend floorplan {mixed down - {pi_n tap}} {mixed down - {ck1_p pg_p tap}} {mixed down - {ck2_p tap}}
 lappend mirror ck2_p ck2_n ck2_n ck2_p
 
 # Add a dummy of one finger of a device, or of the size given, and its
@@ -127,31 +127,42 @@ if {$pair_nf > 1 && [dict get $sizes in_p] eq [dict get $sizes in_n]} {
 }
 lappend pair [dummy in_p $finger]
 
-# Give the tail its drain in the middle. A clocked tail's sources then
-# stand next to the taps beside it. A cut tail's sources, on tl, face
-# the fingers of the cut device, which stand one on each side of it with
-# their drains turned to it, so that tl stays short and the cut's gates on
-# go share the channel of the tail's gates.
-lappend swap_drains tail
-set tail_members {tap}
-if {$tail eq "cut"} {
-    if {![dict exists $sizes tc]} {
-        layout_error "no size for device tc"
+# Split a device of two fingers into one finger on each side of the axis,
+# named <name>_1 on the left and <name>_2 on the right
+proc split_pair {name role} {
+    global sizes devices split_devices mirror
+    if {![dict exists $sizes $name]} {
+        layout_error "no size for device $name"
     }
-    set tc_size [dict get $sizes tc]
-    if {[dict get $tc_size nf] != 2} {
-        layout_error "the tail cut tc must have two fingers, one on each side of the tail, not [dict get $tc_size nf]"
+    set size [dict get $sizes $name]
+    if {[dict get $size nf] != 2} {
+        layout_error "$role $name must have two fingers, one on each side of the axis, not [dict get $size nf]"
     }
-    set tc_finger [dict replace $tc_size nf 1 w [expr {[dict get $tc_size w] / 2.0}]]
+    set finger [dict replace $size nf 1 w [expr {[dict get $size w] / 2.0}]]
     foreach index {1 2} {
-        dict set sizes tc_$index $tc_finger
-        dict set devices tc_$index [dict get $devices tc]
+        dict set sizes ${name}_$index $finger
+        dict set devices ${name}_$index [dict get $devices $name]
     }
-    dict unset devices tc
-    lappend split_devices tc
-    lappend mirror tc_1 tc_2 tc_2 tc_1
-    lappend swap_drains tc_1
-    set tail_members {tc_1 tap}
+    dict unset devices $name
+    lappend split_devices $name
+    lappend mirror ${name}_1 ${name}_2 ${name}_2 ${name}_1
+    return ${name}_1
+}
+
+# Give a clocked tail its drain in the middle, so that its sources stand
+# next to the taps beside it. A cut tail stands as one finger on each side
+# of the axis, its drain turned to the axis under the pair's own tail
+# contacts, and beyond each finger stands a finger of the cut device with
+# its drain turned to the tail's source, so that tl stays short and the
+# cut's gates on go share the channel of the tail's gates.
+if {$tail eq "cut"} {
+    set tail_center -
+    set tail_members [list [split_pair tail "the cut tail"] [split_pair tc "the tail cut"] tap]
+    lappend swap_drains tail_1 tc_1
+} else {
+    set tail_center tail
+    set tail_members {tap}
+    lappend swap_drains tail
 }
 
 # Core rows: the tail row and the pair row face one channel, which holds
@@ -160,7 +171,7 @@ if {$tail eq "cut"} {
 # puts its pMOS ties in a row of their own between the two, gates down, so
 # that each tie's gate meets its switch's line under it and its drain and
 # source reach the di and ws tracks over it.
-lappend floorplan [list n down tail $tail_members {taps gate}]
+lappend floorplan [list n down $tail_center $tail_members {taps gate}]
 set tail_row [expr {[llength $floorplan] - 1}]
 if {$trim eq "width"} {
     lappend floorplan {p down - {} {taps gate}}

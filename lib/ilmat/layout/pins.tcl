@@ -173,3 +173,60 @@ proc rows::mirror_part {part} {
     set pieces [lmap piece $pieces {string map {left right right left} $piece}]
     return [join $pieces /]
 }
+
+# Send a pin that comes down into a channel, on a net that the design
+# lets pass rows, on down across the row below to the channel beyond it,
+# where the net has pins of its own and that row stands empty at the pin's
+# x, so that a straight metal1 strap replaces a track and a column. A pin
+# whose strap would pass a stub of another net from that row, or meet one
+# coming up into the channel beyond, keeps to its own channel.
+proc rows::through_pins {} {
+    variable pins
+    variable rows
+    variable design
+    variable stub_conflict
+    if {![dict exists $design through]} {
+        return
+    }
+    set channels_of {}
+    foreach pin $pins {
+        dict set channels_of [dict get $pin net] [dict get $pin channel] 1
+    }
+    set moved {}
+    foreach pin $pins {
+        set net [dict get $pin net]
+        set channel [dict get $pin channel]
+        set x [dict get $pin x]
+
+        # Channel c lies over row c - 1, and channel c - 1 under it
+        set below [expr {$channel - 1}]
+        set matched 0
+        foreach pattern [dict get $design through] {
+            if {[string match $pattern $net]} {
+                set matched 1
+            }
+        }
+        if {[dict get $pin row] != $channel || !$matched || $below < 0 || ![dict exists $channels_of $net $below]} {
+            lappend moved $pin
+            continue
+        }
+        set clear 1
+        foreach member [dict get [lindex $rows $below] members] {
+            if {abs([dict get $member x] - $x) < [dict get $member half] + $stub_conflict} {
+                set clear 0
+            }
+        }
+        foreach other $pins {
+            if {[dict get $other net] ne $net && abs([dict get $other x] - $x) < $stub_conflict
+                    && ([dict get $other row] == $below && [dict get $other channel] == $channel
+                        || [dict get $other row] == $below - 1 && [dict get $other channel] == $below)} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            dict set pin channel $below
+        }
+        lappend moved $pin
+    }
+    set pins $moved
+}

@@ -32,9 +32,10 @@ namespace eval rows {
     variable well_space 108
     variable well_spacing 254
 
-    # A fast net's track keeps half a micron more from the other signal
-    # tracks beside it, which costs less in the stubs that cross the gap
-    # than it saves in side coupling
+    # A fast net's track keeps half a micron more from every other track
+    # beside it, supplies included, since the wiring allowance counts its
+    # coupling to a supply as well. That costs less in the stubs that cross
+    # the gap than it saves in side coupling.
     variable fast_space 100
 
     # A supply part that stops this far short of the supply's widest pins,

@@ -15,7 +15,7 @@ proc rows::needs_space {first second} {
             }
             foreach neighbour $other {
                 lassign $neighbour near n0 n1
-                if {[base_net $near] in $power || [base_net $near] eq [base_net $part]} {
+                if {[base_net $near] eq [base_net $part]} {
                     continue
                 }
                 if {$x0 < $n1 + $track_gap && $n0 < $x1 + $track_gap} {

@@ -18,8 +18,12 @@ proc rows::tap_type {name kind} {
 }
 
 # Number the runs of members of one type from left to right, so that a
-# run of pMOS devices shares one well
+# run of pMOS devices shares one well. A gap wide enough for two wells
+# with the well spacing between them also ends a run, so that no well
+# spreads under the wiring of an empty stretch of the row.
 proc rows::type_runs {members} {
+    variable well_spacing
+    variable well_margin
     set ordered [lsort -integer -index 1 [lmap member $members {list $member [dict get $member x]}]]
     set runs {}
     set run 0
@@ -27,10 +31,12 @@ proc rows::type_runs {members} {
     foreach item $ordered {
         set member [lindex $item 0]
         set type [dict get $member type]
-        if {$previous ne "" && $type ne $previous} {
+        set left [expr {[dict get $member x] - [dict get $member half]}]
+        if {$previous ne "" && ($type ne $previous || $left - $edge > $well_spacing + 2 * $well_margin)} {
             incr run
         }
         set previous $type
+        set edge [expr {[dict get $member x] + [dict get $member half]}]
         lappend runs [list [dict get $member x] $type $run]
     }
     return $runs
@@ -89,24 +95,9 @@ proc rows::wells_face {below above} {
 }
 
 # Find where a tap is missing, as a position in the left list and the tap
-# to put there, or nothing. A pMOS device needs a tap in its own well. A
-# tap goes beyond a pair that the design's beside list keeps together.
+# to put there, or nothing. A pMOS device needs a tap in its own well.
 proc rows::missing_tap {members kind} {
     variable tap_reach
-    variable design
-    set beside {}
-    if {[dict exists $design beside]} {
-        foreach {first second} [dict get $design beside] {
-            dict set beside $first $second 1
-            dict set beside $second $first 1
-        }
-    }
-    set name_at {}
-    foreach member $members {
-        if {[dict get $member side] eq "l"} {
-            dict set name_at [dict get $member position] [dict get $member name]
-        }
-    }
     set run_of {}
     foreach entry [type_runs $members] {
         lassign $entry x type run
@@ -137,11 +128,6 @@ proc rows::missing_tap {members kind} {
                 return [list 0 $tap]
             }
             set step [expr {abs($end) > abs($x) ? 1 : -1}]
-            set name [dict get $name_at $position]
-            set next [expr {$position + $step}]
-            if {[dict exists $name_at $next] && [dict exists $beside $name [dict get $name_at $next]]} {
-                set position $next
-            }
             return [list [expr {$step > 0 ? $position : $position - 1}] $tap]
         }
     }

@@ -298,23 +298,12 @@ proc rows::finish_crossings {channel tracks crossings} {
 proc rows::route_channel {channel} {
     variable splits
     variable pins
-    variable design
     dict set splits $channel {}
 
-    # Give a supply with pins on both sides a track on each side from the
-    # start. Both tracks reach the supply columns, so they need no column of
-    # their own, and their stubs block no signal.
-    set sides {}
-    foreach pin $pins {
-        if {[dict get $pin channel] == $channel} {
-            dict set sides [dict get $pin net] [expr {[dict get $pin row] < $channel}] 1
-        }
-    }
-    foreach net [dict values [dict get $design tap_nets]] {
-        if {[dict exists $sides $net] && [dict size [dict get $sides $net]] == 2} {
-            dict lappend splits $channel $net
-        }
-    }
+    # A supply with pins on both sides takes one track, which the signal
+    # tracks stack around, and splits only where its stubs block another
+    # net's, since a second supply track would lengthen every column and
+    # stub that crosses the channel
     while 1 {
         lassign [pack_channel $channel] kind result
         if {$kind eq "tracks"} {

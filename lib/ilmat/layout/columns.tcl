@@ -47,12 +47,14 @@ proc rows::find_slots {net span preferred} {
     }
     # Prefer slots whose neighbours carry no column along the same span,
     # if they lie at most three candidates further out, so that a signal
-    # column runs beside no other
+    # column runs beside no other. A lone column stands on one side of the
+    # symmetric core, so it looks as far out as it must.
     set supply [expr {$net in [dict values [dict get $design tap_nets]]}]
+    set ahead [expr {[dict exists $design lone] && $net in [dict get $design lone] ? 1000 : 3}]
     set fallback ""
     set index 0
     foreach slots $candidates {
-        if {$fallback ne "" && $index > $fallback_index + 3} {
+        if {$fallback ne "" && $index > $fallback_index + $ahead} {
             break
         }
         if {[slots_free $slots $span]} {

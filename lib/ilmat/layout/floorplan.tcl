@@ -243,10 +243,17 @@ switch -- $output {
             {p up   tap {s2p_p gip_p gfp_p tap}} \
             {n down tap {s2n_p gin_p gfn_p tap}}
     }
-    nikolic - pulldown {
+    nikolic {
         lappend floorplan \
             {p up   tap {kp_p tap}} \
             {n down tap {kn_p pd_p tap}}
+    }
+    pulldown {
+        # Put the pull-down driven by s_p on the left, where s_p is made,
+        # so that only outp and outn cross the axis
+        lappend floorplan \
+            {p up   tap {kp_p tap}} \
+            {n down tap {kn_p pd_n tap}}
     }
     nor {
         # Put the devices driven by s_p on the left, where s_p is made, so

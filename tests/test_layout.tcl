@@ -463,6 +463,77 @@ test "layout without Magic leaves no GDS" {
     check {![file exists [layout_gds $out]]} "GDS written"
 }
 
+# Load the layout engine's procs, which need no Magic until they draw
+foreach part {rules cells place taps pins columns tracks channels stack draw build} {
+    source [file join $root lib ilmat layout $part.tcl]
+}
+
+# Build a member of a row for the engine's placement procs
+proc engine_member {name row nets sd {side l}} {
+    return [dict create kind device name $name side $side row $row nets $nets nf [expr {[llength $sd] - 1}] \
+        flipped 0 half 93 geometry [dict create turned 0 sd $sd]]
+}
+
+test "layout stands a tie with its contacts on its device's of the same nets, the nearer match on either side" {
+    set rows::design [dict create mirror {} swap_drains {tw tk}]
+    set gates_of {0 down 1 up}
+    set device [engine_member tw 1 {di inp ws} {-256 -128 0 128 256}]
+    set tie [engine_member tk 0 {di t ws} {-64 64}]
+    set shift [rows::alignment $tie $device $gates_of]
+    check {$shift == -64} "swapped tie moved $shift out, not -64 (64 towards the axis on the left)"
+    dict set rows::design swap_drains {tw}
+    set shift [rows::alignment $tie $device $gates_of]
+    check {$shift == 64} "tie moved $shift out, not 64"
+
+    # No match, or no shared channel, lines up the centres
+    set device [engine_member tw 1 {di inp di} {-128 0 128}]
+    check {[rows::alignment $tie $device $gates_of] == 0} "a tie matched a device without its source"
+    set device [engine_member tw 1 {di inp ws} {-256 -128 0 128 256}]
+    check {[rows::alignment $tie $device {0 up 1 up}] == 0} "a tie facing another channel was matched"
+}
+
+test "layout ends a well run at a gap just wider than two wells need" {
+    set limit [expr {$rows::well_spacing + 2 * $rows::well_margin}]
+    foreach {gap runs} [list $limit 1 [expr {$limit + 1}] 2] {
+        set members [list [dict create x 0 half 93 type p] [dict create x [expr {186 + $gap}] half 93 type p]]
+        set found [llength [lsort -unique [lmap run [rows::type_runs $members] {lindex $run 2}]]]
+        check {$found == $runs} "a gap of $gap gave $found runs, not $runs"
+    }
+    set members [list [dict create x 0 half 93 type p] [dict create x 200 half 93 type n]]
+    check {[lsort -unique [lmap run [rows::type_runs $members] {lindex $run 2}]] eq {0 1}} "unlike neighbours share a run"
+}
+
+test "layout crossing keeps each twin's part to its own track, so that others share the tracks off the axis" {
+    set rows::design [dict create mirror {a b b a}]
+    set item [dict create kind cross low a slot 2 parts {a b} segments {{#cross -1040 1040}}]
+    lassign [rows::item_layers $item {a {-1000 -200 300} b {-300 200 1000}}] lower upper
+    set spans [lmap layer [list $lower $upper] {lmap segment $layer {lrange $segment 1 2}}]
+    check {$spans eq {{{-1040 60} {-60 1040}} {{-340 60} {-60 340}}}} "the two tracks hold $spans"
+    check {![rows::segments_meet $upper {{c 400 900}}] && [rows::segments_meet $lower {{c 400 900}}]} \
+        "a part from 400 to 900 cannot share the upper track or meets the lower one"
+}
+
+test "layout straps a pin through the row below only where that row stands clear of it" {
+    set rows::design [dict create through {tail}]
+    set rows::rows [list [dict create members [list [dict create x 1000 half 93]]] [dict create members {}]]
+    set reach [expr {93 + $rows::stub_conflict}]
+    set rows::pins [list \
+        [dict create net tail x 0 channel 1 row 1 depth 20] \
+        [dict create net tail x [expr {1000 - $reach}] channel 1 row 1 depth 20] \
+        [dict create net tail x [expr {1000 - $reach + 1}] channel 1 row 1 depth 20] \
+        [dict create net di x 0 channel 1 row 1 depth 20] \
+        [dict create net tail x -500 channel 0 row 0 depth 20]]
+    rows::through_pins
+    set channels [lmap pin $rows::pins {dict get $pin channel}]
+    check {$channels eq {0 0 1 1 0}} "pins in channels $channels, not 0 0 1 1 0"
+
+    # A stub of another net from the row below, within reach, holds a pin back
+    lset rows::pins 0 [dict create net tail x 0 channel 1 row 1 depth 20]
+    lappend rows::pins [dict create net ws x [expr {$rows::stub_conflict - 1}] channel 1 row 0 depth 20]
+    rows::through_pins
+    check {[dict get [lindex $rows::pins 0] channel] == 1} "a pin passed a stub of ws"
+}
+
 # Write an extracted netlist with the given lines
 proc extracted {name lines} {
     set path [file join [scratch wiring_$name] comparator.spice]

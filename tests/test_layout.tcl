@@ -250,10 +250,14 @@ test "layout ends the input pair row and the latch row with dummies" {
             incr found
         }
         if {"xn_p" in $devices} {
-            check {[lindex $devices 0] eq "dummy_xn_p" && [lindex $devices end] eq "dummy_xn_n"} \
+            check {[string match dummy_* [lindex $devices 0]] && [string match dummy_* [lindex $devices end]]} \
                 "the latch row does not end in dummies: $row"
-            set xp [lsearch $devices xp_p]
-            check {[lindex $devices $xp-1] eq "dummy_xp_p"} "no dummy beyond xp_p: $row"
+            foreach pair {xn xp} {
+                set left [lsearch $devices ${pair}_p]
+                set right [lsearch $devices ${pair}_n]
+                check {[lindex $devices $left-1] eq "dummy_${pair}_p" && [lindex $devices $right+1] eq "dummy_${pair}_n"} \
+                    "no dummy beyond ${pair}_p or ${pair}_n: $row"
+            }
             incr found
         }
     }

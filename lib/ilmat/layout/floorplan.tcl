@@ -205,27 +205,28 @@ foreach stack [expr {$trim eq "width" ? $trims : {}}] {
     lappend swap_drains $device $tie
 }
 
-# Latch: the resets nearest the axis, where clki comes up, then the pMOS
-# pair and the nMOS pair, each with a dummy beyond it, face the channel
-# over the pair row, where di and x are made, and take x and clki on their
-# gates in the channel above, which the inverters face too
+# Latch: the resets nearest the axis, where clki comes up, with their
+# well tap on the axis, then the nMOS pair, whose sources on di stand by
+# the resets' drains, and the pMOS pair, each with a dummy beyond it, face
+# the channel over the pair row, where di and x are made, and take x and
+# clki on their gates in the channel above, which the inverters face too
 set latch {rx_p}
 if {$integration_reset eq "reset"} {
     lappend latch rd_p
 }
-lappend latch xp_p
-if {$output eq "nikolic"} {
-    lappend latch pu_p
-}
-lappend latch [dummy xp_p] ntap xn_p
+lappend latch xn_p
 if {$helper eq "feedback"} {
     lappend latch hx_p
 }
-lappend latch [dummy xn_p] ptap
+lappend latch [dummy xn_p] ptap xp_p
+if {$output eq "nikolic"} {
+    lappend latch pu_p
+}
+lappend latch [dummy xp_p] ntap
 if {$integration_reset eq "equaliser"} {
-    lappend floorplan [list mixed up eq $latch]
+    lappend floorplan [list mixed up eq [linsert $latch 1 ntap]]
 } else {
-    lappend floorplan [list mixed up - $latch]
+    lappend floorplan [list mixed up ntap $latch]
 }
 lappend floorplan {mixed down - {ptap s1n_p ntap s1p_p}}
 

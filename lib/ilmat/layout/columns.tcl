@@ -48,9 +48,12 @@ proc rows::find_slots {net span preferred} {
     # Prefer slots whose neighbours carry no column along the same span,
     # if they lie at most three candidates further out, so that a signal
     # column runs beside no other. A lone column stands on one side of the
-    # symmetric core, so it looks as far out as it must.
+    # symmetric core, so it keeps two slots clear on each side and looks as
+    # far out as it must.
     set supply [expr {$net in [dict values [dict get $design tap_nets]]}]
-    set ahead [expr {[dict exists $design lone] && $net in [dict get $design lone] ? 1000 : 3}]
+    set lone [expr {[dict exists $design lone] && $net in [dict get $design lone]}]
+    set ahead [expr {$lone ? 1000 : 3}]
+    set clear [expr {$lone ? {-2 -1 1 2} : {-1 1}}]
     set fallback ""
     set index 0
     foreach slots $candidates {
@@ -64,7 +67,8 @@ proc rows::find_slots {net span preferred} {
             }
             set beside {}
             foreach k $slots {
-                foreach neighbour [list [expr {$k - 1}] [expr {$k + 1}]] {
+                foreach step $clear {
+                    set neighbour [expr {$k + $step}]
                     if {$neighbour ni $slots} {
                         lappend beside $neighbour
                     }

@@ -251,10 +251,11 @@ switch -- $output {
     }
     pulldown {
         # Put the pull-down driven by s_p on the left, where s_p is made,
-        # so that only outp and outn cross the axis
+        # with the latch devices that share its drain, so that only outp
+        # and outn cross the axis, each once
         lappend floorplan \
-            {p up   tap {kp_p tap}} \
-            {n down tap {kn_p pd_n tap}}
+            {p up   tap {kp_n tap}} \
+            {n down tap {kn_n pd_n tap}}
     }
     nor {
         # Put the devices driven by s_p on the left, where s_p is made, so

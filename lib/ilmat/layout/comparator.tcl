@@ -233,7 +233,9 @@ foreach name [dict keys $devices] {
 
 # Plan and draw the block. clki holds the column on the axis, so go, which
 # only ends the tail current once the output stage has decided, may take a
-# single column beside it.
+# single column beside it, as may the clock buffer's own nets, which stay
+# below the core. The tail and the trim devices' sources pass the tie row
+# on straps.
 snap internal
 drc off
 set spec [dict create sizes $sizes devices $devices floorplan $floorplan ports $ports \

@@ -42,12 +42,13 @@ set buffer_bits [list [lrange $ordered 0 $half_bits-1] [lrange $ordered $half_bi
 # list or by their _p and _n ends) and options, where {taps gate} joins
 # the row's taps to the supply in its gate channel. The
 # bit buffers take the two lowest rows, away from the clock, and their
-# lines climb to the trim devices in columns. The first buffer stage and
-# the pd inverter share one row, each split across the axis. The second
-# stage takes the row above, its pMOS left and its nMOS right, with its
-# gates in the channel where clkb is made and its drains in the channel of
-# the tail's gates, so that clkb needs no column and clki none below the
-# tail.
+# lines climb to the trim devices in columns. The pd inverter takes a row
+# of its own, so that pdb is made in the channel of the NAND's gates. The
+# first buffer stage, the NAND, stands over it, split across the axis, and
+# the second stage takes the row above, its pMOS left and its nMOS right,
+# with its gates in the channel where clkb is made and its drains in the
+# channel of the tail's gates, so that neither clkb nor pdb needs a column
+# and clki none below the tail.
 set floorplan {}
 set swap_drains {}
 if {$bits > 0} {
@@ -165,12 +166,14 @@ if {$tail eq "cut"} {
     lappend swap_drains tail
 }
 
-# Core rows: the tail row and the pair row face one channel, which holds
-# only the tail, the integration nodes, the trim's switch nodes and, with a
-# tail cut, tl. Their taps reach their gate channels instead. A width trim
-# puts its pMOS ties in a row of their own between the two, gates down, so
-# that each tie's gate meets its switch's line under it and its drain and
-# source reach the di and ws tracks over it.
+# Core rows: the tail row and the pair row face the channels between them,
+# which hold only the tail, the integration nodes, the trim's switch nodes
+# and, with a tail cut, tl. Their taps reach their gate channels instead.
+# A width trim puts its pMOS ties in a row of their own between the two,
+# gates down, so that each tie's gate meets its switch's line under it and
+# its drain and source reach the di and ws tracks over it. The pair's tail
+# contacts and the trim devices' sources pass that row on straps where it
+# stands empty.
 lappend floorplan [list n down $tail_center $tail_members {taps gate}]
 set tail_row [expr {[llength $floorplan] - 1}]
 if {$trim eq "width"} {

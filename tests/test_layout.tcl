@@ -250,10 +250,14 @@ test "layout ends the input pair row and the latch row with dummies" {
             incr found
         }
         if {"xn_p" in $devices} {
-            check {[lindex $devices 0] eq "dummy_xn_p" && [lindex $devices end] eq "dummy_xn_n"} \
+            check {[string match dummy_* [lindex $devices 0]] && [string match dummy_* [lindex $devices end]]} \
                 "the latch row does not end in dummies: $row"
-            set xp [lsearch $devices xp_p]
-            check {[lindex $devices $xp-1] eq "dummy_xp_p"} "no dummy beyond xp_p: $row"
+            foreach pair {xn xp} {
+                set left [lsearch $devices ${pair}_p]
+                set right [lsearch $devices ${pair}_n]
+                check {[lindex $devices $left-1] eq "dummy_${pair}_p" && [lindex $devices $right+1] eq "dummy_${pair}_n"} \
+                    "no dummy beyond ${pair}_p or ${pair}_n: $row"
+            }
             incr found
         }
     }
@@ -350,17 +354,23 @@ test "layout draws the devices and nets of the schematic for a NOR case with a t
     }
 }
 
-test "layout stands the tail cut on the axis right under the tail and its NOR gate over the inverters" {
+test "layout stands a cut tail's fingers on each side of the axis, the cut's beyond them, and its NOR gate over the inverters" {
     set out [drawn_ok layout_pulldown_cut [file join $tests_dir cases sizing_layout_pulldown_cut.tcl]]
     set instances [gds_instances [layout_gds $out] comparator]
-    lassign [dict get $instances tail] tail_x tail_y
-    lassign [dict get $instances tc] cut_x cut_y
-    check {$tail_x == 0 && $cut_x == 0 && $cut_y < $tail_y} "tail at $tail_x $tail_y, tc at $cut_x $cut_y"
-    dict for {name place} $instances {
-        lassign $place x y
-        check {$x != 0 || $y <= $cut_y || $y >= $tail_y} "$name stands on the axis between tc and the tail"
+    foreach name {tail tc} {
+        lassign [dict get $instances ${name}_1] left_x left_y
+        lassign [dict get $instances ${name}_2] right_x right_y
+        check {$left_x == -$right_x && $left_x < 0 && $left_y == $right_y} \
+            "${name}_1 at $left_x $left_y, ${name}_2 at $right_x $right_y"
+        dict set xs $name $left_x
+        dict set ys $name $left_y
     }
+    check {[dict get $xs tc] < [dict get $xs tail] && [dict get $ys tc] == [dict get $ys tail]} \
+        "tc_1 at [dict get $xs tc] [dict get $ys tc], tail_1 at [dict get $xs tail] [dict get $ys tail]"
     set rows [layout_rows $out]
+    set row [lindex $rows [lsearch -glob $rows "*tail_1*"]]
+    set at [lsearch $row tail_1]
+    check {[lrange $row $at-1 $at+2] eq {tc_1 tail_1 tail_2 tc_2}} "the tail row reads $row"
     set inverters [lsearch -glob $rows "*s1n_p*"]
     set gate [lindex $rows $inverters+1]
     foreach name {gn_p gn_n gp_p gp_n} {
@@ -368,23 +378,56 @@ test "layout stands the tail cut on the axis right under the tail and its NOR ga
     }
 }
 
-test "layout stands each width trim tie beside its device" {
+# Map the instance names of one cell in a GDS file to the cells they place
+proc gds_children {path cell} {
+    set children {}
+    set current ""
+    foreach {type body} [gds_records $path] {
+        switch -- $type {
+            6 {
+                set current [string trimright $body \0]
+            }
+            18 {
+                set child [string trimright $body \0]
+            }
+            44 {
+                if {$current eq $cell} {
+                    dict set children [string trimright $body \0] $child
+                }
+            }
+        }
+    }
+    return $children
+}
+
+test "layout stands each width trim tie as a pMOS in a row of its own, under its device and over its switch" {
     foreach name {layout_nor_clocked layout_nand_cut} {
         set out [drawn_ok $name [file join $tests_dir cases sizing_$name.tcl]]
+        set gds [layout_gds $out]
+        set instances [gds_instances $gds comparator]
+        set children [gds_children $gds comparator]
         set ties 0
-        foreach row [layout_rows $out] {
-            set index 0
-            foreach member $row {
-                if {[regsub {^tk} $member {} stem]} {
-                    incr ties
-                    set neighbours [list [lindex $row $index-1] [lindex $row $index+1]]
-                    check {"tw$stem" in $neighbours} "$name: $member stands between [join $neighbours { and }]"
-                }
-                incr index
+        dict for {tie place} $instances {
+            if {![regsub {^tk} $tie {} stem]} {
+                continue
             }
+            incr ties
+            check {[string match *pfet* [dict get $children $tie]]} "$name: $tie is drawn as [dict get $children $tie]"
+            lassign $place tie_x tie_y
+            lassign [dict get $instances tw$stem] device_x device_y
+            lassign [dict get $instances ts$stem] switch_x switch_y
+            check {$switch_y < $tie_y && $tie_y < $device_y} \
+                "$name: $tie at y $tie_y, not between ts$stem at $switch_y and tw$stem at $device_y"
+            check {abs($tie_x - $device_x) < 1000} "$name: $tie at x $tie_x, tw$stem at $device_x"
         }
         # Seven bits on each side, the three lowest as two members
         check {$ties == 20} "$name: $ties ties drawn, not 20"
+        foreach row [layout_rows $out] {
+            if {[lsearch -glob $row tk*] >= 0} {
+                set others [lmap member $row {expr {[string match tk* $member] || $member eq "tap" ? [continue] : $member}}]
+                check {$others eq ""} "$name: the tie row also holds $others"
+            }
+        }
     }
 }
 
@@ -399,6 +442,19 @@ test "layout refuses a tail-cut sizing without the cut device" {
     check {![file exists [layout_gds $out]]} "GDS written"
 }
 
+test "layout refuses a tail cut of other than two fingers" {
+    set path [file join [scratch layout_cut_fingers] sizing.tcl]
+    ilmat::write_file $path [regsub -line {^device tc .*$} [ilmat::read_file $seven_bits] \
+        "device tc    sky130_fd_pr__nfet_01v8_lvt w 6 l 0.35 nf 3"]
+    set out [file join [file dirname $path] out]
+    lassign [ilmat_cli layout comparator -sizing $path -out $out] status output
+    check {$status != 0} "accepted: $output"
+    check {[llength [split [string trim $output] \n]] == 1} "not one line: $output"
+    check {[string match "*layout failed: the tail cut tc must have two fingers, one on each side of the axis, not 3;*" $output]} \
+        "unexpected message: $output"
+    check {![file exists [layout_gds $out]]} "GDS written"
+}
+
 test "layout without Magic leaves no GDS" {
     set out [file join [scratch layout_nomagic] out]
     set saved $::env(PATH)
@@ -409,6 +465,77 @@ test "layout without Magic leaves no GDS" {
     check {$missing} "magic is still on the reduced PATH"
     check {$status != 0 && [string match "*Magic is not on PATH*" $output]} $output
     check {![file exists [layout_gds $out]]} "GDS written"
+}
+
+# Load the layout engine's procs, which need no Magic until they draw
+foreach part {rules cells place taps pins columns tracks channels stack draw build} {
+    source [file join $root lib ilmat layout $part.tcl]
+}
+
+# Build a member of a row for the engine's placement procs
+proc engine_member {name row nets sd {side l}} {
+    return [dict create kind device name $name side $side row $row nets $nets nf [expr {[llength $sd] - 1}] \
+        flipped 0 half 93 geometry [dict create turned 0 sd $sd]]
+}
+
+test "layout stands a tie with its contacts on its device's of the same nets, the nearer match on either side" {
+    set rows::design [dict create mirror {} swap_drains {tw tk}]
+    set gates_of {0 down 1 up}
+    set device [engine_member tw 1 {di inp ws} {-256 -128 0 128 256}]
+    set tie [engine_member tk 0 {di t ws} {-64 64}]
+    set shift [rows::alignment $tie $device $gates_of]
+    check {$shift == -64} "swapped tie moved $shift out, not -64 (64 towards the axis on the left)"
+    dict set rows::design swap_drains {tw}
+    set shift [rows::alignment $tie $device $gates_of]
+    check {$shift == 64} "tie moved $shift out, not 64"
+
+    # No match, or no shared channel, lines up the centres
+    set device [engine_member tw 1 {di inp di} {-128 0 128}]
+    check {[rows::alignment $tie $device $gates_of] == 0} "a tie matched a device without its source"
+    set device [engine_member tw 1 {di inp ws} {-256 -128 0 128 256}]
+    check {[rows::alignment $tie $device {0 up 1 up}] == 0} "a tie facing another channel was matched"
+}
+
+test "layout ends a well run at a gap just wider than two wells need" {
+    set limit [expr {$rows::well_spacing + 2 * $rows::well_margin}]
+    foreach {gap runs} [list $limit 1 [expr {$limit + 1}] 2] {
+        set members [list [dict create x 0 half 93 type p] [dict create x [expr {186 + $gap}] half 93 type p]]
+        set found [llength [lsort -unique [lmap run [rows::type_runs $members] {lindex $run 2}]]]
+        check {$found == $runs} "a gap of $gap gave $found runs, not $runs"
+    }
+    set members [list [dict create x 0 half 93 type p] [dict create x 200 half 93 type n]]
+    check {[lsort -unique [lmap run [rows::type_runs $members] {lindex $run 2}]] eq {0 1}} "unlike neighbours share a run"
+}
+
+test "layout crossing keeps each twin's part to its own track, so that others share the tracks off the axis" {
+    set rows::design [dict create mirror {a b b a}]
+    set item [dict create kind cross low a slot 2 parts {a b} segments {{#cross -1040 1040}}]
+    lassign [rows::item_layers $item {a {-1000 -200 300} b {-300 200 1000}}] lower upper
+    set spans [lmap layer [list $lower $upper] {lmap segment $layer {lrange $segment 1 2}}]
+    check {$spans eq {{{-1040 60} {-60 1040}} {{-340 60} {-60 340}}}} "the two tracks hold $spans"
+    check {![rows::segments_meet $upper {{c 400 900}}] && [rows::segments_meet $lower {{c 400 900}}]} \
+        "a part from 400 to 900 cannot share the upper track or meets the lower one"
+}
+
+test "layout straps a pin through the row below only where that row stands clear of it" {
+    set rows::design [dict create through {tail}]
+    set rows::rows [list [dict create members [list [dict create x 1000 half 93]]] [dict create members {}]]
+    set reach [expr {93 + $rows::stub_conflict}]
+    set rows::pins [list \
+        [dict create net tail x 0 channel 1 row 1 depth 20] \
+        [dict create net tail x [expr {1000 - $reach}] channel 1 row 1 depth 20] \
+        [dict create net tail x [expr {1000 - $reach + 1}] channel 1 row 1 depth 20] \
+        [dict create net di x 0 channel 1 row 1 depth 20] \
+        [dict create net tail x -500 channel 0 row 0 depth 20]]
+    rows::through_pins
+    set channels [lmap pin $rows::pins {dict get $pin channel}]
+    check {$channels eq {0 0 1 1 0}} "pins in channels $channels, not 0 0 1 1 0"
+
+    # A stub of another net from the row below, within reach, holds a pin back
+    lset rows::pins 0 [dict create net tail x 0 channel 1 row 1 depth 20]
+    lappend rows::pins [dict create net ws x [expr {$rows::stub_conflict - 1}] channel 1 row 0 depth 20]
+    rows::through_pins
+    check {[dict get [lindex $rows::pins 0] channel] == 1} "a pin passed a stub of ws"
 }
 
 # Write an extracted netlist with the given lines

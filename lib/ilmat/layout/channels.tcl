@@ -28,19 +28,20 @@ proc rows::pack_channel {channel} {
         return [list stuck [lsort -unique $stuck]]
     }
     set below_of [order_items $channel $items $ends $clashes]
-    set leans [item_leans $channel $items $ends]
+    set counts [item_counts $channel $items $ends]
 
-    # Order the items from the bottom, those whose stubs come mostly from
-    # below first and, among those that lean alike, signals nearer their row
-    # than supplies and the longest first, and
-    # stack each one just over the items before it that it runs beside, so
-    # that most stubs cross few tracks. A crossing takes two tracks at once.
+    # Order the items from the bottom by how many more of their stubs come
+    # from below than from above, each stub of a fast net counting four
+    # times, of another signal twice and of a supply once, and the longest
+    # first among equals. Stack each one just over the items before it that
+    # it runs beside, so that the stubs that matter most cross the fewest
+    # tracks. A crossing takes two tracks at once.
     set order {}
     set done {}
     while {[llength $order] < [llength $items]} {
         set ready {}
         set index 0
-        foreach item $items lean $leans {
+        foreach item $items count $counts {
             if {![dict exists $done $index]} {
                 set free 1
                 if {[dict exists $below_of $index]} {
@@ -52,12 +53,10 @@ proc rows::pack_channel {channel} {
                 }
                 if {$free} {
                     lassign [lindex [dict get $item segments] 0] part x0 x1
-                    set bucket [expr {min(2, $lean / 34)}]
-                    set quiet [expr {[base_net $part] in $power}]
-                    if {$bucket == 2} {
-                        set quiet [expr {!$quiet}]
-                    }
-                    lappend ready [list [expr {3 * $bucket + $quiet}] [expr {$x0 - $x1}] $index]
+                    lassign $count above below
+                    set net [base_net [lindex [dict get $item parts] 0]]
+                    set weight [expr {$net in $power ? 1 : $net in [dict get $design fast] ? 4 : 2}]
+                    lappend ready [list [expr {$weight * ($above - $below)}] [expr {$x0 - $x1}] $index]
                 }
             }
             incr index
@@ -84,15 +83,34 @@ proc rows::pack_channel {channel} {
         dict set done $index 1
     }
 
+    # Stack each item just over the earlier items that it meets on a
+    # track, a crossing keeping to what each of its two tracks holds, so
+    # that other items can share its tracks away from the axis
+    set layers_of {}
+    set index 0
+    foreach item $items {
+        dict set layers_of $index [item_layers $item $xs_of]
+        incr index
+    }
     set top_of {}
     set lower_of {}
     set tracks {}
     foreach index $order {
         set item [lindex $items $index]
+        set layers [dict get $layers_of $index]
         set level 0
         foreach earlier [dict keys $top_of] {
-            if {[segments_meet [dict get $item segments] [dict get [lindex $items $earlier] segments]]} {
-                set level [expr {max($level, [dict get $top_of $earlier] + 1)}]
+            set base [dict get $lower_of $earlier]
+            set own 0
+            foreach layer $layers {
+                set theirs 0
+                foreach other [dict get $layers_of $earlier] {
+                    if {[segments_meet $layer $other]} {
+                        set level [expr {max($level, $base + $theirs - $own + 1)}]
+                    }
+                    incr theirs
+                }
+                incr own
             }
         }
         if {[dict exists $below_of $index]} {
@@ -100,12 +118,14 @@ proc rows::pack_channel {channel} {
                 set level [expr {max($level, [dict get $top_of $need] + 1)}]
             }
         }
-        set top [expr {[dict get $item kind] eq "cross" ? $level + 1 : $level}]
+        set top [expr {$level + [llength $layers] - 1}]
         while {[llength $tracks] <= $top} {
             lappend tracks {}
         }
-        for {set track $level} {$track <= $top} {incr track} {
-            lset tracks $track [concat [lindex $tracks $track] [dict get $item segments]]
+        set track $level
+        foreach layer $layers {
+            lset tracks $track [concat [lindex $tracks $track] $layer]
+            incr track
         }
         dict set lower_of $index $level
         dict set top_of $index $top
@@ -134,6 +154,39 @@ proc rows::pack_channel {channel} {
         incr index
     }
     return [list tracks [list $kept $crossings]]
+}
+
+# Give what an item holds on each of its tracks from the bottom. A
+# crossing holds on its lower track the left part of its low twin and the
+# right part of the other, and on its upper track the rest, each part
+# reaching from its pins to the axis and to the bridge on its side.
+proc rows::item_layers {item xs_of} {
+    variable track_end
+    variable track_width
+    variable column_pitch
+    if {[dict get $item kind] ne "cross"} {
+        return [list [dict get $item segments]]
+    }
+    set low [dict get $item low]
+    set high [mirror_part $low]
+    set reach [expr {[dict get $item slot] * $column_pitch}]
+    set half [expr {$track_width / 2}]
+    set layers {}
+    foreach left_part [list $low $high] right_part [list $high $low] {
+        set layer {}
+        foreach part [list $left_part $right_part] sign {-1 1} {
+            set xs [list [expr {$sign * $reach}] [expr {-$sign * $half}]]
+            foreach x [dict get $xs_of $part] {
+                if {$sign * $x > 0} {
+                    lappend xs $x
+                }
+            }
+            lappend layer [list "#cross" [expr {[tcl::mathfunc::min {*}$xs] - $track_end}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $track_end}]]
+        }
+        lappend layers $layer
+    }
+    return $layers
 }
 
 # Find the nearest pair of metal3 slots that a crossing can use in a channel,
@@ -245,23 +298,12 @@ proc rows::finish_crossings {channel tracks crossings} {
 proc rows::route_channel {channel} {
     variable splits
     variable pins
-    variable design
     dict set splits $channel {}
 
-    # Give a supply with pins on both sides a track on each side from the
-    # start. Both tracks reach the supply columns, so they need no column of
-    # their own, and their stubs block no signal.
-    set sides {}
-    foreach pin $pins {
-        if {[dict get $pin channel] == $channel} {
-            dict set sides [dict get $pin net] [expr {[dict get $pin row] < $channel}] 1
-        }
-    }
-    foreach net [dict values [dict get $design tap_nets]] {
-        if {[dict exists $sides $net] && [dict size [dict get $sides $net]] == 2} {
-            dict lappend splits $channel $net
-        }
-    }
+    # A supply with pins on both sides takes one track, which the signal
+    # tracks stack around, and splits only where its stubs block another
+    # net's, since a second supply track would lengthen every column and
+    # stub that crosses the channel
     while 1 {
         lassign [pack_channel $channel] kind result
         if {$kind eq "tracks"} {

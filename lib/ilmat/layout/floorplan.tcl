@@ -36,14 +36,19 @@ set half_bits [expr {($bits + 1) / 2}]
 set buffer_bits [list [lrange $ordered 0 $half_bits-1] [lrange $ordered $half_bits end]]
 
 # Stack rows from the bottom, each as its well (n, p, or mixed with ptap and
-# ntap as its taps), gate side, member on the axis ("-" for none), left
-# half from the axis out (the right half is its mirror image, with twins
-# named in the mirror list or by their _p and _n ends) and options, where
-# {taps gate} joins the row's taps to the supply in its gate channel. The
+# ntap as its taps, or tap for a tap of the type of the device inside it),
+# gate side, member on the axis ("-" for none), left half from the axis
+# out (the right half is its mirror image, with twins named in the mirror
+# list or by their _p and _n ends) and options, where {taps gate} joins
+# the row's taps to the supply in its gate channel. The
 # bit buffers take the two lowest rows, away from the clock, and their
-# lines climb to the trim devices in columns. The first buffer stage and
-# the pd inverter share one row, each split across the axis, and the
-# second stage stands on the axis of the two rows above.
+# lines climb to the trim devices in columns. The pd inverter takes a row
+# of its own, so that pdb is made in the channel of the NAND's gates. The
+# first buffer stage, the NAND, stands over it, split across the axis, and
+# the second stage takes the row above, its pMOS left and its nMOS right,
+# with its gates in the channel where clkb is made and its drains in the
+# channel of the tail's gates, so that neither clkb nor pdb needs a column
+# and clki none below the tail.
 set floorplan {}
 set swap_drains {}
 if {$bits > 0} {
@@ -51,15 +56,8 @@ if {$bits > 0} {
         lappend floorplan [list mixed down - [buffer_members $row_bits n]]
     }
 }
-lappend floorplan {mixed down - {ck1_p pg_p ntap pi_n ptap}} {p down ck2_p {tap}} {n down ck2_n {tap}}
-
-# Stand the tail cut on the axis right under the tail. tl takes the middle
-# contact of tc and of the tail, so that it runs straight up past the
-# tail's gates.
-if {$tail eq "cut"} {
-    lappend floorplan {n down tc {tap}}
-    lappend swap_drains tc
-}
+lappend floorplan {mixed down - {pi_n tap}} {mixed down - {ck1_p pg_p tap}} {mixed down - {ck2_p tap}}
+lappend mirror ck2_p ck2_n ck2_n ck2_p
 
 # Add a dummy of one finger of a device, or of the size given, and its
 # mirror image. Every terminal of a dummy is tied to the tap beyond it.
@@ -130,17 +128,58 @@ if {$pair_nf > 1 && [dict get $sizes in_p] eq [dict get $sizes in_n]} {
 }
 lappend pair [dummy in_p $finger]
 
-# Give the tail its drain in the middle, so that its sources stand next
-# to the taps beside it
-if {$tail eq "clocked"} {
+# Split a device of two fingers into one finger on each side of the axis,
+# named <name>_1 on the left and <name>_2 on the right
+proc split_pair {name role} {
+    global sizes devices split_devices mirror
+    if {![dict exists $sizes $name]} {
+        layout_error "no size for device $name"
+    }
+    set size [dict get $sizes $name]
+    if {[dict get $size nf] != 2} {
+        layout_error "$role $name must have two fingers, one on each side of the axis, not [dict get $size nf]"
+    }
+    set finger [dict replace $size nf 1 w [expr {[dict get $size w] / 2.0}]]
+    foreach index {1 2} {
+        dict set sizes ${name}_$index $finger
+        dict set devices ${name}_$index [dict get $devices $name]
+    }
+    dict unset devices $name
+    lappend split_devices $name
+    lappend mirror ${name}_1 ${name}_2 ${name}_2 ${name}_1
+    return ${name}_1
+}
+
+# Give a clocked tail its drain in the middle, so that its sources stand
+# next to the taps beside it. A cut tail stands as one finger on each side
+# of the axis, its drain turned to the axis under the pair's own tail
+# contacts, and beyond each finger stands a finger of the cut device with
+# its drain turned to the tail's source, so that tl stays short and the
+# cut's gates on go share the channel of the tail's gates.
+if {$tail eq "cut"} {
+    set tail_center -
+    set tail_members [list [split_pair tail "the cut tail"] [split_pair tc "the tail cut"] tap]
+    lappend swap_drains tail_1 tc_1
+} else {
+    set tail_center tail
+    set tail_members {tap}
     lappend swap_drains tail
 }
 
-# Core rows: the tail row and the pair row face one channel, which holds
-# only the tail, the integration nodes, the trim's switch nodes and, with a
-# tail cut, tl. Their taps reach their gate channels instead.
-lappend floorplan {n down tail {tap} {taps gate}}
+# Core rows: the tail row and the pair row face the channels between them,
+# which hold only the tail, the integration nodes, the trim's switch nodes
+# and, with a tail cut, tl. Their taps reach their gate channels instead.
+# A width trim puts its pMOS ties in a row of their own between the two,
+# gates down, so that each tie's gate meets its switch's line under it and
+# its drain and source reach the di and ws tracks over it. The pair's tail
+# contacts and the trim devices' sources pass that row on straps where it
+# stands empty.
+lappend floorplan [list n down $tail_center $tail_members {taps gate}]
 set tail_row [expr {[llength $floorplan] - 1}]
+if {$trim eq "width"} {
+    lappend floorplan {p down - {} {taps gate}}
+    set tie_row [expr {[llength $floorplan] - 1}]
+}
 lappend floorplan [list n up - [concat $pair tap] {taps gate}]
 set input_row [expr {[llength $floorplan] - 1}]
 
@@ -155,53 +194,42 @@ if {$trim eq "capacitance"} {
     set shared [list [list $tail_row $input_row] [lmap entry $ranked {lindex $entry 0}]]
 }
 
-# Width trim: each device in the pair row beyond the pair with its tie
-# beside it, so that both reach the di track from above, and its switch
-# straight under it in the tail row. The ties of two neighbouring members
-# stand together in one gap.
-set switches {}
-set additions {}
+# Width trim: each device in the pair row beyond the pair, with its tie
+# and its switch straight under it. The tie turns its source outwards as
+# the device does, so that its two contacts stand under two of the
+# device's on the same nets.
 set aligned {}
-set beside {}
-set index 0
 foreach stack [expr {$trim eq "width" ? $trims : {}}] {
     lassign $stack device switch tie
-    if {$index % 2 == 0} {
-        lappend additions $device $tie
-        lappend beside $device $tie
-    } else {
-        lappend additions $tie $device
-        lappend beside $tie $device
-    }
-    lappend switches $switch
-    lappend aligned $switch $device
-    lappend swap_drains $device
-    incr index
+    lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] [list $device]]
+    lset floorplan $tie_row 3 [concat [lindex $floorplan $tie_row 3] [list $tie]]
+    lset floorplan $tail_row 3 [concat [lindex $floorplan $tail_row 3] [list $switch]]
+    lappend aligned $switch $device $tie $device
+    lappend swap_drains $device $tie
 }
-lset floorplan $input_row 3 [concat [lindex $floorplan $input_row 3] $additions]
-lset floorplan $tail_row 3 [concat [lindex $floorplan $tail_row 3] $switches]
 
-# Latch: the resets nearest the axis, where clki comes up, then the pMOS
-# pair and the nMOS pair, each with a dummy beyond it, face the channel
-# over the pair row, where di and x are made, and take x and clki on their
-# gates in the channel above, which the inverters face too
+# Latch: the resets nearest the axis, where clki comes up, with their
+# well tap on the axis, then the nMOS pair, whose sources on di stand by
+# the resets' drains, and the pMOS pair, each with a dummy beyond it, face
+# the channel over the pair row, where di and x are made, and take x and
+# clki on their gates in the channel above, which the inverters face too
 set latch {rx_p}
 if {$integration_reset eq "reset"} {
     lappend latch rd_p
 }
-lappend latch xp_p
-if {$output eq "nikolic"} {
-    lappend latch pu_p
-}
-lappend latch [dummy xp_p] ntap xn_p
+lappend latch xn_p
 if {$helper eq "feedback"} {
     lappend latch hx_p
 }
-lappend latch [dummy xn_p] ptap
+lappend latch [dummy xn_p] ptap xp_p
+if {$output eq "nikolic"} {
+    lappend latch pu_p
+}
+lappend latch [dummy xp_p] ntap
 if {$integration_reset eq "equaliser"} {
-    lappend floorplan [list mixed up eq $latch]
+    lappend floorplan [list mixed up eq [linsert $latch 1 ntap]]
 } else {
-    lappend floorplan [list mixed up - $latch]
+    lappend floorplan [list mixed up ntap $latch]
 }
 lappend floorplan {mixed down - {ptap s1n_p ntap s1p_p}}
 
@@ -219,10 +247,18 @@ switch -- $output {
             {p up   tap {s2p_p gip_p gfp_p tap}} \
             {n down tap {s2n_p gin_p gfn_p tap}}
     }
-    nikolic - pulldown {
+    nikolic {
         lappend floorplan \
             {p up   tap {kp_p tap}} \
             {n down tap {kn_p pd_p tap}}
+    }
+    pulldown {
+        # Put the pull-down driven by s_p on the left, where s_p is made,
+        # with the latch devices that share its drain, so that only outp
+        # and outn cross the axis, each once
+        lappend floorplan \
+            {p up   tap {kp_n tap}} \
+            {n down tap {kn_n pd_n tap}}
     }
     nor {
         # Put the devices driven by s_p on the left, where s_p is made, so

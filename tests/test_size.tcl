@@ -245,3 +245,18 @@ test "saved fronts: a missing or garbled front file stops the step" {
     file delete [file join $dir round1_5 front.tcl]
     fails_with {ilmat::size::saved_fronts $dir} "*round1_5*no saved point*"
 }
+
+test "a rewrite without the state of an earlier run stops the step" {
+    set dir [scratch size_rewrite]
+    set out [file join $dir sizing.tcl]
+    lassign [ilmat_cli size comparator -rewrite [file join $dir work] -out $out \
+        -report [file join $dir sizing.rst] -front [file join $dir front.tsv]] status output
+    check {$status != 0} "accepted: $output"
+    check {[string match "*state.tcl: no state of an earlier run*" $output]} "unexpected message: $output"
+    check {![file exists $out]} "wrote a sizing file"
+    file mkdir [file join $dir work]
+    ilmat::write_file [file join $dir work state.tcl] "chosen {} results {}\n"
+    lassign [ilmat_cli size comparator -rewrite [file join $dir work] -out $out] status output
+    check {$status != 0 && [string match "*not the state of a sizing run: no candidates*" $output]} "unexpected: $output"
+    check {![file exists $out]} "wrote a sizing file"
+}

@@ -15,7 +15,7 @@ namespace eval ilmat::size {
 }
 
 proc ilmat::size::usage {} {
-    return "usage: ilmat size DESIGN \[-tables DIR\] \[-limits FILE\] \[-out FILE\] \[-report FILE\] \[-front FILE\] \[-jobs N\] \[-work DIR\] \[-fronts DIR\]"
+    return "usage: ilmat size DESIGN \[-tables DIR\] \[-limits FILE\] \[-out FILE\] \[-report FILE\] \[-front FILE\] \[-jobs N\] \[-work DIR\] \[-fronts DIR\] \[-rewrite DIR\]"
 }
 
 proc ilmat::size::options {argv} {
@@ -31,7 +31,7 @@ proc ilmat::size::options {argv} {
         -out [ilmat::project_path designs comparator sizing.tcl] \
         -report [ilmat::project_path doc sizing.rst] \
         -front [ilmat::project_path doc sizing_front.tsv] \
-        -jobs [ilmat::characterise::cores] -work [ilmat::project_path build size] -fronts none]
+        -jobs [ilmat::characterise::cores] -work [ilmat::project_path build size] -fronts none -rewrite none]
     return [ilmat::options $defaults [lrange $argv 1 end] [usage]]
 }
 
@@ -180,7 +180,12 @@ proc ilmat::size::sizing_text {sizing} {
     set identity [ilmat::kit::identity [dict get $sizing kit]]
     set text "# Comparator sizes, written by `ilmat size comparator` from the tables in tables/\n"
     append text "# ($identity) and the corners of signoff/comparator.limits.toml.\n"
-    append text "# Wiring allowance assumed on every net in fF: [join $allowance { }] (\"*\" is every other net).\n"
+    set terms {}
+    foreach {pattern entry} $allowance {
+        lassign $entry base each
+        lappend terms "[expr {$pattern eq "*" ? "every other net" : $pattern}] $base[expr {$each eq "" ? "" : " + $each a terminal"}]"
+    }
+    append text "# Wiring allowance assumed in fF: [join $terms {, }].\n"
     append text "# Rerun `make size` rather than editing this file.\n"
     append text "design comparator\nkit [dict get $sizing kit]\nvdd [dict get $sizing vdd]\n"
     append text "variant [dict get $sizing variant]\n"
@@ -345,6 +350,10 @@ proc ilmat::size::run {argv} {
     set options [options $argv]
     dict with options {}
     set context [context ${-tables} ${-limits}]
+    if {${-rewrite} ne "none"} {
+        rewrite $context ${-rewrite} $options
+        return
+    }
     set tail_capacitor [ilmat::captail::verdict $context]
     foreach attempt [dict keys $attempts] {
         attempt_sizing $attempt
@@ -471,11 +480,32 @@ proc ilmat::size::run {argv} {
         minutes $minutes jobs ${-jobs}]
     ilmat::write_file [file join ${-work} state.tcl] $state\n
 
-    # Write the sizing, the front and the report only once all is known
+    write_outputs $context $state $options
+}
+
+# Write the sizing, the front and the report only once all is known
+proc ilmat::size::write_outputs {context state options} {
+    dict with options {}
     set report [report_text $context $state $options]
     set front_text [front_table $state]
-    ilmat::write_file ${-out} [sizing_text $final]
+    ilmat::write_file ${-out} [sizing_text [lindex [dict get $state points chosen] 0]]
     ilmat::write_file ${-front} $front_text
     ilmat::write_file ${-report} $report
-    puts [format "size: wrote %s, %s and %s after %.0f minutes" ${-out} ${-front} ${-report} $minutes]
+    puts [format "size: wrote %s, %s and %s from a run of %.0f minutes" ${-out} ${-front} ${-report} [dict get $state minutes]]
+}
+
+# Write the three files again from the state that a run left in its work
+# folder DIR, after a change to the report or the sizing file's text alone
+proc ilmat::size::rewrite {context dir options} {
+    set path [file join $dir state.tcl]
+    if {![file exists $path]} {
+        ilmat::fail $path "no state of an earlier run to write the sizing from"
+    }
+    set state [ilmat::read_file $path]
+    foreach key {chosen candidates results points trim predicted minutes} {
+        if {[catch {dict exists $state $key} found] || !$found} {
+            ilmat::fail $path "not the state of a sizing run: no $key"
+        }
+    }
+    write_outputs $context $state $options
 }

@@ -109,37 +109,33 @@ def pelgrom(tables, out):
 
 
 def sizing_front(front, out):
-    """Predicted decision time against energy of every variant's points that meet their bounds."""
+    """Simulated decision time against energy of every variant's point, with its prediction."""
     rows = read_rows(front, "# sizing front, written by ilmat size", 1)
-    figure, axes = plt.subplots(1, 4, figsize=(16, 4), sharey=True)
-    styles = {"nand": "o", "nikolic": "s", "pulldown": "^"}
-    colours = {("reset", "none"): "black", ("reset", "feedback"): "tab:blue",
-               ("equaliser", "none"): "tab:red", ("equaliser", "feedback"): "tab:orange"}
-    for axis, noise in zip(axes, ("0.7", "0.65", "0.6", "0.5")):
-        if not any(row["bound_mv"] == noise and row["meets"] == "1" for row in rows):
-            axis.text(0.5, 0.5, "no point meets this bound", transform=axis.transAxes, ha="center")
-        for (reset, helper), colour in colours.items():
-            for output, marker in styles.items():
-                points = sorted(
-                    (float(row["time_ns"]), float(row["energy_fj"]))
-                    for row in rows
-                    if row["output"] == output and row["integration_reset"] == reset and row["helper"] == helper
-                    and row["bound_mv"] == noise and row["meets"] == "1"
-                )
-                if points:
-                    axis.plot(*zip(*points), marker + "-", color=colour, markersize=5,
-                              label=f"{output}, {reset}" + (", helper" if helper != "none" else ""))
-        chosen = [row for row in rows if row["chosen"] == "1" and row["bound_mv"] == noise]
-        for row in chosen:
-            axis.plot(float(row["time_ns"]), float(row["energy_fj"]), "*", color="tab:green", markersize=14,
-                      label="chosen")
-        axis.axvline(2.3, color="grey", linestyle=":")
-        axis.axhline(120, color="grey", linestyle=":")
-        axis.set_title(f"noise at tt at most {noise} mV")
-        axis.set_xlabel("decision time at ss_cold (ns)")
-        axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("energy at ff_hot (fJ)")
-    axes[0].legend(fontsize=6)
+    figure, axis = plt.subplots(figsize=(7, 5))
+    markers = {"nor": "o", "nand": "s", "pulldown": "^", "nikolic": "v"}
+    colours = {"clocked": "black", "cut": "tab:red"}
+    for row in rows:
+        marker = markers.get(row["output"], "x")
+        colour = colours.get(row["tail"], "tab:blue")
+        label = f"{row['output']}, {row['tail']} tail"
+        predicted = (float(row["predicted_time_ns"]), float(row["predicted_energy_fj"]))
+        axis.plot(*predicted, marker, mfc="none", color=colour, markersize=7)
+        if row["simulated_time_ns"] != "-":
+            simulated = (float(row["simulated_time_ns"]), float(row["simulated_energy_fj"]))
+            axis.plot(*simulated, marker, color=colour, markersize=7, label=label)
+            axis.plot(*zip(predicted, simulated), "-", color=colour, linewidth=0.5)
+        if row["chosen"] == "1" and row["simulated_time_ns"] != "-":
+            axis.plot(float(row["simulated_time_ns"]), float(row["simulated_energy_fj"]), "*",
+                      color="tab:green", markersize=16, label="chosen")
+    axis.axvline(2.4, color="grey", linestyle=":", label="targets")
+    axis.axhline(130, color="grey", linestyle=":")
+    axis.axvline(3.0, color="grey", linestyle="--", label="limits")
+    axis.axhline(150, color="grey", linestyle="--")
+    axis.set_title("each variant's point: simulated (filled) and predicted (open)")
+    axis.set_xlabel("decision time at ss_cold, worse common mode (ns)")
+    axis.set_ylabel("energy at ff_hot, worse common mode (fJ)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
     figure.tight_layout()
     save(figure, out, "sizing_front")
 

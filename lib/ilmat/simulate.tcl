@@ -19,7 +19,7 @@ proc ilmat::simulate::body {bench {bits 0} {codes {}}} {
     variable memory
     switch -- $bench {
         decision {
-            set values [ilmat::benches::code_values decision $bits]
+            set values [ilmat::benches::code_values decision $bits $codes]
             set template decision.sp
         }
         energy {

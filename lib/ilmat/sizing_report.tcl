@@ -212,7 +212,7 @@ proc ilmat::size::report_text {context state options} {
         set simulated [simulated $probe]
         lappend rows [list [variant_name [dict get $front variant]] \
             [format %.2f [dict get $figures model_time_ns]] \
-            [expr {$simulated eq "" ? [figure %.2f $probe {decision ss_cold 0.65} time_ns] : [format %.2f [dict get $simulated time_ns]]}] \
+            [expr {$simulated eq "" ? [figure %.2f $probe [run_key $probe decision ss_cold 0.65] time_ns] : [format %.2f [dict get $simulated time_ns]]}] \
             [dict get $factor time_ns] [format %.0f [dict get $figures model_energy_fj]] \
             [expr {$simulated eq "" ? "-" : [format %.0f [dict get $simulated energy_fj]]}] [dict get $factor energy_fj]]
     }

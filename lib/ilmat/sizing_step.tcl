@@ -214,6 +214,10 @@ proc ilmat::size::sizing_text {sizing} {
 # candidate's highest code would repeat its lowest with the sides swapped.
 proc ilmat::size::requests {kind} {
     set timing {{decision ss_cold 0.65} {decision ss_cold 0.75} {energy ff_hot 0.65} {energy ff_hot 0.75}}
+    if {$kind in {candidate probe}} {
+        # The highest code repeats the lowest with the sides swapped
+        set timing {{decision ss_cold 0.65 {low mid}} {decision ss_cold 0.75 {low mid}} {energy ff_hot 0.65} {energy ff_hot 0.75}}
+    }
     set memory {}
     foreach corner {ss_cold ff_hot} {
         foreach vcm {0.65 0.75} {
@@ -266,14 +270,25 @@ proc ilmat::size::simulated {results} {
     set time 0.0
     set energy 0.0
     foreach vcm {0.65 0.75} {
-        if {![dict exists $results [list decision ss_cold $vcm] time_ns]
+        set decision [run_key $results decision ss_cold $vcm]
+        if {$decision eq "" || ![dict exists $results $decision time_ns]
                 || ![dict exists $results [list energy ff_hot $vcm] total_fj]} {
             return ""
         }
-        set time [expr {max($time, [dict get $results [list decision ss_cold $vcm] time_ns])}]
+        set time [expr {max($time, [dict get $results $decision time_ns])}]
         set energy [expr {max($energy, [dict get $results [list energy ff_hot $vcm] total_fj])}]
     }
     return [dict create time_ns $time energy_fj $energy]
+}
+
+# Key of the one run of a bench at a corner and common mode, whatever its codes
+proc ilmat::size::run_key {results bench corner vcm} {
+    foreach key [dict keys $results] {
+        if {[lrange $key 0 2] eq [list $bench $corner $vcm]} {
+            return $key
+        }
+    }
+    return ""
 }
 
 # Factors by which the model's time and energy of a point must be scaled
@@ -284,8 +299,8 @@ proc ilmat::size::calibration {figures results} {
     foreach {key bench corner figure} {time_ns decision ss_cold time_ns energy_fj energy ff_hot total_fj} {
         set ratios {}
         foreach vcm {0.65 0.75} {
-            set run [list $bench $corner $vcm]
-            if {[dict exists $results $run $figure]} {
+            set run [run_key $results $bench $corner $vcm]
+            if {$run ne "" && [dict exists $results $run $figure]} {
                 set model [expr {$key eq "time_ns" ? [dict get $figures decision $vcm low time_ns] : [dict get $figures energy $vcm total_fj]}]
                 lappend ratios [expr {[dict get $results $run $figure] / $model}]
             }
@@ -336,6 +351,21 @@ proc ilmat::size::limiting_part {parts} {
         }
     }
     return $worst
+}
+
+# The earlier attempts, each with a model-sized trim where it has none,
+# simulated beside the chosen block
+proc ilmat::size::attempt_points {context} {
+    variable attempts
+    set more {}
+    dict for {attempt about} $attempts {
+        set sizing [attempt_sizing $attempt]
+        if {![dict size [dict get $sizing trim]]} {
+            set sizing [trimmed $context $sizing]
+        }
+        dict set more attempt_$attempt [list $sizing attempt]
+    }
+    return $more
 }
 
 # Sizing dict of a hand sizing kept as an earlier attempt
@@ -439,7 +469,12 @@ proc ilmat::size::run {argv} {
         dict set trim sizing $final
         set final_points [dict create chosen [list $final chosen] core [list [ilmat::trim::with_trim $final {}] core] \
             bare [list $final bare]]
-        set final_results [simulate $final_points $options]
+        set batch $final_points
+        if {![info exists more]} {
+            set more [attempt_points $context]
+            set batch [dict merge $batch $more]
+        }
+        set final_results [simulate $batch $options]
         set worst [memory [dict get $final_results chosen]]
         dict set trim memory $worst
         if {[simulated [dict get $final_results chosen]] ne "" && $worst ne "" && $worst <= $memory_limit_mv} {
@@ -460,16 +495,6 @@ proc ilmat::size::run {argv} {
     set parts [budget_parts $split $trim_added]
     set limiting [limiting_part $parts]
 
-    # Simulate the earlier attempts, each with a model-sized trim where it has none
-    set more {}
-    dict for {attempt about} $attempts {
-        set sizing [attempt_sizing $attempt]
-        if {![dict size [dict get $sizing trim]]} {
-            set sizing [trimmed $context $sizing]
-        }
-        dict set more attempt_$attempt [list $sizing attempt]
-    }
-    set results [dict merge $results [simulate $more $options]]
     set points [dict merge $points $final_points $more]
 
     # Keep what the report is made from beside the runs

@@ -68,7 +68,10 @@ not exist yet is marked *not built yet*. Its pending row in
      - The trim code changes inside the integration window
      - serious
      - The code will be updated on the falling edge of ``clk``, with bridges
-       that switch in 50 ps.
+       that switch in 50 ps. On the extracted block a change made there
+       does not hold in the next decision at ``tt`` nor in the two next at
+       ``ss_cold`` (runs of 2026-12-23), so the search must let those
+       decisions pass.
      - not built yet (``ilmat:rtl:trim_search``)
    * - 8
      - LSB and range move with the input pair's gm/ID
@@ -77,7 +80,9 @@ not exist yet is marked *not built yet*. Its pending row in
        smallest. The sizing step simulates each trim kind's LSB at every
        corner and both ends of the common mode beside the model's
        prediction; the chosen width trim's LSB spreads by 2.2 (0.37 mV at ``ss_cold`` to 0.80 mV at ``ff_hot``, ``make size`` run of 2026-12-22) over the
-       corners. Both offset rows will run at all three corners.
+       corners. On the C-only extraction at 0.70 V it spreads by 9.2, from
+       0.15 mV at ``ss_cold`` to 1.35 mV at ``ff_hot`` (runs of
+       2026-12-23). Both offset rows will run at all three corners.
      - *Sizing the comparator*, section "Trim DAC"; the offset rows are not
        built yet
    * - 9
@@ -86,9 +91,11 @@ not exist yet is marked *not built yet*. Its pending row in
      - The sizing step splits the decision time into buffer, core and output
        stage in its model, chooses the variant and sizes for 2.3 ns on the
        schematic with a wiring allowance, and simulates the chosen point
-       beside the prediction. The chosen point decides in 2.37 ns there and
-       3.63 ns after extraction with capacitance only, because the layout
-       does not hold the allowance yet; the row is not met.
+       beside the prediction. After C-only extraction (``signoff run`` of
+       2026-12-23) the decision bench gives a figure only at ``ff_hot`` and
+       0.65 V, 1.79 ns: elsewhere a repeated sign is decided against its
+       input, and at ``ss_cold`` and 0.65 V its timed cycles take up to
+       3.21 ns. The row is not met.
      - *Sizing the comparator*; ``decision_time`` row at ``ss_cold`` and
        0.65 V in every ``signoff run``; pending row
        ``comparator:spec:decision_time*``
@@ -98,9 +105,10 @@ not exist yet is marked *not built yet*. Its pending row in
      - The sizing step counts the energy part by part (clock source, buffer,
        core, output stage, leakage) and minimises it under the decision-time
        and noise bounds. No variant of the front reaches 150 fJ at the
-       noise that the offset and noise rows need; the chosen point draws
-       251 fJ on the schematic with the allowance and 314 fJ after
-       extraction. The row is not met.
+       noise that the offset and noise rows need. The committed block draws
+       591 fJ a decision at ``ff_hot`` and 0.75 V after C-only extraction
+       (``energy`` bench, ``signoff run`` of 2026-12-23). The row is not
+       met.
      - *Sizing the comparator*, "What limits the front"; ``energy`` row at
        ``ff_hot`` in every ``signoff run``; pending row
        ``comparator:spec:energy*``
@@ -165,8 +173,11 @@ and 3.
        gate sits in the clock path of every decision. The decision bench
        finds the trip point and times the decision at the lowest, middle and
        highest trim code and prints the worst; the energy bench does the same.
-       On the schematic with the allowance the chosen block decides in
-       2.34, 2.31 and 2.34 ns (``make size`` run of 2026-12-22) at ``ss_cold`` and 0.65 V at the three codes.
+       On the schematic without the allowance the committed block's timed
+       cycles at ``ss_cold`` and 0.65 V take 2.46, 2.48 and 2.46 ns at the
+       three codes, but the bench prints no figure there, since a repeated
+       sign is decided against its input (``signoff sim --schematic`` of
+       2026-12-23).
      - ``decision`` and ``energy`` rows at three codes after extraction in
        every ``signoff run``; ``tests/test_benches.tcl`` (the worst of the
        three codes, in both orders); both rows stay pending
@@ -249,7 +260,9 @@ These findings bear on that choice.
        with each one's own decision time at its extreme codes. The
        capacitance trim's varactors load the very nodes whose fall sets its
        LSB, so sizing it for its range would take each integration node beyond the 20 fF of the integration table (22.4 fF in the ``make size`` run of 2026-12-22), and the step puts it out. The width trim loads
-       the integration nodes with drains only: the chosen block decides in 2.34 ns at both extreme codes and 2.31 ns at the middle code, at ``ss_cold`` and 0.65 V on the schematic with the allowance.
+       the integration nodes with drains only: on the schematic the committed
+       block's timed cycles at ``ss_cold`` and 0.65 V take 2.46 ns at both
+       extreme codes and 2.48 ns at the middle code (finding 15).
      - *Sizing the comparator*, section "Trim DAC"; the ``decision`` row at
        three codes in ``signoff run``
 
@@ -266,40 +279,30 @@ gate.
    * - Finding
      - Fix, or reason for none
      - Test or run
-   * - A switch in the source of a width-trim device leaves that source
-       floating while the bit is off, and its voltage follows the last
-       inputs. The trimmed block of the ``make size`` run of 2026-12-22
-       moves by 0.15 mV on the schematic with the allowance, ten times the
-       untrimmed core, and the first choice of that run (with the feedback
-       helper) moved by 0.21 mV and was rejected. Its extraction (capacitance
-       only, ``signoff extract`` on the drawn block) moves by 0.66 mV at
-       ``ss_cold`` and 0.75 V, 0.43 mV at ``ff_hot`` and 0.32 mV at ``tt``,
-       and in ``signoff run`` the decision bench at ``ss_cold`` and 0.75 V
-       sees a repeated input decided against at all three codes, so that
-       run gives no decision time. Trials on a provisional
-       sizing (the earlier core with a 6-bit width trim) showed the wiring of
-       the integration nodes to be the lever: with the 10.6 fF that its
-       first layout put on each integration node the schematic moved by
-       1.54 mV at ``ss_cold`` and 0.75 V, and its extracted block by
-       1.81 mV, so its decision bench saw a repeated input decided against.
-     - Not fixed in this step. The layout must hold the integration nodes to
-       the allowance, which the next layout issue takes on. A switch on the
-       drain side moved the memory more in a schematic trial (0.76 mV with
-       10.6 fF), so that trial was not kept.
-     - ``memory`` bench of the sizing step; ``decision`` row at ``ss_cold``
-       and 0.75 V in ``signoff run``
-   * - The devices of different widths in a binary DAC fall in different
-       model bins, and a narrow nfet carries up to 28 % more current per um
-       than a 1 um one at the input pair's bias (device table, ``tt``). A
-       bit drawn as the difference of two devices amplifies that. With each
-       bit in its own width the middle code sat 1.4 LSB from its place and
-       the step into it was 3.9 LSB.
-     - Every single bit is drawn in equal fingers, which took the step into
-       the middle code from 3.9 to 2.8 LSB on a 6-bit trial sizing. The bits
-       drawn as differences still carry the error of two bins, and the
-       7-bit DAC of the ``make size`` run of 2026-12-22, with three such
-       bits, steps by 4.4 LSB into its middle code. The search model assumes
-       even steps, so its offset predictions are optimistic near that code.
+   * - The trip point moves with the last decision. At code 64 the
+       ``memory`` bench on the C-only extraction gives 0.68 and 1.00 mV at
+       ``tt`` (0.65 and 0.75 V), 2.91 mV at ``ss_cold`` and 0.65 V, and 0.21
+       and 0.27 mV at ``ff_hot``; at ``ss_cold`` and 0.75 V the trip point
+       after a '-' decision lies at the edge of its 5 mV window, so it gives
+       no figure. The schematic without the allowance moves by 0.29 mV or
+       less (runs of 2026-12-23).
+     - Not fixed. The pMOS tie on each width-trim source follows its drain
+       down only to about a threshold above ground (``tests/misses``). The
+       decision bench in ``signoff run`` gives no figure at
+       ``tt`` and ``ss_cold`` at both ends of the common mode and at
+       ``ff_hot`` at 0.75 V, where a repeated sign is decided against its
+       input (finding 9).
+     - ``memory`` bench on the extraction; ``decision`` row in every
+       ``signoff run``
+   * - Bits 0 to 2 are differences of 0.52 um and 0.42 um fingers, whose
+       currents differ far less than their widths. On the C-only extraction
+       at 0.70 V bits 0 to 2 together move the trip point about code 64 by
+       3.0 mV against 9.7 mV for bit 3 at ``tt``, and the step into code 64
+       lowers it by 7.7 mV (9.6 LSB); at ``ss_cold`` 70 of the 127
+       steps go against the code's sense (runs of 2026-12-23).
+     - Not fixed. The DAC as built misses both offset rows at each sample's
+       best code, before any search or noise. The search model assumes even
+       steps, so its offset predictions are optimistic.
      - ``tests/test_trim.tcl`` (the middle code within one LSB of its place,
        and the step into it under 2 LSB), a listed miss in ``tests/misses``
    * - The capacitance trim's varactors load the integration nodes whose
@@ -309,7 +312,9 @@ gate.
        kind that cannot be sized as out. The capacitance trim is out in the ``make size`` run of 2026-12-22 on this ground.
      - *Sizing the comparator*, section "Trim DAC"
    * - With ``pd`` high the block still leaks through the lvt pMOS at
-       ``ff_hot``: 3.4 uA against the 200 nA of the stretch row
+       ``ff_hot``: 4.37 uA from ``vdd`` on the schematic and on the C-only
+       extraction, with the clock stopped high or low and at codes 0, 64
+       and 127 (runs of 2026-12-23), against the 200 nA of the stretch row
        ``powerdown_leakage``.
      - Not fixed; the leakage bench is not built yet. Longer pMOS in the
        output stage and the clock buffer would trade against their speed.

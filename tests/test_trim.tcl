@@ -356,7 +356,7 @@ test "trim DAC: the middle code lies within one LSB of its place between the end
     }
     set steps [expr {(1 << $bits) - 1}]
     set lsb [expr {([dict get $trips high] - [dict get $trips low]) / $steps}]
-    # The offset-binary code leaves half an LSB at the middle code
+    # An ideal offset-binary DAC would leave half an LSB at the middle code
     set ideal [expr {([dict get $trips high] + [dict get $trips low]) / 2 + $lsb / 2}]
     set error [expr {([dict get $trips $middle] - $ideal) / $lsb}]
     set carry [expr {([dict get $trips $middle] - [dict get $trips [expr {$middle - 1}]]) / $lsb}]

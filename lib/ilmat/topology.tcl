@@ -172,10 +172,12 @@ proc ilmat::topology::trim_ports {trim} {
     return [list $ports $lines]
 }
 
-# Trim devices as {name drain gate source}. Bit k moves unit * 2^k um from
-# one side to the other, and a set bit raises the trip point. A step
-# narrower than the narrowest device is the difference of two devices on
-# each side driven in opposite senses.
+# Trim devices as {name drain gate source}. Bit k moves unit * 2^k um of
+# width from one side to the other, in the sense that raises the trip point.
+# A step narrower than the narrowest device is the difference of two devices
+# on each side driven in opposite senses; their currents differ far less
+# than their widths, so such a bit moves the trip point far less than its
+# binary share, and the trip point is not monotonic in the code.
 #
 # capacitance: nMOS varactors with the gate on an integration node and the
 # drain and source on a bit line, inverted while the line is at 0 V; a set

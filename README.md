@@ -25,7 +25,8 @@ by part, the model, every variant's point and the predictions beside
 schematic simulations.
 
 The block is drawn with its trim DAC and power-down gate and passes DRC, LVS
-and extraction. Its decision-time and energy rows are not met yet. The report *First StrongARM core* (in `doc/`)
+and extraction. Its decision-time and energy rows are not met yet, and its
+trim DAC misses both trimmed-offset rows even at each sample's best code. The report *First StrongARM core* (in `doc/`)
 gives the first hand-sized core's figures after extraction, split by part,
 and the CI budget. The design review table is in `doc/design_review.rst`.
 
@@ -106,12 +107,36 @@ signoff extract signoff/comparator.toml comparator
 | `clk` | input | 100 MHz; the latch evaluates while `clk` is high |
 | `inp`, `inn` | analog input | common mode 0.65 V to 0.75 V |
 | `outp`, `outn` | output | decision of the last evaluation; `outp` high means `inp` > `inn` |
-| `pd` | input | power-down, active high: holds the internal clock low and the latch in reset |
-| `trim0` ... `trimN-1` | input | trim code, `trim0` the least significant bit; a higher code raises the trip point |
+| `pd` | input | power-down, active high: holds the internal clock low and the latch in reset; the first decision after `pd` falls, or after the clock starts again, can go against its input and must be discarded |
+| `trim0` ... `trimN-1` | input | trim code, `trim0` the least significant bit; a higher code raises the trip point except across some carries; the step into the middle code lowers it at `tt` and `ff_hot` |
 
-The trim code is offset binary: bit k moves the trim's unit times 2^k from
-one side of the block to the other, so the middle code 2^(N-1) leaves half
-an LSB of trim. Change the code only while `clk` is low.
+Bit k of the trim code moves a device width of the trim's unit times 2^k
+from one side of the input pair to the other. Bits 0 to 2 are each drawn as
+the difference of fingers of 0.52 um and 0.42 um (one, two and four of
+each), whose currents differ far less than their widths, so they move the
+trip point far less than their binary share. The trip point is therefore
+not monotonic in the code, and the middle code 2^(N-1) lies several LSB
+from the middle of the range. On the extracted block (capacitance only) at
+0.70 V, with each trip point found by the decision bench's bisection (runs
+of 2026-12-23), the step from code 63 into code 64 lowers the trip point by
+7.7 mV at `tt`, where the whole code spans 101 mV (0.80 mV a code), and by
+15.3 mV at `ff_hot` (1.35 mV a code). At `ss_cold` the whole code spans
+only 18.6 mV (57.3 mV on the schematic), 70 of the 127 steps go against the
+code's sense, and the step into code 64 raises the trip point by 8.2 mV.
+
+Each bit line is driven by a 0.42 um pMOS of L = 1 um into the gates of its
+switches and ties (eight switch fingers and a tie on each line of bit 6), so
+a new code takes several nanoseconds to reach the DAC. After a change from
+code 63 to 64, in which every bit changes, the trip point at a rising edge
+of `clk` lies within half an LSB of code 64's only when the change was made
+at least 6.0 ns before that edge at `tt` and 4.0 ns at `ff_hot` (extracted
+block, 0.70 V, decisions at -20 mV before, input half an LSB from code 64's
+trip point, runs of 2026-12-23). A change on the falling edge of `clk`, 5 ns
+before the next rising edge, therefore does not hold in that decision at
+`tt`. At `ss_cold`, where a code is worth 0.15 mV, only a change made
+17.5 ns or more before the edge holds, so a change holds from the third
+rising edge after it. A decision before that may take the old code, the new
+one or neither.
 
 ## Sizing file
 
@@ -136,7 +161,8 @@ The `trim` line gives the kind, the number of bits and the unit, the width
 in um that the least significant bit moves, the length of the DAC's devices
 and, after `codes`, the lowest and highest code that the start-up search
 keeps, a range centred on the middle of the full code. The benches take
-those two as the lowest and highest code. Ilmat derives the DAC's devices from it, so the netlist writer and
+those two as the lowest and highest code; without `codes`, as in the
+committed sizing, they take 0 and 2^N - 1. Ilmat derives the DAC's devices from it, so the netlist writer and
 the layout generator draw the same DAC. A step of 0.42 um or more is one
 device on each side; a smaller step is the difference of two devices on each
 side, driven in opposite senses.

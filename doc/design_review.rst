@@ -285,7 +285,9 @@ gate.
        and 0.27 mV at ``ff_hot``; at ``ss_cold`` and 0.75 V the trip point
        after a '-' decision lies at the edge of its 5 mV window, so it gives
        no figure. The schematic without the allowance moves by 0.29 mV or
-       less (runs of 2026-12-23).
+       less. At ``ss_cold`` the reset does not finish: at each rising edge
+       after the first the integration nodes are still 0.13 to 0.29 V below
+       ``vdd`` (code 0; runs of 2026-12-23).
      - Not fixed. The pMOS tie on each width-trim source follows its drain
        down only to about a threshold above ground (``tests/misses``). The
        decision bench in ``signoff run`` gives no figure at

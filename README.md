@@ -138,6 +138,15 @@ before the next rising edge, therefore does not hold in that decision at
 rising edge after it. A decision before that may take the old code, the new
 one or neither.
 
+The first evaluation after the clock starts begins with both integration
+nodes at `vdd`, and at `ss_cold` every later one begins with them still
+0.13 to 0.29 V below it, since the reset does not finish in the 5 ns reset
+phase (code 0, -15 mV). At `ss_cold`, after the clock starts from rest with
+`clk` low, the first decision goes against a constant input of -15 to
+-30 mV at code 0, whose trip point is -8.7 mV, and of +20 and +30 mV at code
+127, whose trip point is +9.9 mV; from the second cycle on these inputs are
+decided with their sign (extracted block, 0.70 V, run of 2026-12-23).
+
 ## Sizing file
 
 `designs/comparator/sizing.tcl` is written by the sizing step. It names the

@@ -108,7 +108,7 @@ signoff extract signoff/comparator.toml comparator
 | `inp`, `inn` | analog input | common mode 0.65 V to 0.75 V |
 | `outp`, `outn` | output | decision of the last evaluation; `outp` high means `inp` > `inn` |
 | `pd` | input | power-down, active high: holds the internal clock low and the latch in reset; the first decision after `pd` falls, or after the clock starts again, can go against its input and must be discarded |
-| `trim0` ... `trimN-1` | input | trim code, `trim0` the least significant bit; a higher code raises the trip point except across some carries; the step into the middle code lowers it at `tt` and `ff_hot` |
+| `trim0` ... `trimN-1` | input | trim code, `trim0` the least significant bit; a higher code raises the trip point except across some carries, and at `ss_cold` across many steps; the step into the middle code lowers it at `tt` and `ff_hot` |
 
 Bit k of the trim code moves a device width of the trim's unit times 2^k
 from one side of the input pair to the other. Bits 0 to 2 are each drawn as

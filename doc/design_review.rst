@@ -72,7 +72,9 @@ not exist yet is marked *not built yet*. Its pending row in
        does not hold in the next decision at ``tt`` nor in the two next at
        ``ss_cold`` (runs of 2026-12-23), so the search must let those
        decisions pass.
-     - not built yet (``ilmat:rtl:trim_search``)
+     - not built yet (``ilmat:rtl:trim_search``); the set-up time was swept
+       on the extraction at each corner (runs of 2026-12-23, the project
+       guide's section "Ports")
    * - 8
      - LSB and range move with the input pair's gm/ID
      - serious
@@ -260,9 +262,8 @@ These findings bear on that choice.
        with each one's own decision time at its extreme codes. The
        capacitance trim's varactors load the very nodes whose fall sets its
        LSB, so sizing it for its range would take each integration node beyond the 20 fF of the integration table (22.4 fF in the ``make size`` run of 2026-12-22), and the step puts it out. The width trim loads
-       the integration nodes with drains only: on the schematic the committed
-       block's timed cycles at ``ss_cold`` and 0.65 V take 2.46 ns at both
-       extreme codes and 2.48 ns at the middle code (finding 15).
+       the integration nodes with drains only, and the timed cycles on the
+       schematic differ by 0.02 ns between the codes (finding 15).
      - *Sizing the comparator*, section "Trim DAC"; the ``decision`` row at
        three codes in ``signoff run``
 
@@ -290,10 +291,8 @@ gate.
        ``vdd`` (code 0; runs of 2026-12-23).
      - Not fixed. The pMOS tie on each width-trim source follows its drain
        down only to about a threshold above ground (``tests/misses``). The
-       decision bench in ``signoff run`` gives no figure at
-       ``tt`` and ``ss_cold`` at both ends of the common mode and at
-       ``ff_hot`` at 0.75 V, where a repeated sign is decided against its
-       input (finding 9).
+       memory keeps the decision bench from giving a figure at most
+       conditions (finding 9).
      - ``memory`` bench on the extraction; ``decision`` row in every
        ``signoff run``
    * - Bits 0 to 2 are differences of 0.52 um and 0.42 um fingers, whose
@@ -306,7 +305,9 @@ gate.
        best code, before any search or noise. The search model assumes even
        steps, so its offset predictions are optimistic.
      - ``tests/test_trim.tcl`` (the middle code within one LSB of its place,
-       and the step into it under 2 LSB), a listed miss in ``tests/misses``
+       and the step into it under 2 LSB), a listed miss in ``tests/misses``;
+       trip points at all 128 codes on the extraction at each corner (runs
+       of 2026-12-23)
    * - The capacitance trim's varactors load the integration nodes whose
        fall sets its LSB, so every unit added to reach the range takes some
        of the range away.

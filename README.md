@@ -26,9 +26,9 @@ schematic simulations.
 
 The block is drawn with its trim DAC and power-down gate and passes DRC, LVS
 and extraction. Its decision-time and energy rows are not met yet, and its
-trim DAC misses both trimmed-offset rows even at each sample's best code. The report *First StrongARM core* (in `doc/`)
-gives the first hand-sized core's figures after extraction, split by part,
-and the CI budget. The design review table is in `doc/design_review.rst`.
+trim DAC misses both trimmed-offset rows even at each sample's best code.
+The report *First StrongARM core* (in `doc/`) gives the first hand-sized
+core's figures after extraction, split by part, and the CI budget. The design review table is in `doc/design_review.rst`.
 
 ## Getting started
 
